@@ -3,7 +3,7 @@ include mk/env.mk
 BLOCKS := obuf
 
 .DEFAULT_GOAL := help
-.PHONY: help signoff test clean
+.PHONY: help signoff test runner-speed clean
 
 help: ## list the targets (each block has its own: make -C blocks/<block> help)
 	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -15,6 +15,10 @@ signoff: ## main job: every block at the typical corner: sim, DRC, LVS, extracti
 
 test: ## all tests: three corners pre- and post-layout, DRC, LVS, planted faults, spec check
 	$(TCLSH) tests/run.tcl
+
+runner-speed: ## benchmark (not a test): the same bench runs with 1 job and with nproc jobs, wall times
+	$(need_kit)
+	$(TCLSH) scripts/runner_speed.tcl -jobs $(NPROC)
 
 clean: ## remove every run folder
 	rm -rf $(RUNS)

@@ -38,6 +38,8 @@ define build_layout
 	@test -s $(GDS) || { echo "layout: no $(GDS)"; exit 1; }
 	@grep mag_build: $(LAY)/build.log
 	@cat $(LAY)/area.txt
+	@# the area again, read from the GDS stream itself (second method, xcheck area)
+	$(TCLSH) $(S)/gds_bbox.tcl $(GDS) $(CELL) $(LAY)/gds_area.txt
 endef
 
 layout: $(MAGICRC) ## Magic builds the cell: runs/CELL/layout/{CELL.mag,CELL.gds,area.txt}

@@ -3,6 +3,7 @@
 #
 #   tclsh check.tcl -spec blocks/X/spec.tcl -run runs/X -notmet spec/not-yet-met.txt
 #                   [-report runs/X/report.md] [-verdicts FILE] [-views "sch c rc"] [-corners "tt ss ff"]
+#                   [-kitmodels DIR]
 #
 # Reads runs/X/sim/<view>/<corner>/results.txt ("bench.name value" lines and
 # "bench.status ok|failed ..."), runs/X/drc/drc.txt, runs/X/lvs/lvs.txt and
@@ -11,13 +12,19 @@
 # rows, then compares that list with the committed one:
 #   - a binding row that misses and is not listed fails the check;
 #   - a listed row that is now met fails the check, but only when every view and
-#     corner of the spec was measured (a typical-only run cannot prove a row met).
-# Exit 0 when the lists agree, 1 otherwise, 2 on bad input.
+#     corner of the spec was measured (a typical-only run cannot prove a row met);
+#   - a bench that ran at another corner than spec/corners.tcl names (its meta
+#     lines from spec/meta.ctl: temperature, supply, the kit sections it loaded,
+#     compared with the kit's corner libraries in -kitmodels) fails the check and
+#     its figures count as misses.
+# Exit 0 when the lists agree, 1 otherwise, 2 on bad input (a list row that is
+# not a binding row of the spec, or no kit to read the corner libraries from).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. spec corners.tcl]
-
-array set opt {-report "" -verdicts "" -views "" -corners ""}
+source [file join $here kitcorner.tcl]
+source [file join $here results.tcl]
+array set opt [list -report "" -verdicts "" -views "" -corners "" -kitmodels [kit_models_dir]]
 foreach {k v} $argv { set opt($k) $v }
 foreach k {-spec -run -notmet} {
     if {![info exists opt($k)]} { puts stderr "check: missing $k"; exit 2 }
@@ -27,23 +34,6 @@ set block $cell
 set allcorners [dict keys $corners]
 set want_views   [expr {$opt(-views)   eq "" ? $views      : $opt(-views)}]
 set want_corners [expr {$opt(-corners) eq "" ? $allcorners : $opt(-corners)}]
-
-proc read_kv {file} {
-    set d [dict create]
-    if {![file exists $file]} { return $d }
-    set f [open $file]
-    foreach line [split [read $f] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set key [lindex $line 0]
-        dict set d $key [lrange $line 1 end]
-    }
-    close $f
-    return $d
-}
-
-# Where each source prefix lives for one-off (layout) steps.
-set stepfile {drc drc/drc.txt lvs lvs/lvs.txt layout layout/area.txt}
 
 # columns: {label view corner}; layout rows use the single column "layout".
 set cols {}
@@ -60,6 +50,21 @@ foreach v $want_views {
     }
 }
 if {$want_views ne $views || $want_corners ne $allcorners} { set complete 0 }
+
+# Each bench's meta lines against the corner it was filed under. A bench at the
+# wrong corner has its status replaced, so its figures become misses.
+set corner_bad {}
+if {[llength $cols]} {
+    if {$opt(-kitmodels) eq "" || ![file isdirectory $opt(-kitmodels)]} {
+        puts "nokit: no kit corner libraries at '$opt(-kitmodels)' to hold the runs' corners against"
+        exit 2
+    }
+}
+foreach col $cols {
+    lassign $col label v c
+    lassign [hold_corner $res($v,$c) $opt(-kitmodels) [dict get $corners $c] $label] res($v,$c) why
+    lappend corner_bad {*}$why
+}
 
 proc fmt {x} {
     if {![string is double -strict $x]} { return $x }
@@ -90,22 +95,14 @@ foreach row $rows {
             set d [read_kv [file join $opt(-run) [dict get $stepfile $step]]]
             if {[dict exists $d $key]} {
                 set value [lindex [dict get $d $key] 0]
-                set cells [list [list layout $value]]
+                set cells [list [list layout [expr {[string is double -strict $value] ? $value : "FAILED"}]]]
             } else {
                 set cells [list [list layout "-"]]
             }
         } else {
             foreach col $cols {
                 lassign $col label v c
-                set d $res($v,$c)
-                set status [expr {[dict exists $d $step.status] ? [dict get $d $step.status] : "absent"}]
-                if {[lindex $status 0] ne "ok"} {
-                    lappend cells [list $label [expr {$status eq "absent" ? "-" : "FAILED"}]]
-                } elseif {![dict exists $d $source] || ![string is double -strict [lindex [dict get $d $source] 0]]} {
-                    lappend cells [list $label FAILED]
-                } else {
-                    lappend cells [list $label [lindex [dict get $d $source] 0]]
-                }
+                lappend cells [list $label [result_value $res($v,$c) $source]]
             }
         }
         set measured 0
@@ -113,8 +110,8 @@ foreach row $rows {
             set x [lindex $c 1]
             if {$x eq "-"} continue
             incr measured
-            if {$x eq "FAILED"} { set verdict miss; set worst FAILED; continue }
-            if {$worst ne "FAILED" && ($worst eq "" ||
+            if {$x in {FAILED CORNER}} { set verdict miss; set worst $x; continue }
+            if {$worst ni {FAILED CORNER} && ($worst eq "" ||
                 ($cmp eq "min" && $x < $worst) || ($cmp eq "max" && $x > $worst))} { set worst $x }
             if {![passes $cmp $x $limit]} { set verdict miss }
         }
@@ -157,19 +154,30 @@ lappend out "Coverage: views {$want_views}, corners {$want_corners}, [expr {$com
 lappend out "Stretch rows not met (gate nothing): [expr {[llength $stretch_miss] ? [join $stretch_miss {, }] : {none}}]"
 
 # ---- the committed not-yet-met list ----
+# Only binding rows of this spec may stand in it; anything else is an error.
 set listed {}
 set f [open $opt(-notmet)]
 foreach line [split [read $f] \n] {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
     set name [lindex $line 0]
-    if {[string match "$block.*" $name]} { lappend listed $name }
+    if {![string match "$block.*" $name]} continue
+    set id [string range $name [string length $block.] end]
+    set row [lsearch -inline -index 0 $rows $id]
+    if {$row eq ""} {
+        puts "check ERROR: $name in [file tail $opt(-notmet)] is not a row of the spec"; exit 2
+    }
+    if {[lindex $row 1] ne "binding"} {
+        puts "check ERROR: $name in [file tail $opt(-notmet)] is a [lindex $row 1] row; only binding rows may stand in the list"
+        exit 2
+    }
+    lappend listed $name
 }
 close $f
 lappend out ""
 lappend out "Not-yet-met (binding rows missed or not measured): [expr {[llength $misses] ? [join $misses {, }] : {none}}]"
 lappend out "Not-yet-met list committed in [file tail $opt(-notmet)]: [expr {[llength $listed] ? [join $listed {, }] : {none}}]"
-set bad {}
+set bad $corner_bad
 foreach m $misses {
     if {$m ni $listed} { lappend bad "new miss not in the list: $m" }
 }
@@ -189,9 +197,9 @@ if {[llength $bad]} {
 }
 puts [join $out \n]
 if {$opt(-verdicts) ne ""} {
-    # one "<cell>.<row> <verdict>" line a row, for tests that ask about one row
+    # one "<cell>.<row> <verdict> <worst>" line a row, for tests that ask about one row
     set f [open $opt(-verdicts) w]
-    foreach t $table { puts $f "$block.[lindex $t 0] [string map {{ } _} [lindex $t 9]]" }
+    foreach t $table { puts $f "$block.[lindex $t 0] [string map {{ } _} [lindex $t 9]] [lindex $t 7]" }
     close $f
 }
 if {$opt(-report) ne ""} {

@@ -56,6 +56,8 @@ foreach corner $opt(-corners) {
         file mkdir $dir
         file copy [file join $kit libs.tech ngspice .spiceinit] $dir
         file copy $deck $dir
+        # sensors and control lines that report the corner the deck ran at
+        file copy [file join $here .. spec meta.inc] [file join $here .. spec meta.ctl] $dir
         set common ".temp [dict get $c temp]\n.param vdd=[dict get $c vdd]\n"
         write_file $dir/corner.inc ".lib cornerMOShv.lib [dict get $c mos]\n.lib cornerRES.lib [dict get $c res]\n.lib cornerCAP.lib [dict get $c cap]\n$common"
         write_file $dir/corner_mm.inc ".lib cornerMOShv.lib [dict get $c mos]_mismatch\n.lib cornerRES.lib [dict get $c res]_mismatch\n.lib cornerCAP.lib [dict get $c cap]_mismatch\n$common"
@@ -96,7 +98,11 @@ proc launch {} {
     while {$running < $jobs && [llength $queue]} {
         lassign [lindex $queue 0] dir bench corner
         set queue [lrange $queue 1 end]
-        set chan [open "|sh -c {cd $dir && exec ngspice -b $bench.spice > $bench.log 2>&1}" r]
+        # The shell keeps the pipe open until ngspice has exited and then says
+        # so: EOF on the pipe means "this run is done". (With `exec ngspice > log`
+        # the pipe closed at once, and the blocking close in finish then waited
+        # on the oldest run while the other slots sat idle.)
+        set chan [open "|sh -c {cd $dir && ngspice -b $bench.spice > $bench.log 2>&1; echo exit \$?}" r]
         fconfigure $chan -blocking 0
         fileevent $chan readable [list drain $chan $dir $bench $corner]
         incr running

@@ -1,7 +1,12 @@
-# check_cases.tcl: golden pass/fail cases for scripts/check.tcl. Each folder in
-# tests/cases/check/ holds a run (results per corner), a not-yet-met list and the
-# exit code the checker must give. The toy spec is tests/cases/check/spec.tcl.
+# check_cases.tcl: golden cases for scripts/check.tcl. Each folder in
+# tests/cases/check/ holds a run (results per corner, with the corner lines every
+# bench writes), a not-yet-met list and the exit code the checker must give:
+# 0 lists agree, 1 a miss not listed / a listed row now met / a bench at another
+# corner, 2 a list row that may not stand there. The toy spec is
+# tests/cases/check/spec.tcl. Needs the kit's corner libraries.
 set root [file normalize [file join [file dirname [info script]] ..]]
+source $root/scripts/kitcorner.tcl
+if {![file isdirectory [kit_models_dir]]} { puts "nokit: [kit_models_dir] not found"; exit 2 }
 set cases [file join $root tests cases check]
 set tclsh [info nameofexecutable]
 set bad 0
@@ -9,8 +14,8 @@ foreach dir [lsort [glob -type d $cases/*]] {
     set f [open $dir/expect]; set want [string trim [read $f]]; close $f
     set rc [catch {exec $tclsh $root/scripts/check.tcl -spec $cases/spec.tcl -run $dir/run \
                    -notmet $dir/notmet.txt} out]
-    set got [expr {$rc ? 1 : 0}]
-    set ok [expr {$got == $want}]
+    set got [expr {$rc ? [lindex $::errorCode 2] : 0}]
+    set ok [expr {$got eq $want}]
     puts "[expr {$ok ? {ok  } : {BAD }}] [file tail $dir]: checker exit $got, expected $want"
     if {!$ok} { incr bad; puts $out }
 }

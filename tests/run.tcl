@@ -17,9 +17,11 @@ set obuf "make -C blocks/obuf"
 
 # name  command  [text the output must hold]
 set tests [list \
-    nokit_guard   "sh -c '$obuf sim PDK_ROOT=/nonexistent; test \$? -ne 0'" "nokit" \
+    nokit         "$tclsh tests/nokit.tcl" "" \
     lint          "$obuf lint"  "" \
+    gate_cases    "$tclsh tests/gate_cases.tcl" "" \
     checker_cases "$tclsh tests/check_cases.tcl" "" \
+    limit_cases   "$tclsh tests/limit_cases.tcl" "" \
     sim           "$obuf sim"   "" \
     hand          "$obuf hand"  "predicted" \
     layout        "$obuf layout" "" \
@@ -28,10 +30,14 @@ set tests [list \
     pex           "$obuf pex"   "" \
     postsim       "$obuf postsim" "" \
     check         "$obuf check" "check PASS" \
+    xcheck        "$obuf xcheck" "xcheck PASS" \
+    brief         "$tclsh tests/brief.tcl" "" \
     fault_drc_spacing     "$obuf fault_drc_spacing"     "caught" \
     fault_lvs_miller_open "$obuf fault_lvs_miller_open" "caught" \
     fault_spec_cc         "$obuf fault_spec_cc"         "caught" \
 ]
+# tests that need no kit (the others fail with "nokit" when it is missing)
+set kitfree {nokit lint gate_cases}
 
 set only $argv
 set passed 0
@@ -42,7 +48,7 @@ foreach {name cmd expect} $tests {
     if {[llength $only] && $name ni $only} continue
     set start [clock seconds]
     set log [file join $logs $name.log]
-    if {![file isdirectory $kit] && $name ne "nokit_guard" && $name ne "checker_cases"} {
+    if {![file isdirectory $kit] && $name ni $kitfree} {
         # no kit: every kit test fails and says why, never a silent pass
         puts "FAIL $name: nokit ($kit not found)"
         incr failed
@@ -64,18 +70,19 @@ foreach {name cmd expect} $tests {
     }
     # the fault lines and sign-off summaries are worth reading in the CI log
     foreach line [split $out \n] {
-        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,)} $line]} {
+        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|brief:|xcheck:|gds_bbox:)} $line]} {
             puts "    $line"
         }
     }
 }
 
-# the spec table and the not-yet-met list, as the last check wrote them
-set report [file join $root runs obuf report.md]
-if {[file exists $report]} {
-    set f [open $report]; puts "\n[read $f]"; close $f
-} else {
-    puts "\nno spec table: the check did not run"
+# the spec table, the cross-checks and the not-yet-met list, as the last run wrote them
+foreach {report what} {runs/obuf/report.md "spec table" runs/obuf/xcheck.md "cross-check table"} {
+    if {[file exists $report]} {
+        set f [open $report]; puts "\n[read $f]"; close $f
+    } else {
+        puts "\nno $what: the step did not run"
+    }
 }
 set f [open [file join $root spec not-yet-met.txt]]
 puts "Committed not-yet-met list (spec/not-yet-met.txt):"

@@ -5,17 +5,20 @@ BLOCK   := $(CURDIR)
 RUN     := $(RUNS)/$(CELL)
 CORNERS ?= tt ss ff
 BENCHES ?= op loop swing thd psrr cmrr noise mc
+# second methods for every figure (xcheck.tcl pairs them); schematic view only
+XBENCHES ?= ol iqtran swingcl thdfft pelgrom noisesum
 
 .DEFAULT_GOAL := help
-.PHONY: help hand lint sim layout drc lvs pex postsim check faults fault_spec_cc signoff clean
+.PHONY: help hand lint sim layout drc lvs pex postsim check xcheck faults fault_spec_cc signoff clean
 
 help: ## list the targets
 	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
 
-sim: ## pre-layout benches at CORNERS (default: tt ss ff)
+sim: ## pre-layout benches and their second methods at CORNERS (default: tt ss ff)
 	$(need_kit)
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view sch \
-	  -netlist $(BLOCK)/netlist/$(CELL).spice -corners "$(CORNERS)" -benches "$(BENCHES)" -out $(RUN)/sim
+	  -netlist $(BLOCK)/netlist/$(CELL).spice -corners "$(CORNERS)" -benches "$(BENCHES) $(XBENCHES)" \
+	  -out $(RUN)/sim
 
 postsim: pex ## the same benches on the extracted views (c and rc)
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view c \
@@ -24,14 +27,20 @@ postsim: pex ## the same benches on the extracted views (c and rc)
 	  -netlist $(RUN)/pex/$(CELL)_rc.spice -corners "$(CORNERS)" -benches "$(BENCHES)" -out $(RUN)/sim
 
 check: ## compare every result with the spec table; print the not-yet-met list
+	$(need_kit)
 	$(TCLSH) $(TOP)/scripts/check.tcl -spec $(BLOCK)/spec.tcl -cell $(CELL) -run $(RUN) \
 	  -notmet $(TOP)/spec/not-yet-met.txt -corners "$(CORNERS)" -report $(RUN)/report.md
+
+xcheck: ## every figure against its second method (xcheck.tcl): runs/obuf/xcheck.md
+	$(need_kit)
+	$(TCLSH) $(TOP)/scripts/xcheck.tcl -pairs $(BLOCK)/xcheck.tcl -run $(RUN) -corners "$(CORNERS)" \
+	  -report $(RUN)/xcheck.md
 
 hand: ## hand analysis from the netlist sizes, beside the typical simulation
 	$(TCLSH) $(BLOCK)/hand.tcl -netlist $(BLOCK)/netlist/$(CELL).spice -results $(RUN)/sim/sch/tt/results.txt
 
 lint: ## the netlist holds kit devices only (no ideal source, switch, E/G, behavioural R)
-	$(TCLSH) $(TOP)/scripts/lint_netlist.tcl $(BLOCK)/netlist/$(CELL).spice
+	$(TCLSH) $(TOP)/scripts/lint_netlist.tcl $(BLOCK)/netlist/$(CELL).spice $(CELL)
 
 include $(TOP)/mk/layout.mk
 
@@ -42,7 +51,7 @@ fault_spec_cc: ## planted fault: Miller cap width cut 4x in the netlist; the spe
 
 faults: fault_drc_spacing fault_lvs_miller_open fault_spec_cc ## all planted faults; each must be caught
 
-signoff: sim drc lvs postsim check ## main job: sim, DRC, LVS, extraction, post-layout sim, check
+signoff: sim drc lvs postsim check xcheck ## main job: sim, DRC, LVS, extraction, post-layout sim, check, cross-checks
 
 clean: ## remove this block's run folder
 	rm -rf $(RUN)

@@ -35,5 +35,5 @@ set rows {
     {noise     stretch noise.en_nv         max 100   -    nV/rtHz "input-referred at 1 kHz, unity gain"}
     {area      stretch layout.area_um2     max 40000 -    um2     "bounding box of the layout"}
     {drc       binding drc.drc_errors      max 0     0    errors  "kit KLayout deck, full, --no_density (block is not a finished tile)"}
-    {lvs       binding lvs.lvs_match       min 1     1    match   "kit KLayout deck against CDL from the netlist; device counts equal and non-zero"}
+    {lvs       binding lvs.lvs_pass        min 1     1    match   "kit KLayout deck against CDL from the netlist: match, no warnings, device counts equal and non-zero"}
 }

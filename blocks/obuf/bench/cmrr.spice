@@ -3,6 +3,7 @@
 * = 1/CMRR. Load 2 kOhm || 20 pF.
 .include corner.inc
 .include dut.inc
+.include meta.inc
 VDD vdd 0 {vdd}
 VMID mid 0 {vdd/2}
 VIN in0 0 {vdd/2}
@@ -17,5 +18,6 @@ ac dec 10 10 100k
 let rej = -db(v(out))
 meas ac cmrr_db find rej at=1k
 echo "cmrr_db $&cmrr_db" > results.txt
+.include meta.ctl
 .endc
 .end

@@ -4,6 +4,7 @@
 * Load 20 pF || 2 kOhm to mid-supply.
 .include corner.inc
 .include dut.inc
+.include meta.inc
 VDD vdd 0 {vdd}
 VMID mid 0 {vdd/2}
 VIN inp 0 {vdd/2}
@@ -33,5 +34,6 @@ let pm_deg = 180 + ph_ugf
 echo "dc_gain_db $&dc_gain_db" > results.txt
 echo "gbw_mhz $&gbw_mhz" >> results.txt
 echo "pm_deg $&pm_deg" >> results.txt
+.include meta.ctl
 .endc
 .end

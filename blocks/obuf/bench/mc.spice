@@ -2,6 +2,7 @@
 * sections), fixed seed, a fixed count of draws; reports mean and sigma.
 .include corner_mm.inc
 .include dut.inc
+.include meta.inc
 VDD vdd 0 {vdd}
 VMID mid 0 {vdd/2}
 VIN inp 0 {vdd/2}
@@ -26,5 +27,6 @@ let vos_sigma = stddev(vos)
 echo "vos_mean_mv $&vos_mean" > results.txt
 echo "vos_sigma_mv $&vos_sigma" >> results.txt
 echo "mc_runs $&n" >> results.txt
+.include meta.ctl
 .endc
 .end

@@ -2,6 +2,7 @@
 * +-100 mV about mid-supply. Reported as headroom to each rail (mV).
 .include corner.inc
 .include dut.inc
+.include meta.inc
 VDD vdd 0 {vdd}
 VMID mid 0 {vdd/2}
 VINN inn 0 {vdd/2}
@@ -24,5 +25,6 @@ end
 echo "swing_hi_mv $&hi_mv" > results.txt
 echo "swing_lo_mv $&lo_mv" >> results.txt
 echo "swing_mv $&swing_mv" >> results.txt
+.include meta.ctl
 .endc
 .end

@@ -4,6 +4,7 @@
 * bins (k = 2 .. 10 times the fundamental); no window is needed.
 .include corner.inc
 .include dut.inc
+.include meta.inc
 .param fin=1k ain=1.25
 VDD vdd 0 {vdd}
 VMID mid 0 {vdd/2}
@@ -39,5 +40,15 @@ let thd_db = 20*log10(sqrt(hsum)/h[1])
 let out_vpp = 2*h[1]
 echo "thd_db $&thd_db" > results.txt
 echo "out_vpp $&out_vpp" >> results.txt
+* the stimulus it actually ran at, read off the input in the transient plot:
+* the period between falling mid-level crossings (1.5 and 2.5 ms), peak to peak
+setplot tran1
+let vin_pp = maximum(v(inp)) - minimum(v(inp))
+let vin_mid = (maximum(v(inp)) + minimum(v(inp)))/2
+meas tran tper trig v(inp) val=$&vin_mid fall=1 targ v(inp) val=$&vin_mid fall=2
+let fin_hz = 1/tper
+echo "fin_hz $&fin_hz" >> results.txt
+echo "vpp_in $&vin_pp" >> results.txt
+.include meta.ctl
 .endc
 .end

@@ -1,0 +1,103 @@
+# xcheck.tcl: every reported figure against its second, independent measurement.
+# Parses and compares only; the benches measured both.
+#
+#   tclsh xcheck.tcl -pairs blocks/X/xcheck.tcl -run runs/X [-corners "tt ss ff"]
+#                    [-views "sch"] [-kitmodels DIR] [-verdicts FILE] [-report FILE]
+#
+# The pairs file sets `xviews` (views both methods run on) and `pairs`, rows of
+#   {id primary secondary abs|rel tolerance "why this tolerance"}
+# abs: |secondary - primary| <= tolerance; rel: <= tolerance x |primary|.
+# Every pair is compared in every view and corner asked for (layout pairs once);
+# a missing or failed side, or a bench at the wrong corner, is a disagreement.
+# Exit 0 when every pair agrees everywhere, 1 otherwise, 2 on bad input.
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. spec corners.tcl]
+source [file join $here kitcorner.tcl]
+source [file join $here results.tcl]
+
+array set opt [list -corners "" -views "" -verdicts "" -report "" -kitmodels [kit_models_dir]]
+foreach {k v} $argv { set opt($k) $v }
+foreach k {-pairs -run} { if {![info exists opt($k)]} { puts stderr "xcheck: missing $k"; exit 2 } }
+source $opt(-pairs)
+set cell [file tail [file normalize $opt(-run)]]
+set want_views   [expr {$opt(-views)   eq "" ? $xviews : $opt(-views)}]
+set want_corners [expr {$opt(-corners) eq "" ? [dict keys $corners] : $opt(-corners)}]
+if {$opt(-kitmodels) eq "" || ![file isdirectory $opt(-kitmodels)]} {
+    puts "nokit: no kit corner libraries at '$opt(-kitmodels)' to hold the runs' corners against"
+    exit 2
+}
+
+set cols {}
+set bad {}
+foreach v $want_views {
+    foreach c $want_corners {
+        set d [read_kv [file join $opt(-run) sim $v $c results.txt]]
+        lassign [hold_corner $d $opt(-kitmodels) [dict get $corners $c] $v/$c] d why
+        lappend bad {*}$why
+        set res($v/$c) $d
+        lappend cols $v/$c
+    }
+}
+
+proc fmt {x} {
+    if {![string is double -strict $x]} { return $x }
+    return [format %.4g $x]
+}
+set out {}
+lappend out "## $cell: cross-checks (each figure by a second method)"
+lappend out ""
+lappend out "| figure | primary | second method | tolerance | [join $cols { | }] | layout | verdict |"
+lappend out "|[string repeat ---| [expr {6 + [llength $cols]}]]"
+set verdicts {}
+set ncmp 0
+foreach p $pairs {
+    lassign $p id prim sec kind tol why
+    set step [lindex [split $prim .] 0]
+    if {[dict exists $stepfile $step]} {
+        set sources {}
+        foreach s [list $prim $sec] {
+            lassign [split $s .] st key
+            set d [read_kv [file join $opt(-run) [dict get $stepfile $st]]]
+            set x [expr {[dict exists $d $key] ? [lindex [dict get $d $key] 0] : "-"}]
+            lappend sources [expr {[string is double -strict $x] ? $x : "FAILED"}]
+        }
+        set cells [list [list layout {*}$sources]]
+    } else {
+        set cells {}
+        foreach col $cols {
+            lappend cells [list $col [result_value $res($col) $prim] [result_value $res($col) $sec]]
+        }
+    }
+    set verdict agree
+    set shown [dict create]
+    foreach c $cells {
+        lassign $c label a b
+        incr ncmp
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            set verdict disagree
+            dict set shown $label "$a / $b"
+            continue
+        }
+        set lim [expr {$kind eq "rel" ? $tol * abs($a) : $tol}]
+        set ok [expr {abs($b - $a) <= $lim}]
+        if {!$ok} { set verdict disagree }
+        dict set shown $label "[fmt $a] / [fmt $b][expr {$ok ? {} : { !}}]"
+    }
+    if {$verdict ne "agree"} { lappend bad "$id: $prim and $sec disagree beyond $kind $tol" }
+    set line "| $id | $prim | $sec | $kind $tol |"
+    foreach l [concat $cols layout] { append line " [expr {[dict exists $shown $l] ? [dict get $shown $l] : {}}] |" }
+    append line " $verdict |"
+    lappend out $line
+    lappend verdicts "$id $verdict"
+}
+lappend out ""
+lappend out "Tolerances and why:"
+foreach p $pairs { lappend out "- [lindex $p 0] ([lindex $p 3] [lindex $p 4]): [lindex $p 5]" }
+lappend out ""
+lappend out "xcheck: [llength $pairs] pairs, $ncmp comparisons, views {$want_views}, corners {$want_corners}"
+foreach b $bad { lappend out "xcheck FAIL: $b" }
+if {![llength $bad]} { lappend out "xcheck PASS: every figure agrees with its second method" }
+puts [join $out \n]
+if {$opt(-verdicts) ne ""} { set f [open $opt(-verdicts) w]; puts $f [join $verdicts \n]; close $f }
+if {$opt(-report) ne ""} { set f [open $opt(-report) w]; puts $f [join $out \n]; close $f }
+exit [expr {[llength $bad] ? 1 : 0}]

@@ -1,0 +1,6 @@
+* lint case: the same element (H) in a bench, outside the block: lint must pass
+.subckt blk a b
+XM1 x a b b sg13_hv_nmos w=1u l=1u ng=1 m=1
+.ends blk
+H1 x 0 V1 1k
+X1 a b blk

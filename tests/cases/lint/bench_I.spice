@@ -1,0 +1,6 @@
+* lint case: the same element (I) in a bench, outside the block: lint must pass
+.subckt blk a b
+XM1 x a b b sg13_hv_nmos w=1u l=1u ng=1 m=1
+.ends blk
+I1 x 0 10u
+X1 a b blk

@@ -1,0 +1,3 @@
+* CDL case
+.SUBCKT toy VDD VSS IN OUT
+.ENDS toy

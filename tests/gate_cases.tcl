@@ -1,0 +1,79 @@
+# gate_cases.tcl: the sign-off gates that read tool output, on committed cases
+# just inside and just past their limits. No kit needed: the cases are files.
+#   lint: tests/cases/lint/in_*.spice must fail (a forbidden element inside the
+#         block), bench_*.spice must pass (the same element in a bench);
+#   drc:  tests/cases/drc/*.xml through scripts/drc_report.tcl (expect.txt);
+#   lvs:  tests/cases/lvs/<case>/ through scripts/lvs_report.tcl (expect.txt).
+# Generated-suffix files (.lyrdb, .log, extracted .cir) are not committed, so
+# each case is copied under those names into runs/tests/gates/ first.
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set tclsh [info nameofexecutable]
+set work [file join $root runs tests gates]
+file delete -force $work
+file mkdir $work
+set bad 0
+set n 0
+
+proc run {args} {
+    set rc [catch {exec {*}$args} out]
+    return [list [expr {$rc ? [lindex $::errorCode 2] : 0}] $out]
+}
+proc verdict {name got want {detail ""}} {
+    global bad n
+    incr n
+    if {$got ne $want} {
+        puts "BAD  $name: exit $got, want $want $detail"
+        incr bad
+    }
+}
+proc expects {file} {
+    set d [dict create]
+    set f [open $file]
+    foreach l [split [read $f] \n] {
+        if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+        dict set d [lindex $l 0] [lrange $l 1 end]
+    }
+    close $f
+    return $d
+}
+
+# lint
+foreach fn [lsort [glob tests/cases/lint/*.spice]] {
+    set name [file rootname [file tail $fn]]
+    set want [string match in_* $name]
+    lassign [run $tclsh scripts/lint_netlist.tcl $fn blk] got out
+    verdict lint/$name [expr {$got ? 1 : 0}] $want "\n    $out"
+}
+
+# drc
+dict for {name e} [expects tests/cases/drc/expect.txt] {
+    lassign $e want count
+    set dir [file join $work drc $name]
+    file mkdir $dir
+    if {[file exists tests/cases/drc/$name.xml]} { file copy tests/cases/drc/$name.xml $dir/$name.lyrdb }
+    lassign [run $tclsh scripts/drc_report.tcl $dir $dir/drc.txt] got out
+    verdict drc/$name $got $want
+    if {$count ne "-"} {
+        set f [open $dir/drc.txt]; set t [read $f]; close $f
+        if {![regexp -line {^drc_errors (\d+)$} $t -> c] || $c != $count} {
+            puts "BAD  drc/$name: drc_errors [expr {[info exists c] ? $c : {none}}], want $count"
+            incr bad
+        }
+    }
+}
+
+# lvs
+dict for {name e} [expects tests/cases/lvs/expect.txt] {
+    set want [lindex $e 0]
+    set src tests/cases/lvs/$name
+    set dir [file join $work lvs $name]
+    file mkdir $dir
+    foreach {from to} {klayout.log.txt toy.log extracted.cir.txt toy_extracted.cir schematic.cdl toy.cdl} {
+        if {[file exists $src/$from]} { file copy $src/$from $dir/$to }
+    }
+    lassign [run $tclsh scripts/lvs_report.tcl $dir toy $dir/toy.cdl $dir/lvs.txt] got out
+    verdict lvs/$name $got $want "\n    $out"
+}
+puts "gate cases: $n run (lint, drc, lvs), $bad bad"
+exit [expr {$bad ? 1 : 0}]

@@ -1,0 +1,151 @@
+# limit_cases.tcl: every gate of every block's tables bites exactly at its limit.
+#  1. scripts/limit_cases.tcl, run now, writes the same cases as are committed in
+#     tests/cases/limits/<block>/ (a new or changed row cannot go untested);
+#  2. each committed case is built into a result tree in runs/tests/limits/ and
+#     handed to its gate (scripts/check.tcl or scripts/xcheck.tcl), whose exit
+#     code, verdict and worst value must be the case's.
+# Needs the kit: every bench's corner lines are held against its corner libraries.
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source scripts/kitcorner.tcl
+source scripts/results.tcl
+source spec/corners.tcl
+set tclsh [info nameofexecutable]
+set models [kit_models_dir]
+if {![file isdirectory $models]} { puts "nokit: $models not found"; exit 2 }
+set work [file join $root runs tests limits]
+file delete -force $work
+file mkdir $work
+
+proc slurp {fn} { set f [open $fn]; set t [read $f]; close $f; return $t }
+proc spit {fn text} { file mkdir [file dirname $fn]; set f [open $fn w]; puts -nonewline $f $text; close $f }
+
+# one result tree from a case: every source at its fill value, then the sets
+proc build {case dir block} {
+    global corners models stepfile
+    set specvars [interp create]
+    $specvars eval [list source blocks/$block/spec.tcl]
+    $specvars eval [list source blocks/$block/xcheck.tcl]
+    set rows [$specvars eval {set rows}]
+    set spec_views [$specvars eval {set views}]
+    set pairs [$specvars eval {set pairs}]
+    set xviews [$specvars eval {set xviews}]
+    interp delete $specvars
+    set gate ""; set fillv {}; set sets {}
+    foreach line [split [slurp $case] \n] {
+        switch -- [lindex $line 0] {
+            gate { set gate [lindex $line 1] }
+            set  { lappend sets [lrange $line 1 3] }
+        }
+    }
+    # fill: spec rows at their limits, pair sides at 100
+    set fill [dict create]
+    if {$gate eq "spec"} {
+        set views $spec_views
+        foreach r $rows { if {[lindex $r 2] ne "-"} { dict set fill [lindex $r 2] [lindex $r 4] } }
+    } else {
+        set views $xviews
+        foreach p $pairs { dict set fill [lindex $p 1] 100; dict set fill [lindex $p 2] 100 }
+    }
+    set layout [dict create]
+    foreach v $views {
+        foreach c [dict keys $corners] {
+            set vals $fill
+            foreach s $sets {
+                lassign $s src cell val
+                if {$cell eq "*" || $cell eq "$v/$c"} { dict set vals $src $val }
+            }
+            set lines {}
+            set benches {}
+            dict for {src val} $vals {
+                set step [lindex [split $src .] 0]
+                if {[dict exists $::stepfile $step]} { dict set layout $src $val; continue }
+                lappend lines "$src $val"
+                if {$step ni $benches} { lappend benches $step }
+            }
+            set meta [kit_expected_meta $models [dict get $corners $c]]
+            foreach b $benches {
+                dict for {k x} $meta { lappend lines "$b.$k $x" }
+                lappend lines "$b.status ok"
+            }
+            spit [file join $dir sim $v $c results.txt] "[join $lines \n]\n"
+        }
+    }
+    foreach s $sets {
+        lassign $s src cell val
+        if {$cell in {* layout} && [dict exists $layout $src]} { dict set layout $src $val }
+    }
+    dict for {src val} $layout {
+        lassign [split $src .] step key
+        set fn [file join $dir [dict get $::stepfile $step]]
+        set old [expr {[file exists $fn] ? [slurp $fn] : ""}]
+        spit $fn "$old$key $val\n"
+    }
+    spit [file join $dir notmet.txt] "# empty list\n"
+    return $gate
+}
+
+set bad 0
+set ncase 0
+foreach specfile [lsort [glob blocks/*/spec.tcl]] {
+    set block [file tail [file dirname $specfile]]
+    set committed [file join tests cases limits $block]
+    # 1. the committed cases are what the script writes now
+    set gen [file join $work gen $block]
+    set xc [expr {[file exists blocks/$block/xcheck.tcl] ? "-xcheck blocks/$block/xcheck.tcl" : ""}]
+    exec $tclsh scripts/limit_cases.tcl -spec $specfile {*}$xc -out $gen
+    set want [lsort [lmap f [glob -nocomplain -directory $gen *.case] {file tail $f}]]
+    set have [lsort [lmap f [glob -nocomplain -directory $committed *.case] {file tail $f}]]
+    if {$want ne $have} {
+        puts "BAD  $block: committed cases differ from the generator's (regenerate: tclsh scripts/limit_cases.tcl -spec $specfile $xc -out $committed)"
+        incr bad
+    } else {
+        foreach c $want {
+            if {[slurp $gen/$c] ne [slurp $committed/$c]} { puts "BAD  $block/$c differs from the generator's"; incr bad }
+        }
+    }
+    # 2. each committed case through its gate
+    foreach case [lsort [glob -nocomplain -directory $committed *.case]] {
+        set name [file rootname [file tail $case]]
+        set dir [file join $work $block $name]
+        set gate [build $case $dir $block]
+        set vf [file join $dir verdicts.txt]
+        if {$gate eq "spec"} {
+            set rc [catch {exec $tclsh scripts/check.tcl -spec $specfile -run $dir -notmet $dir/notmet.txt \
+                               -verdicts $vf -kitmodels $models} out]
+        } else {
+            set rc [catch {exec $tclsh scripts/xcheck.tcl -pairs blocks/$block/xcheck.tcl -run $dir \
+                               -verdicts $vf -kitmodels $models} out]
+        }
+        set got_exit [expr {$rc ? [lindex $::errorCode 2] : 0}]
+        if {$got_exit eq ""} { set got_exit 1 }
+        set got [dict create]
+        if {[file exists $vf]} {
+            foreach l [split [slurp $vf] \n] {
+                if {$l eq ""} continue
+                set id [lindex [split [lindex $l 0] .] end]
+                dict set got $id [lrange $l 1 end]
+            }
+        }
+        set why {}
+        foreach l [split [slurp $case] \n] {
+            if {[lindex $l 0] ne "expect"} continue
+            lassign $l - what a b
+            switch -- $what {
+                exit    { if {$got_exit != $a} { lappend why "exit $got_exit, want $a" } }
+                verdict { set g [expr {[dict exists $got $a] ? [lindex [dict get $got $a] 0] : "none"}]
+                          if {$g ne $b} { lappend why "$a verdict $g, want $b" } }
+                worst   { set g [expr {[dict exists $got $a] ? [lindex [dict get $got $a] 1] : ""}]
+                          if {![string is double -strict $g] || abs($g - $b) > 1e-9 * max(1.0, abs($b))} {
+                              lappend why "$a worst '$g', want $b" } }
+            }
+        }
+        incr ncase
+        if {[llength $why]} {
+            puts "BAD  $block/$name ($gate): [join $why {; }]"
+            incr bad
+        }
+    }
+}
+puts "limit cases: $ncase run, $bad bad"
+exit [expr {$bad ? 1 : 0}]

@@ -25,9 +25,11 @@ for: see the not-yet-met rows below.
 
 ```
 netlist/obuf.spice   hand-written netlist (the one source; CDL for LVS is made from it)
-bench/*.spice        ngspice benches: op loop swing thd psrr cmrr noise mc
+bench/*.spice        ngspice benches: op loop swing thd psrr cmrr noise mc, and the second
+                     methods ol iqtran swingcl thdfft pelgrom noisesum
 layout/obuf.tcl      Magic layout script (kit generators, procs, generated pin labels)
 spec.tcl             the spec table (data)
+xcheck.tcl           each figure paired with its second method, tolerance and why (data)
 hand.tcl             hand analysis from the netlist sizes, beside the simulation
 Makefile             make help
 ```
@@ -43,6 +45,7 @@ make -C blocks/obuf lvs          # kit KLayout LVS vs CDL from the netlist, devi
 make -C blocks/obuf pex          # Magic extraction: obuf_c.spice, obuf_rc.spice (flat R+C)
 make -C blocks/obuf postsim      # the benches on both extracted views
 make -C blocks/obuf check        # spec table, not-yet-met list: runs/obuf/report.md
+make -C blocks/obuf xcheck       # each figure against its second method: runs/obuf/xcheck.md
 make -C blocks/obuf faults       # planted faults, each must be caught
 make -C blocks/obuf signoff CORNERS=tt
 ```
@@ -64,7 +67,56 @@ Views: sch = hand-written netlist, c = Magic C extraction, rc = Magic R+C extrac
 - mc: input offset under the kit's local mismatch sections, 30 draws, seed 12.
 
 A run whose operating point fell back to "Transient op" (or failed in any other
-way) is a failed run and a miss, never a number.
+way) is a failed run and a miss, never a number. Every bench includes
+`spec/meta.inc` and ends with `spec/meta.ctl`: it writes the temperature the
+simulator used (a tc1 resistor), the supply it measured, and parameters that
+only the loaded MOS, RES and CAP sections define; the checker holds them
+against `spec/corners.tcl` and the kit's corner libraries, so a bench at
+another corner is a failed run. The THD bench also writes the frequency and
+amplitude it read off its own input (`tests/brief.tcl` holds them to the
+brief's 1 kHz and 2.5 Vpp).
+
+## Second methods (cross-checks)
+
+Each figure of the spec table is measured again by an independent method on
+the schematic view at every corner CI runs, and `make xcheck` fails when a pair
+disagrees beyond its tolerance (tolerances and reasons in `xcheck.tcl`, each well
+under a factor of 2):
+
+| figure | primary | second method | tolerance |
+|---|---|---|---|
+| Iq | op | iqtran: supply current averaged late in a transient from a 0 V start (uic, VDD ramp 10 us) | 2 % |
+| DC gain, GBW, PM | loop: double injection | ol: open loop, loop closed for DC only (1 GH / 1 F) | 0.5 dB, 5 %, 2 deg |
+| PSRR, CMRR | closed loop | ol: ratio of open-loop gains A_dm/A_vdd, A_dm/A_cm at 1 kHz | 1 dB |
+| swing high, low | open loop, 100 mV overdrive | swingcl: closed-loop inverting gain of 10 driven past both rails, INP at mid | 10 mV |
+| THD | DFT bins, 2 periods | thdfft: ngspice fft, 4 periods, another step | 1 dB |
+| offset sigma | 30-draw MC | pelgrom: kit mismatch coefficients (read from the kit's file) and the op's gm | 25 % |
+| noise at 1 kHz | .noise | noisesum: pair and load devices simulated alone at their bias, summed by hand | 10 % |
+| area | Magic's box | the GDS stream read by `scripts/gds_bbox.tcl` | 2 % |
+
+From the last run (tt / ss / ff, primary vs second): Iq 193.3/201.5/205.9 uA
+both; DC gain 45.6/43.5/47.2 dB both; GBW 10.66/7.97/14.12 vs
+10.68/7.98/14.15 MHz; PM 67.5/71.2/63.6 vs 67.7/71.3/63.7 deg; swing high
+1393/1232/1528 vs 1394/1232/1528 mV; swing low 85.3/134.2/59.3 vs
+82.8/128.2/58.2 mV; THD -9.67/-9.85/-9.83 dB both; offset sigma
+3.31/3.32/3.28 vs 3.29/3.26/3.26 mV; PSRR 93.5/81.7/101.6 vs 93.4/81.6/101.6 dB;
+CMRR 83.9/77.3/86.6 vs 83.8/77.2/86.5 dB; noise 325.5/400.7/266.6 nV/rtHz both;
+area 2822 vs 2792 um^2 (Magic's box is 0.16 x 0.28 um larger than the drawn
+shapes). The THD pair agrees, but both measure hard clipping (the class-A
+output cannot source 2.5 Vpp into 2 kOhm): it confirms the clipping, not a
+distortion figure.
+
+## Runner speed
+
+`scripts/runbench.tcl` used to run its jobs nearly one after another: a run was
+launched as `sh -c "cd dir && exec ngspice ... > log"`, so the pipe to the shell
+closed as soon as ngspice started, the runner saw EOF at once, and its
+(blocking) close then waited on that oldest run while the other slots sat idle.
+Now the shell keeps the pipe until ngspice exits and then reports, so EOF means
+"done". `make runner-speed` runs the same 42 runs (14 benches x 3 corners) with
+1 job and with nproc jobs in one invocation: on 2 cores (`taskset -c 0,1`)
+20.4 s and 10.7 s, a speed-up of 1.91, 0.96 x jobs (was 12.6 s against 11.4 s
+on 24 runs, 0.55 x jobs).
 
 ## Planted faults
 
