@@ -21,7 +21,7 @@ make test                          # all tests: three corners pre- and post-layo
 them (`tcl`, `make`, and the shell tools the Makefiles use) with `apt-get`, and
 checks the kit tools: ngspice 45, Magic 8.3, KLayout 0.30 with `$PYTHON_EXE`
 able to run the kit's `run_drc.py`, Netgen 1.5; a missing or other version is
-named and fails. `tcllib` is not installed: nothing here uses it. `.ci/run` is
+named and fails. `tcllib` is checked the same way (tclsh must find `struct::set`). `.ci/run` is
 set-up plus `make test`, run with a fresh empty `HOME`. `make -C blocks/<block> png`,
 which redraws the committed layout picture, also uses ImageMagick's `convert`;
 no test needs it. `make signoff` writes `runs/<block>/report.md` and
