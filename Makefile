@@ -1,24 +1,27 @@
 # Oprail: analog blocks on IHP SG13G2. `make help` lists the targets.
 include mk/env.mk
-BLOCKS := obuf
+# every block; `make signoff` runs each, tests/run.tcl holds this list to blocks/*
+BLOCKS := obuf ota2
 
 .DEFAULT_GOAL := help
 .PHONY: help signoff test runner-speed clean
 
 help: ## list the targets (each block has its own: make -C blocks/<block> help)
-	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
+	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-13s %s\n", $$1, $$2}'
 
-signoff: ## main job: every block at the typical corner: sim, DRC, LVS, extraction, post-layout sim, check
+signoff: ## main job: every block's signoff at the typical corner (sim, DRC, LVS, extraction, post-layout sim, check, cross-checks as it has them)
 	$(need_kit)
-	@for b in $(BLOCKS); do $(MAKE) -C blocks/$$b signoff CORNERS=tt || exit 1; done
-	@echo "signoff: reports in runs/<block>/report.md"
+	@# every block runs even when one fails, so one CI log shows them all
+	@fail=""; for b in $(BLOCKS); do $(MAKE) -C blocks/$$b signoff CORNERS=tt || fail="$$fail $$b"; done; \
+	  echo "signoff: $(BLOCKS): reports in runs/<block>/report.md and runs/<block>/xcheck.md"; \
+	  test -z "$$fail" || { echo "signoff: FAILED:$$fail"; exit 1; }
 
-test: ## all tests: three corners pre- and post-layout, DRC, LVS, planted faults, spec check
+test: ## all tests: every block's steps at every corner, pre- and post-layout; DRC, LVS, planted faults, spec check
 	$(TCLSH) tests/run.tcl
 
 runner-speed: ## benchmark (not a test): the same bench runs with 1 job and with nproc jobs, wall times
 	$(need_kit)
-	$(TCLSH) scripts/runner_speed.tcl -jobs $(NPROC)
+	$(TCLSH) scripts/runner_speed.tcl -jobs $(NPROC) -corners "tt ss_125_3v0 ff_m40_3v6"
 
 clean: ## remove every run folder
 	rm -rf $(RUNS)

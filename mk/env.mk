@@ -11,8 +11,13 @@ KIT   := $(PDK_ROOT)/$(PDK)
 RUNS  := $(TOP)/runs
 TCLSH ?= tclsh
 NPROC := $(shell nproc 2>/dev/null || echo 2)
+# ngspice runs at once (one thread each); a shared machine passes fewer (make JOBS=3)
+JOBS  ?= $(NPROC)
 
 # A missing kit is a failure that names itself, never a silent pass.
 define need_kit
 	@test -d $(KIT) || { echo "nokit: $(KIT) not found (set PDK_ROOT)"; exit 2; }
 endef
+
+# every corner of spec/corners.tcl (PVT); a block runs them all unless CORNERS is given
+ALLCORNERS := $(shell echo 'source $(TOP)/spec/corners.tcl; puts [dict keys $$corners]' | $(TCLSH))

@@ -2,8 +2,9 @@
 # DRC and LVS (the kit's KLayout decks), extraction (Magic), planted layout faults.
 # Included by a block Makefile after env.mk, with CELL, BLOCK and RUN set.
 # Inputs: $(BLOCK)/layout/$(CELL).tcl (layout script), $(BLOCK)/netlist/$(CELL).spice
-# (hand-written netlist).
-.PHONY: layout png drc lvs pex fault_drc_spacing fault_lvs_miller_open
+# (hand-written netlist), tests/cases/faults/$(CELL)/*.tcl (the planted layout
+# faults: each finds its place by the cell's own labels and instance names).
+.PHONY: layout png drc lvs pex
 
 LAY      := $(RUN)/layout
 GDS      := $(LAY)/$(CELL).gds
@@ -18,7 +19,7 @@ RUN_LVS  := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 NETGEN_SETUP := $(KIT)/libs.tech/netgen/ihp-sg13g2_setup.tcl
 # threads for KLayout DRC (run_drc.py's only thread switch is named density_thr)
 LAYOUT_JOBS ?= 2
-FAULTS   := $(TOP)/tests/cases/faults
+FAULTS   := $(TOP)/tests/cases/faults/$(CELL)
 S        := $(TOP)/scripts
 
 # Run-time copy of the kit's Magic tech with the cifout patched. Why: Magic's
@@ -88,33 +89,63 @@ pex: $(GDS) ## Magic extraction: runs/CELL/pex/CELL_c.spice (C) and CELL_rc.spic
 	$(TCLSH) $(S)/pex_pins.tcl $(CELL) $(NETLIST) c=$(RUN)/pex/$(CELL)_c.spice rc=$(RUN)/pex/$(CELL)_rc.spice
 
 # Planted faults: a scripted change to a copy of the layout in its own run
-# folder; the target passes only when the named check catches it.
+# folder (tests/cases/faults/$(CELL)/<name>.tcl); the target passes only when the
+# named check catches it. Each block's Makefile names its faults with these
+# macros: $(call fault_drc,NAME), $(call fault_lvs,NAME), $(call fault_width,NAME),
+# $(call fault_pex,NAME,ROW,BENCHES,CORNER).
+FDIR = $(RUN)/faults/$(1)
+
+# the changed layout: NAME/layout/CELL.gds, expect.txt; with a 2nd argument
+# "save", also the changed .mag files (for extraction)
 define fault_layout
 	$(need_kit)
-	rm -rf $(RUN)/faults/$(1) && mkdir -p $(RUN)/faults/$(1)/layout
-	cp $(LAY)/*.mag $(RUN)/faults/$(1)/layout/
-	cd $(RUN)/faults/$(1)/layout && CELL=$(CELL) FAULT_SRC=$(FAULTS)/$(1).tcl \
+	rm -rf $(FDIR) && mkdir -p $(FDIR)/layout
+	cp $(LAY)/*.mag $(FDIR)/layout/
+	cd $(FDIR)/layout && CELL=$(CELL) FAULT_SRC=$(FAULTS)/$(1).tcl FAULT_SAVE=$(2) \
 	  $(MAGICB) $(S)/mag_fault.tcl > fault.log 2>&1 || { tail -5 fault.log; exit 1; }
 endef
 
-fault_drc_spacing: $(GDS) ## planted fault: Metal3 piece below min spacing; KLayout DRC must catch it
-	$(call fault_layout,drc_spacing)
-	mkdir -p $(RUN)/faults/drc_spacing/drc
-	-$(PYTHON_EXE) $(RUN_DRC) --path=$(RUN)/faults/drc_spacing/layout/$(CELL).gds --topcell=$(CELL) \
-	  --run_dir=$(RUN)/faults/drc_spacing/drc --no_density --density_thr=$(LAYOUT_JOBS) \
-	  > $(RUN)/faults/drc_spacing/drc/run_drc.log 2>&1
-	-$(TCLSH) $(S)/drc_report.tcl $(RUN)/faults/drc_spacing/drc $(RUN)/faults/drc_spacing/drc/drc.txt > /dev/null
-	$(TCLSH) $(S)/fault_verdict.tcl drc_spacing drc $(RUN)/faults/drc_spacing/drc/drc.txt \
-	  $(RUN)/faults/drc_spacing/layout/expect.txt
+# KLayout DRC must name the rule in expect.txt
+define fault_drc
+	$(call fault_layout,$(1))
+	mkdir -p $(FDIR)/drc
+	-$(PYTHON_EXE) $(RUN_DRC) --path=$(FDIR)/layout/$(CELL).gds --topcell=$(CELL) \
+	  --run_dir=$(FDIR)/drc --no_density --density_thr=$(LAYOUT_JOBS) > $(FDIR)/drc/run_drc.log 2>&1
+	-$(TCLSH) $(S)/drc_report.tcl $(FDIR)/drc $(FDIR)/drc/drc.txt > /dev/null
+	$(TCLSH) $(S)/fault_verdict.tcl $(1) drc $(FDIR)/drc/drc.txt $(FDIR)/layout/expect.txt
+endef
 
-fault_lvs_miller_open: $(GDS) ## planted fault: Miller cap's wire cut; KLayout LVS must report a mismatch
-	$(call fault_layout,lvs_miller_open)
-	mkdir -p $(RUN)/faults/lvs_miller_open/lvs
-	$(TCLSH) $(S)/spice2cdl.tcl $(NETLIST) $(RUN)/faults/lvs_miller_open/lvs/$(CELL).cdl > /dev/null
-	$(PYTHON_EXE) $(RUN_LVS) --layout=$(RUN)/faults/lvs_miller_open/layout/$(CELL).gds \
-	  --netlist=$(RUN)/faults/lvs_miller_open/lvs/$(CELL).cdl --topcell=$(CELL) --run_mode=deep \
-	  --run_dir=$(RUN)/faults/lvs_miller_open/lvs > $(RUN)/faults/lvs_miller_open/lvs/run_lvs.log 2>&1 || true
-	-$(TCLSH) $(S)/lvs_report.tcl $(RUN)/faults/lvs_miller_open/lvs $(CELL) \
-	  $(RUN)/faults/lvs_miller_open/lvs/$(CELL).cdl $(RUN)/faults/lvs_miller_open/lvs/lvs.txt > /dev/null
-	$(TCLSH) $(S)/fault_verdict.tcl lvs_miller_open lvs $(RUN)/faults/lvs_miller_open/lvs/lvs.txt \
-	  $(RUN)/faults/lvs_miller_open/layout/expect.txt
+# KLayout LVS must report a mismatch with device counts still equal and non-zero;
+# expect.txt "parameter" asks for a device parameter (W, L) mismatch too
+define fault_lvs
+	$(call fault_layout,$(1))
+	mkdir -p $(FDIR)/lvs
+	$(TCLSH) $(S)/spice2cdl.tcl $(NETLIST) $(FDIR)/lvs/$(CELL).cdl > /dev/null
+	$(PYTHON_EXE) $(RUN_LVS) --layout=$(FDIR)/layout/$(CELL).gds --netlist=$(FDIR)/lvs/$(CELL).cdl \
+	  --topcell=$(CELL) --run_mode=deep --run_dir=$(FDIR)/lvs > $(FDIR)/lvs/run_lvs.log 2>&1 || true
+	-$(TCLSH) $(S)/lvs_report.tcl $(FDIR)/lvs $(CELL) $(FDIR)/lvs/$(CELL).cdl $(FDIR)/lvs/lvs.txt > /dev/null
+	$(TCLSH) $(S)/fault_verdict.tcl $(1) lvs $(FDIR)/lvs/lvs.txt $(FDIR)/layout/expect.txt
+endef
+
+# the metal-width check (scripts/metal_width.tcl) must fail and name expect.txt's text
+define fault_width
+	$(call fault_layout,$(1))
+	mkdir -p $(FDIR)/width
+	-$(TCLSH) $(S)/metal_width.tcl $(FDIR)/layout/$(CELL).gds $(CELL) $(FDIR)/width/width.txt \
+	  $(WIDTH_OPTS) > $(FDIR)/width/width.log 2>&1
+	$(TCLSH) $(S)/fault_verdict.tcl $(1) width $(FDIR)/width/width.txt $(FDIR)/layout/expect.txt
+endef
+
+# the changed layout extracted (C), BENCHES run on it at CORNER, and the spec
+# check must miss ROW on that view (the post-layout rows are held at view c)
+define fault_pex
+	$(call fault_layout,$(1),save)
+	mkdir -p $(FDIR)/pex
+	cp $(FDIR)/layout/*.mag $(FDIR)/pex/
+	cd $(FDIR)/pex && CELL=$(CELL) PEX=c $(MAGICB) $(S)/mag_pex.tcl > extract.log 2>&1
+	-$(TCLSH) $(S)/runbench.tcl -block $(BLOCK) -cell $(CELL) -view c -jobs $(JOBS) \
+	  -netlist $(FDIR)/pex/$(CELL)_c.spice -corners "$(4)" -benches "$(3)" -out $(FDIR)/sim > /dev/null
+	-$(TCLSH) $(S)/check.tcl -spec $(BLOCK)/spec.tcl -run $(FDIR) -notmet $(TOP)/spec/not-yet-met.txt \
+	  -views c -corners "$(4)" -verdicts $(FDIR)/verdicts.txt > $(FDIR)/check.txt
+	$(TCLSH) $(S)/fault_verdict.tcl $(1) spec $(FDIR)/verdicts.txt $(CELL).$(2)
+endef

@@ -3,7 +3,17 @@
 #
 #   tclsh check.tcl -spec blocks/X/spec.tcl -run runs/X -notmet spec/not-yet-met.txt
 #                   [-report runs/X/report.md] [-verdicts FILE] [-views "sch c rc"] [-corners "tt ss ff"]
-#                   [-kitmodels DIR]
+#                   [-kitmodels DIR] [-allcorners "..."]
+# -allcorners: the corners that make a run complete (default: every corner of
+# spec/corners.tcl; the checker's own tests hold a toy run to three).
+#
+# A row is {id class source cmp limit client unit cond ?opts?}; opts is a dict:
+#   views   the views the row is held at (default: the spec's `views`)
+#   corners the corners it is held at (default: every corner of spec/corners.tcl)
+#   reason  why the limit is what it is (tests/brief.tcl asks for it)
+# Every view and corner a row is held at (within -views/-corners) must hold a
+# measured value: a hole (a bench that did not run there) is a miss, never a
+# silent pass.
 #
 # Reads runs/X/sim/<view>/<corner>/results.txt ("bench.name value" lines and
 # "bench.status ok|failed ..."), runs/X/drc/drc.txt, runs/X/lvs/lvs.txt and
@@ -24,32 +34,46 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. spec corners.tcl]
 source [file join $here kitcorner.tcl]
 source [file join $here results.tcl]
-array set opt [list -report "" -verdicts "" -views "" -corners "" -kitmodels [kit_models_dir]]
+array set opt [list -report "" -verdicts "" -views "" -corners "" -allcorners "" -kitmodels [kit_models_dir]]
 foreach {k v} $argv { set opt($k) $v }
 foreach k {-spec -run -notmet} {
     if {![info exists opt($k)]} { puts stderr "check: missing $k"; exit 2 }
 }
 source $opt(-spec)
 set block $cell
-set allcorners [dict keys $corners]
+set allcorners [expr {$opt(-allcorners) eq "" ? [dict keys $corners] : $opt(-allcorners)}]
 set want_views   [expr {$opt(-views)   eq "" ? $views      : $opt(-views)}]
 set want_corners [expr {$opt(-corners) eq "" ? $allcorners : $opt(-corners)}]
 
-# columns: {label view corner}; layout rows use the single column "layout".
+# columns: {label view corner} of every results file there is; layout rows use
+# the single column "layout". A run is complete when nothing narrowed it.
 set cols {}
-set complete 1
 foreach v $want_views {
     foreach c $want_corners {
         set file [file join $opt(-run) sim $v $c results.txt]
         if {[file exists $file]} {
             lappend cols [list "$v/$c" $v $c]
             set res($v,$c) [read_kv $file]
-        } else {
-            set complete 0
         }
     }
 }
-if {$want_views ne $views || $want_corners ne $allcorners} { set complete 0 }
+set complete [expr {$want_views eq $views && $want_corners eq $allcorners}]
+# the views and corners a row is held at, within what was asked
+proc row_cells {row} {
+    global views allcorners want_views want_corners
+    set opts [lindex $row 8]
+    set rv [expr {[dict exists $opts views] ? [dict get $opts views] : $views}]
+    set rc [expr {[dict exists $opts corners] ? [dict get $opts corners] : $allcorners}]
+    foreach c $rc {
+        if {$c ni $allcorners} { puts "check ERROR: row [lindex $row 0] names corner $c, not in the corner table"; exit 2 }
+    }
+    set out {}
+    foreach v $want_views {
+        if {$v ni $rv} continue
+        foreach c $want_corners { if {$c in $rc} { lappend out [list $v $c] } }
+    }
+    return $out
+}
 
 # Each bench's meta lines against the corner it was filed under. A bench at the
 # wrong corner has its status replaced, so its figures become misses.
@@ -87,6 +111,8 @@ foreach row $rows {
     set cells {}
     set verdict met
     set worst ""
+    set at ""
+    set holes {}
     if {$source eq "-"} {
         set verdict "not measured"
     } else {
@@ -100,51 +126,71 @@ foreach row $rows {
                 set cells [list [list layout "-"]]
             }
         } else {
-            foreach col $cols {
-                lassign $col label v c
-                lappend cells [list $label [result_value $res($v,$c) $source]]
+            foreach vc [row_cells $row] {
+                lassign $vc v c
+                set x [expr {[info exists res($v,$c)] ? [result_value $res($v,$c) $source] : "-"}]
+                lappend cells [list $v/$c $x]
             }
         }
         set measured 0
         foreach c $cells {
             set x [lindex $c 1]
-            if {$x eq "-"} continue
+            if {$x eq "-"} { lappend holes [lindex $c 0]; continue }
             incr measured
-            if {$x in {FAILED CORNER}} { set verdict miss; set worst $x; continue }
+            if {$x in {FAILED CORNER}} { set verdict miss; set worst $x; set at [lindex $c 0]; continue }
             if {$worst ni {FAILED CORNER} && ($worst eq "" ||
-                ($cmp eq "min" && $x < $worst) || ($cmp eq "max" && $x > $worst))} { set worst $x }
+                ($cmp eq "min" && $x < $worst) || ($cmp eq "max" && $x > $worst))} { set worst $x; set at [lindex $c 0] }
             if {![passes $cmp $x $limit]} { set verdict miss }
         }
-        if {$measured == 0} { set verdict "not measured" }
+        if {$measured == 0} {
+            set verdict "not measured"
+        } elseif {[llength $holes]} {
+            # a view or corner the row is held at has no value: not a pass
+            set verdict "holes"
+        }
     }
     set margin ""
     if {[string is double -strict $worst]} {
         set margin [expr {$cmp eq "min" ? $worst - $limit : $limit - $worst}]
     }
-    lappend table [list $id $class $cmp $limit $client $unit $cells $worst $margin $verdict $cond]
+    set where [expr {[llength $cells] == 1 && [lindex $cells 0 0] eq "layout" ? "layout" : "[llength $cells] cells"}]
+    if {[llength $holes]} { append where ", no value at [join [lrange $holes 0 2] {, }][expr {[llength $holes] > 3 ? { ...} : {}}]" }
+    lappend table [list $id $class $cmp $limit $client $unit $cells $worst $margin $verdict $cond $at $where]
     if {$verdict ne "met"} {
         if {$class eq "binding"} { lappend misses "$block.$id" } else { lappend stretch_miss "$block.$id" }
     }
 }
 
 # ---- print ----
-set labels {}
-foreach col $cols { lappend labels [lindex $col 0] }
+# a summary (worst value and where) and, for each view, every row by corner
 set out {}
 lappend out "## $block: spec table"
 lappend out ""
-lappend out "| row | class | limit | client | [join $labels { | }] | layout | worst | margin | verdict |"
-lappend out "|[string repeat ---| [expr {8 + [llength $labels]}]]"
+lappend out "| row | class | limit | client | held at | worst | at | margin | verdict |"
+lappend out "|---|---|---|---|---|---|---|---|---|"
 foreach t $table {
-    lassign $t id class cmp limit client unit cells worst margin verdict
-    set byl [dict create]
-    foreach c $cells { dict set byl [lindex $c 0] [fmt [lindex $c 1]] }
-    set line "| $id | $class | [expr {$cmp eq {min} ? {>=} : {<=}}] $limit $unit | $client |"
-    foreach l [concat $labels layout] {
-        append line " [expr {[dict exists $byl $l] ? [dict get $byl $l] : {}}] |"
+    lassign $t id class cmp limit client unit cells worst margin verdict cond at where
+    lappend out "| $id | $class | [expr {$cmp eq {min} ? {>=} : {<=}}] $limit $unit | $client | $where | [fmt $worst] | $at | [fmt $margin] | $verdict |"
+}
+foreach v $want_views {
+    set vcorners {}
+    foreach col $cols { if {[lindex $col 1] eq $v} { lappend vcorners [lindex $col 2] } }
+    if {![llength $vcorners]} continue
+    lappend out ""
+    lappend out "View $v, by corner:"
+    lappend out ""
+    lappend out "| row | [join $vcorners { | }] |"
+    lappend out "|---|[string repeat ---| [llength $vcorners]]"
+    foreach t $table {
+        set byl [dict create]
+        foreach c [lindex $t 6] { dict set byl [lindex $c 0] [fmt [lindex $c 1]] }
+        set line "| [lindex $t 0] |"
+        set any 0
+        foreach c $vcorners {
+            if {[dict exists $byl $v/$c]} { incr any; append line " [dict get $byl $v/$c] |" } else { append line " |" }
+        }
+        if {$any} { lappend out $line }
     }
-    append line " [fmt $worst] | [fmt $margin] | $verdict |"
-    lappend out $line
 }
 lappend out ""
 lappend out "Conditions:"

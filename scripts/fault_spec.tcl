@@ -1,11 +1,13 @@
 # fault_spec.tcl: planted netlist fault. Scales one parameter of one device in a
-# copy of the netlist (in a run folder), runs the named benches at the typical
-# corner and asks the spec checker for the verdict on one row.
-# Passes (exit 0) only when that row misses.
+# copy of the netlist (in a run folder), runs the named benches at the given
+# corners (default tt) and asks the spec checker for the verdict on one row.
+# Passes (exit 0) only when that row misses; with -side, only when that result
+# (one side of the row, e.g. swing.swing_hi_mv) is itself past the row's limit.
 #
 #   tclsh fault_spec.tcl -block DIR -cell NAME -device XCC -param w -scale 0.25 \
-#         -row pm -benches "op loop" -out DIR
+#         -row pm -benches "op loop" [-corners "tt"] [-side bench.result] -out DIR
 set here [file dirname [file normalize [info script]]]
+array set opt {-corners tt -side ""}
 foreach {k v} $argv { set opt($k) $v }
 set name "$opt(-device).$opt(-param)x$opt(-scale)"
 set out [file normalize $opt(-out)]
@@ -34,9 +36,9 @@ set f [open $out/$opt(-cell).spice w]; puts -nonewline $f [join $lines \n]; clos
 set tclsh [info nameofexecutable]
 # a run that fails outright is also a miss for the checker, so ignore the exit code
 catch {exec $tclsh $here/runbench.tcl -block $opt(-block) -cell $opt(-cell) -view sch \
-           -netlist $out/$opt(-cell).spice -corners tt -benches $opt(-benches) -out $out/sim >@ stdout}
+           -netlist $out/$opt(-cell).spice -corners $opt(-corners) -benches $opt(-benches) -out $out/sim >@ stdout}
 catch {exec $tclsh $here/check.tcl -spec [file join $opt(-block) spec.tcl] -run $out \
-           -notmet [file join $here .. spec not-yet-met.txt] -views sch -corners tt \
+           -notmet [file join $here .. spec not-yet-met.txt] -views sch -corners $opt(-corners) \
            -verdicts $out/verdicts.txt > $out/check.txt}
 set verdict none
 set f [open $out/verdicts.txt]
@@ -44,8 +46,22 @@ foreach line [split [read $f] \n] {
     if {[lindex $line 0] eq "$opt(-cell).$opt(-row)"} { set verdict [lindex $line 1] }
 }
 close $f
+set side ""
+if {$verdict eq "miss" && $opt(-side) ne ""} {
+    # the named side must be the one past the limit, at one of the corners run
+    source [file join $here results.tcl]
+    set i [interp create]; $i eval [list source [file join $opt(-block) spec.tcl]]
+    set row [lsearch -inline -index 0 [$i eval {set rows}] $opt(-row)]; interp delete $i
+    lassign [lrange $row 3 4] cmp limit
+    set past {}
+    foreach c $opt(-corners) {
+        set x [result_value [read_kv [file join $out sim sch $c results.txt]] $opt(-side)]
+        if {[string is double -strict $x] && ($cmp eq "max" ? $x > $limit : $x < $limit)} { lappend past "$c $x" }
+    }
+    if {![llength $past]} { set verdict "miss, but $opt(-side) is within $limit" } else { set side ", $opt(-side) [join $past {, }]" }
+}
 if {$verdict eq "miss"} {
-    puts "fault $name: caught (row $opt(-row) miss)"
+    puts "fault $name: caught (row $opt(-row) miss at $opt(-corners)$side)"
     exit 0
 }
 puts "fault $name: NOT caught (row $opt(-row) $verdict)"

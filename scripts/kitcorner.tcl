@@ -22,6 +22,8 @@ proc kit_models_dir {} {
 
 # .param values of one .LIB section (plain numbers or products of numbers)
 proc kit_section_params {file section} {
+    # cached: a run holds every view and corner against the same few sections
+    if {[info exists ::kit_section_cache([list $file $section])]} { return $::kit_section_cache([list $file $section]) }
     set f [open $file]; set text [read $f]; close $f
     set in 0
     set d [dict create]
@@ -34,6 +36,7 @@ proc kit_section_params {file section} {
         }
     }
     if {[dict size $d] == 0} { error "kitcorner: no section $section in $file" }
+    set ::kit_section_cache([list $file $section]) $d
     return $d
 }
 

@@ -10,6 +10,10 @@
 #                    other side: a min taken for a max (or the other way) reports a
 #                    wrong worst and is caught
 #   spec.<row>.one_view   the same in the last view at the first corner
+#   spec.<row>.hole       the row's bench missing at one corner it is held at
+#                    (not run there): binding exit 1, stretch exit 0
+# (one_corner, one_view and hole use the row's own views and corners; a row held
+# at one corner or one view has no such case)
 # A row with no source gets <row>.unmeasured (binding: exit 1, stretch: exit 0).
 # Cross-check pairs (scripts/xcheck.tcl is the gate), for each pair:
 #   xcheck.<pair>.{high,low}.{inside,past}  secondary at 0.999 and 1.001 times the tolerance
@@ -18,6 +22,7 @@
 # Every other cell of a case holds its limit (spec) or 100 for both sides (pairs).
 # A case file is plain lines, read by tests/limit_cases.tcl:
 #   gate spec|xcheck     fill             set <source> <cell|*> <value>
+#   drop <bench> <cell>  (the bench left out of that cell's results)
 #   expect exit <n>      expect verdict <row> <verdict>      expect worst <row> <value>
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. spec corners.tcl]
@@ -29,8 +34,8 @@ source $opt(-spec)
 file mkdir $opt(-out)
 foreach old [glob -nocomplain -directory $opt(-out) *.case] { file delete $old }
 set cornerlist [dict keys $corners]
-set one_corner "[lindex $views 0]/[lindex $cornerlist end]"
-set one_view   "[lindex $views end]/[lindex $cornerlist 0]"
+# the views and corners a row (or pair) is held at: its opts, else the defaults
+proc held {opts key default} { return [expr {[dict exists $opts $key] ? [dict get $opts $key] : $default}] }
 
 # a hair: one count for counted rows, else a thousandth of the limit
 proc hair {limit unit} {
@@ -68,15 +73,31 @@ foreach row $rows {
         "expect exit $fails" "expect verdict $id miss" "expect worst $id $past"]
     set step [lindex [split $source .] 0]
     if {[dict exists $stepfile $step]} continue
-    foreach {kind cellname} [list one_corner $one_corner one_view $one_view] {
+    set rv [held [lindex $row 8] views $views]
+    set rc [held [lindex $row 8] corners $cornerlist]
+    set kinds {}
+    if {[llength $rc] > 1} { lappend kinds one_corner "[lindex $rv 0]/[lindex $rc end]" }
+    if {[llength $rv] > 1} { lappend kinds one_view "[lindex $rv end]/[lindex $rc 0]" }
+    foreach {kind cellname} $kinds {
         write_case spec.$id.$kind [list $head "gate spec" fill "set $source * $far" "set $source $cellname $past" \
             "expect exit $fails" "expect verdict $id miss" "expect worst $id $past"]
+    }
+    if {[llength $rc] > 1 || [llength $rv] > 1} {
+        # the bench is dropped, so every binding row it feeds at that cell misses too
+        set hv [lindex $rv end]; set hc [lindex $rc end]
+        set hfails $fails
+        foreach o $rows {
+            lassign $o - oclass osource
+            if {$oclass ne "binding" || [lindex [split $osource .] 0] ne $step} continue
+            if {$hv in [held [lindex $o 8] views $views] && $hc in [held [lindex $o 8] corners $cornerlist]} { set hfails 1 }
+        }
+        write_case spec.$id.hole [list $head "gate spec" fill "drop $step $hv/$hc" \
+            "expect exit $hfails" "expect verdict $id holes"]
     }
 }
 
 if {$opt(-xcheck) ne ""} {
     source $opt(-xcheck)
-    set xone "[lindex $xviews 0]/[lindex $cornerlist end]"
     foreach p $pairs {
         lassign $p id prim sec kind tol
         set d [expr {$kind eq "rel" ? $tol * 100.0 : $tol}]
@@ -89,6 +110,9 @@ if {$opt(-xcheck) ne ""} {
             }
         }
         if {[dict exists $stepfile [lindex [split $prim .] 0]]} continue
+        set pc [held [lindex $p 6] corners $cornerlist]
+        if {[llength $pc] < 2} continue
+        set xone "[lindex $xviews 0]/[lindex $pc end]"
         write_case xcheck.$id.one_corner [list $head "gate xcheck" fill \
             "set $sec $xone [num [expr {100.0 + 1.001 * $d}]]" "expect exit 1" "expect verdict $id disagree"]
     }

@@ -5,6 +5,9 @@
 #   lvs_warnings N         warning lines in the deck's logs (property/parameter ones included)
 #   devices_layout N       element lines in the extracted layout netlist
 #   devices_schematic N    element lines in the CDL
+#   lvs_param_mismatch N   device pairs that the comparison matched by their nets
+#                          but flagged (status W in the lvsdb cross-reference:
+#                          a W or L that differs); a clean match has 0
 #   netgen_match 1|0       only when a netgen report is given (second opinion)
 #   lvs_pass 1|0
 # Pass needs: match, no warnings, equal non-zero device counts (the deck can
@@ -38,8 +41,18 @@ proc ndev {text} {
 set nl [ndev [slurp $ext]]
 set ns [ndev [slurp $cdl]]
 
-set ok [expr {$match && $warn == 0 && $nl > 0 && $nl == $ns}]
-set lines [list "lvs_match $match" "lvs_warnings $warn" "devices_layout $nl" "devices_schematic $ns"]
+# the cross-reference (Z section) of the lvsdb: "D(layout schematic status)"
+set np 0
+set db [glob -nocomplain -directory $dir *.lvsdb]
+if {[llength $db] == 1} {
+    set inz 0
+    foreach l [split [slurp [lindex $db 0]] \n] {
+        if {[string match "Z(*" $l]} { set inz 1 }
+        if {$inz && [regexp {^\s*D\(\d+ \d+ W\)} $l]} { incr np }
+    }
+}
+set ok [expr {$match && $warn == 0 && $nl > 0 && $nl == $ns && $np == 0}]
+set lines [list "lvs_match $match" "lvs_warnings $warn" "devices_layout $nl" "devices_schematic $ns" "lvs_param_mismatch $np"]
 if {$ngrep ne ""} {
     set ng 0
     if {[file exists $ngrep]} {

@@ -2,7 +2,10 @@
 # thread per run, as many runs at once as there are cores.
 #
 #   tclsh runbench.tcl -block DIR -cell NAME -view sch|c|rc -netlist FILE \
-#         -corners "tt ss ff" -benches "op loop ..." -out DIR [-jobs N]
+#         -corners "tt ss ff" -benches "op loop ..." -out DIR [-jobs N] \
+#         [-also "mc ..." -also_corners "tt"]
+# -also: benches run only at -also_corners (the Monte Carlo benches at tt), in
+# the same queue, merged into the same results files.
 #
 # Each run folder gets the bench deck, the kit's .spiceinit (the kit wants it
 # beside the deck), corner.inc / corner_mm.inc (library sections, temperature,
@@ -14,7 +17,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. spec corners.tcl]
 
-array set opt {-jobs 0 -view sch}
+array set opt {-jobs 0 -view sch -also "" -also_corners ""}
 foreach {k v} $argv { set opt($k) $v }
 foreach k {-block -cell -netlist -corners -benches -out} {
     if {![info exists opt($k)]} { puts stderr "runbench: missing $k"; exit 2 }
@@ -44,11 +47,15 @@ set badpatterns {
 proc write_file {name text} { set f [open $name w]; puts -nonewline $f $text; close $f }
 proc read_file {name} { set f [open $name]; set t [read $f]; close $f; return $t }
 
+# the benches of each corner: -benches at -corners, -also at -also_corners
+set percorner [dict create]
+foreach corner $opt(-corners) { dict lappend percorner $corner {*}$opt(-benches) }
+foreach corner $opt(-also_corners) { dict lappend percorner $corner {*}$opt(-also) }
 set queue {}
-foreach corner $opt(-corners) {
+dict for {corner benches} $percorner {
     if {![dict exists $corners $corner]} { puts stderr "runbench: unknown corner $corner"; exit 2 }
     set c [dict get $corners $corner]
-    foreach bench $opt(-benches) {
+    foreach bench $benches {
         set deck [file join $opt(-block) bench $bench.spice]
         if {![file exists $deck]} { puts stderr "runbench: no bench $deck"; exit 2 }
         set dir [file normalize [file join $opt(-out) $opt(-view) $corner $bench]]
@@ -115,14 +122,14 @@ proc drain {chan dir bench corner} {
 }
 
 set n [llength $queue]
-puts "runbench: $opt(-cell) view $opt(-view): $n runs ($opt(-corners) x $opt(-benches)), $jobs at once"
+puts "runbench: $opt(-cell) view $opt(-view): $n runs ($opt(-corners) x $opt(-benches)[expr {[llength $opt(-also_corners)] ? "; $opt(-also_corners) x $opt(-also)" : ""}]), $jobs at once"
 launch
 if {$n > 0} { vwait ::done }
 
 # One merged results file per view and corner: what the checker reads.
-foreach corner $opt(-corners) {
+dict for {corner benches} $percorner {
     set out [open [file join $opt(-out) $opt(-view) $corner results.txt] w]
-    foreach bench $opt(-benches) {
+    foreach bench $benches {
         foreach line [split [read_file [file join $opt(-out) $opt(-view) $corner $bench results.txt]] \n] {
             if {[string trim $line] ne ""} { puts $out "$bench.$line" }
         }

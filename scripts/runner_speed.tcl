@@ -3,10 +3,10 @@
 # in one invocation, and prints both wall times, the speed-up and the speed-up
 # per job. Nothing passes or fails on the times.
 #
-#   tclsh runner_speed.tcl [-block blocks/obuf] [-jobs N] [-corners "tt ss ff"] [-benches "..."]
+#   tclsh runner_speed.tcl [-block blocks/obuf] [-jobs N] [-corners "tt ss_125_3v0 ff_m40_3v6"] [-benches "..."]
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-array set opt [list -block [file join $root blocks obuf] -jobs 0 -corners "tt ss ff" -benches ""]
+array set opt [list -block [file join $root blocks obuf] -jobs 0 -corners "tt ss_125_3v0 ff_m40_3v6" -benches ""]
 foreach {k v} $argv { set opt($k) $v }
 set block [file normalize $opt(-block)]
 set cell [file tail $block]

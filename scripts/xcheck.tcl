@@ -5,8 +5,10 @@
 #                    [-views "sch"] [-kitmodels DIR] [-verdicts FILE] [-report FILE]
 #
 # The pairs file sets `xviews` (views both methods run on) and `pairs`, rows of
-#   {id primary secondary abs|rel tolerance "why this tolerance"}
+#   {id primary secondary abs|rel tolerance "why this tolerance" ?opts?}
 # abs: |secondary - primary| <= tolerance; rel: <= tolerance x |primary|.
+# opts is a dict; `corners` names the corners a pair is compared at (default:
+# all; the Monte Carlo pairs run at tt only).
 # Every pair is compared in every view and corner asked for (layout pairs once);
 # a missing or failed side, or a bench at the wrong corner, is a disagreement.
 # Exit 0 when every pair agrees everywhere, 1 otherwise, 2 on bad input.
@@ -43,11 +45,10 @@ proc fmt {x} {
     if {![string is double -strict $x]} { return $x }
     return [format %.4g $x]
 }
-set out {}
-lappend out "## $cell: cross-checks (each figure by a second method)"
-lappend out ""
-lappend out "| figure | primary | second method | tolerance | [join $cols { | }] | layout | verdict |"
-lappend out "|[string repeat ---| [expr {6 + [llength $cols]}]]"
+# a summary (the worst disagreement as a fraction of the tolerance, and where)
+# and a detail table of both values by view and corner
+set summary {}
+set detail {}
 set verdicts {}
 set ncmp 0
 foreach p $pairs {
@@ -63,32 +64,60 @@ foreach p $pairs {
         }
         set cells [list [list layout {*}$sources]]
     } else {
+        set opts [lindex $p 6]
+        set pc [expr {[dict exists $opts corners] ? [dict get $opts corners] : [dict keys $corners]}]
+        foreach c $pc {
+            if {![dict exists $corners $c]} { puts "xcheck ERROR: pair $id names corner $c, not in the corner table"; exit 2 }
+        }
         set cells {}
         foreach col $cols {
+            if {[lindex [split $col /] 1] ni $pc} continue
             lappend cells [list $col [result_value $res($col) $prim] [result_value $res($col) $sec]]
         }
     }
-    set verdict agree
+    set verdict [expr {[llength $cells] ? "agree" : "not asked"}]
+    set worst ""; set wat ""
     set shown [dict create]
     foreach c $cells {
         lassign $c label a b
         incr ncmp
         if {![string is double -strict $a] || ![string is double -strict $b]} {
             set verdict disagree
-            dict set shown $label "$a / $b"
+            set worst $a/$b; set wat $label
+            dict set shown $label "$a / $b !"
             continue
         }
         set lim [expr {$kind eq "rel" ? $tol * abs($a) : $tol}]
-        set ok [expr {abs($b - $a) <= $lim}]
+        set r [expr {$lim > 0 ? abs($b - $a) / $lim : (abs($b - $a) > 0 ? 1e9 : 0)}]
+        set ok [expr {$r <= 1.0}]
         if {!$ok} { set verdict disagree }
+        if {[string is double -strict $worst] && $r > $worst || $worst eq ""} { set worst $r; set wat $label }
         dict set shown $label "[fmt $a] / [fmt $b][expr {$ok ? {} : { !}}]"
     }
-    if {$verdict ne "agree"} { lappend bad "$id: $prim and $sec disagree beyond $kind $tol" }
-    set line "| $id | $prim | $sec | $kind $tol |"
+    if {$verdict eq "disagree"} { lappend bad "$id: $prim and $sec disagree beyond $kind $tol" }
+    if {[string is double -strict $worst]} { set worst [format %.2f $worst] }
+    lappend summary "| $id | $prim | $sec | $kind $tol | [llength $cells] | $worst | $wat | $verdict |"
+    lappend detail [list $id $shown]
+    lappend verdicts "$id [string map {{ } _} $verdict]"
+}
+set out {}
+lappend out "## $cell: cross-checks (each figure by a second method)"
+lappend out ""
+lappend out "Worst: the largest |second - primary| over the cells, as a fraction of the tolerance (1.00 is the limit)."
+lappend out ""
+lappend out "| figure | primary | second method | tolerance | cells | worst | at | verdict |"
+lappend out "|---|---|---|---|---|---|---|---|"
+lappend out {*}$summary
+lappend out ""
+lappend out "Both values (primary / second) by view and corner:"
+lappend out ""
+lappend out "| figure | [join [concat $cols layout] { | }] |"
+lappend out "|---|[string repeat ---| [expr {[llength $cols] + 1}]]"
+foreach d $detail {
+    lassign $d id shown
+    set line "| $id |"
     foreach l [concat $cols layout] { append line " [expr {[dict exists $shown $l] ? [dict get $shown $l] : {}}] |" }
-    append line " $verdict |"
     lappend out $line
-    lappend verdicts "$id $verdict"
 }
 lappend out ""
 lappend out "Tolerances and why:"

@@ -1,22 +1,29 @@
-# brief.tcl: the spec table and the corner table held against the client's brief
-# and against what the benches actually ran at.
+# brief.tcl: the spec table and the corner table held against the client's brief,
+# against the milestone-one note and against what the benches actually ran at.
 #  - tests/fixtures/brief/statement-of-work.md is the brief (a copy; when the
 #    shared original sits beside the clone it must be the same text);
-#  - each binding figure of the brief's amplifier requirement is a binding row of
-#    blocks/obuf/spec.tcl with the brief's figure in its client column and the
-#    brief's sense (at least = min; no more than, within, no worse than = max);
-#  - every limit is within the one allowed revision of its client figure: a
-#    factor of 2, 6 dB for dB rows, 10 degrees for phase margin;
+#  - brief: each binding figure of the brief's amplifier requirement is a binding
+#    row of blocks/obuf/spec.tcl with the brief's figure in its client column and
+#    the brief's sense (at least = min; no more than, within, no worse than = max);
+#  - revision: every limit is within the one allowed revision of its client
+#    figure (or, for our own rows, of the limit before the note): a factor of 2,
+#    6 dB for dB rows, 10 degrees for phase margin;
+#  - reason: a limit that is not the client's figure (or has none) carries a
+#    reason in the row's opts;
+#  - freeze: every limit equals the "limit" column of the milestone-one note
+#    (blocks/obuf/milestone-1.md) and every row is in the note: the table is
+#    fixed after milestone one;
 #  - spec/corners.tcl: every section exists in the kit's cornerMOShv/RES/CAP
-#    libraries, tt is the typical sections at 27 C and 3.3 V, the slow MOS corner
-#    is paired with the high-resistance and high-capacitance sections, the
-#    hottest temperature and the lowest supply, the fast corner the opposite,
-#    and every supply is within 3.3 V +-10 %;
+#    libraries; tt is the typical sections at 27 C and 3.3 V; every skewed MOS
+#    corner (ss, ff, sf, fs) is there at both ends of the temperature range and
+#    of the supply; ss is paired with the high-resistance and high-capacitance
+#    sections, ff with the low ones, sf and fs with the typical ones; every
+#    supply is within 3.3 V +-10 %;
 #  - the THD bench ran at the brief's 1 kHz and 2.5 Vpp in every view and corner
 #    run (read from its own result lines; temperature, supply and sections are
 #    held per bench by scripts/check.tcl).
 # Cases in tests/cases/brief/*.case change one field of one spec row and say
-# whether the test must then fail.
+# whether one kind of check (brief, revision, reason, freeze) must then fail.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source scripts/kitcorner.tcl
@@ -56,27 +63,62 @@ proc revision_ok {unit limit client} {
     return [expr {$r >= 0.5 - 1e-12 && $r <= 2.0 + 1e-12}]
 }
 
+# the milestone-one note's table: row -> {before limit}
+proc note_limits {file} {
+    set d [dict create]
+    if {![file exists $file]} { return $d }
+    foreach line [split [slurp $file] \n] {
+        set cols [lmap c [split [string trim $line |] |] {string trim $c}]
+        if {[llength $cols] != 10 || [lindex $cols 0] in {row ---}} continue
+        dict set d [lindex $cols 0] [list [lindex $cols 3] [lindex [lindex $cols 4] 0]]
+    }
+    return $d
+}
+set note_file blocks/obuf/milestone-1.md
+set note [note_limits $note_file]
+
+# problems as {kind text}
 proc hold_spec {rows} {
-    global brief figures sense count_words
+    global brief figures sense count_words note note_file
     set out {}
     if {![regexp -nocase {(\w+) binding rows:([^\n]*)} $brief -> nword text]} {
-        return [list "the brief's binding rows sentence was not found"]
+        return [list [list brief "the brief's binding rows sentence was not found"]]
     }
     set nbrief [dict get $count_words [string tolower $nword]]
-    if {$nbrief != [dict size $figures]} { lappend out "the brief names $nbrief binding rows, this test knows [dict size $figures]" }
+    if {$nbrief != [dict size $figures]} { lappend out [list brief "the brief names $nbrief binding rows, this test knows [dict size $figures]"] }
     dict for {id re} $figures {
-        if {![regexp $re $text -> words fig]} { lappend out "$id: not found in the brief as '$re'"; continue }
+        if {![regexp $re $text -> words fig]} { lappend out [list brief "$id: not found in the brief as '$re'"]; continue }
         set row [lsearch -inline -index 0 $rows $id]
-        if {$row eq ""} { lappend out "$id: the brief's $fig has no row in the spec"; continue }
+        if {$row eq ""} { lappend out [list brief "$id: the brief's $fig has no row in the spec"]; continue }
         lassign $row - class source cmp limit client unit
-        if {$class ne "binding"} { lappend out "$id: a binding figure of the brief is a $class row" }
-        if {![string is double -strict $client] || $client != $fig} { lappend out "$id: client column '$client', the brief says $fig" }
-        if {$cmp ne [dict get $sense $words]} { lappend out "$id: sense $cmp, the brief says '$words' ([dict get $sense $words])" }
+        if {$class ne "binding"} { lappend out [list brief "$id: a binding figure of the brief is a $class row"] }
+        if {![string is double -strict $client] || $client != $fig} { lappend out [list brief "$id: client column '$client', the brief says $fig"] }
+        if {$cmp ne [dict get $sense $words]} { lappend out [list brief "$id: sense $cmp, the brief says '$words' ([dict get $sense $words])"] }
     }
+    if {![dict size $note]} { lappend out [list freeze "no milestone-one note table in $note_file"] }
     foreach row $rows {
-        lassign $row id class source cmp limit client unit
-        if {$client eq "-"} continue
-        if {![revision_ok $unit $limit $client]} { lappend out "$id: limit $limit is more than one allowed revision from the client's $client $unit" }
+        lassign $row id class source cmp limit client unit cond opts
+        if {$client ne "-" && ![revision_ok $unit $limit $client]} {
+            lappend out [list revision "$id: limit $limit is more than one allowed revision from the client's $client $unit"]
+        }
+        set reason [expr {[dict exists $opts reason] ? [string trim [dict get $opts reason]] : ""}]
+        if {($client eq "-" || $limit != $client) && $reason eq ""} {
+            lappend out [list reason "$id: limit $limit $unit is not the client's figure ($client) and gives no reason"]
+        }
+        if {![dict exists $note $id]} {
+            if {[dict size $note]} { lappend out [list freeze "$id: not in the milestone-one note (the table was fixed there)"] }
+            continue
+        }
+        lassign [dict get $note $id] before nlimit
+        if {![string is double -strict $nlimit] || $nlimit != $limit} {
+            lappend out [list freeze "$id: limit $limit, the milestone-one note fixed it at $nlimit"]
+        }
+        if {$client eq "-" && [string is double -strict $before] && ![revision_ok $unit $limit $before]} {
+            lappend out [list revision "$id: limit $limit is more than one allowed revision from $before before the note"]
+        }
+    }
+    dict for {id -} $note {
+        if {[lsearch -index 0 $rows $id] < 0} { lappend out [list freeze "$id: in the milestone-one note but no longer a row"] }
     }
     return $out
 }
@@ -89,7 +131,7 @@ proc specrows {file} {
     return $r
 }
 set rows [specrows blocks/obuf/spec.tcl]
-lappend problems {*}[hold_spec $rows]
+foreach p [hold_spec $rows] { lappend problems "[lindex $p 0]: [lindex $p 1]" }
 
 # corners
 set lo [expr {3.3 * 0.9 - 1e-9}]; set hi [expr {3.3 * 1.1 + 1e-9}]
@@ -102,22 +144,41 @@ dict for {name c} $corners {
     if {$v < $lo || $v > $hi} { lappend problems "corner $name: supply $v V outside 3.3 V +-10 %" }
     lappend temps [dict get $c temp]; lappend vdds $v
 }
-set want {
-    tt {mos mos_tt res res_typ cap cap_typ}
-    ss {mos mos_ss res res_wcs cap cap_wcs}
-    ff {mos mos_ff res res_bcs cap cap_bcs}
+# each skewed MOS corner at both ends of temperature and supply, paired as the
+# table's comment says
+set pairing {
+    tt {res res_typ cap cap_typ}
+    ss {res res_wcs cap cap_wcs}
+    ff {res res_bcs cap cap_bcs}
+    sf {res res_typ cap cap_typ}
+    fs {res res_typ cap cap_typ}
 }
-dict for {name w} $want {
-    if {![dict exists $corners $name]} { lappend problems "corner $name missing"; continue }
-    dict for {k s} $w { if {[dict get $corners $name $k] ne $s} { lappend problems "corner $name: $k [dict get $corners $name $k], want $s" } }
+set tmin [tcl::mathfunc::min {*}$temps]; set tmax [tcl::mathfunc::max {*}$temps]
+set vmin [tcl::mathfunc::min {*}$vdds];  set vmax [tcl::mathfunc::max {*}$vdds]
+if {$tmin > -40 || $tmax < 125} { lappend problems "corners span $tmin..$tmax C, not -40..125 C" }
+if {abs($vmin - 3.0) > 1e-9 || abs($vmax - 3.6) > 1e-9} { lappend problems "corners span $vmin..$vmax V, not 3.0..3.6 V" }
+dict for {name c} $corners {
+    set m [string range [dict get $c mos] 4 end]
+    if {![dict exists $pairing $m]} { lappend problems "corner $name: MOS section [dict get $c mos] is not one of tt ss ff sf fs"; continue }
+    dict for {k s} [dict get $pairing $m] {
+        if {[dict get $c $k] ne $s} { lappend problems "corner $name: $k [dict get $c $k] with mos_$m, want $s" }
+    }
 }
-if {[dict exists $corners tt]} {
-    if {[dict get $corners tt temp] != 27 || [dict get $corners tt vdd] != 3.3} { lappend problems "corner tt is not 27 C, 3.3 V" }
+foreach m {ss ff sf fs} {
+    foreach t [list $tmin $tmax] {
+        foreach v [list $vmin $vmax] {
+            set found 0
+            dict for {name c} $corners {
+                if {[dict get $c mos] eq "mos_$m" && [dict get $c temp] == $t && [dict get $c vdd] == $v} { set found 1 }
+            }
+            if {!$found} { lappend problems "no corner mos_$m at $t C and $v V" }
+        }
+    }
 }
-foreach {name tsel vsel} {ss max min ff min max} {
-    if {![dict exists $corners $name]} continue
-    if {[dict get $corners $name temp] != [tcl::mathfunc::$tsel {*}$temps]} { lappend problems "corner $name is not at the $tsel temperature" }
-    if {[dict get $corners $name vdd] != [tcl::mathfunc::$vsel {*}$vdds]} { lappend problems "corner $name is not at the $vsel supply" }
+if {![dict exists $corners tt]} {
+    lappend problems "corner tt missing"
+} elseif {[dict get $corners tt mos] ne "mos_tt" || [dict get $corners tt temp] != 27 || [dict get $corners tt vdd] != 3.3} {
+    lappend problems "corner tt is not mos_tt at 27 C, 3.3 V"
 }
 
 # the THD stimulus the bench actually ran at
@@ -138,25 +199,33 @@ foreach fn $runs {
     }
 }
 
-# cases: one field of one row changed; the spec check above must then say so
+# cases: one field of one row changed; one kind of the spec check above must
+# then say so (fail) or stay quiet (pass)
 set ncase 0
 foreach case [lsort [glob -nocomplain tests/cases/brief/*.case]] {
     set r $rows
-    set want ""
+    set want ""; set kind ""
     foreach l [split [slurp $case] \n] {
         switch -- [lindex $l 0] {
             row {
                 lassign $l - id field value
                 set i [lsearch -index 0 $r $id]
-                set k [lsearch {id class source cmp limit client unit cond} $field]
-                lset r $i $k $value
+                if {$field eq "reason"} {
+                    set opts [lindex $r $i 8]
+                    dict set opts reason $value
+                    lset r $i [lreplace [lindex $r $i] 8 8 $opts]
+                } else {
+                    set k [lsearch {id class source cmp limit client unit cond} $field]
+                    lset r $i $k $value
+                }
             }
-            expect { set want [lindex $l 1] }
+            expect { lassign [lrange $l 1 2] want kind }
         }
     }
-    set got [expr {[llength [hold_spec $r]] ? "fail" : "pass"}]
+    set found [lsearch -all -inline -index 0 [hold_spec $r] $kind]
+    set got [expr {[llength $found] ? "fail" : "pass"}]
     incr ncase
-    if {$got ne $want} { lappend problems "case [file tail $case]: the spec check says $got, the case wants $want" }
+    if {$got ne $want} { lappend problems "case [file tail $case]: the $kind check says $got, the case wants $want" }
 }
 
 foreach p $problems { puts "brief FAIL: $p" }

@@ -13,7 +13,7 @@ set bad 0
 foreach dir [lsort [glob -type d $cases/*]] {
     set f [open $dir/expect]; set want [string trim [read $f]]; close $f
     set rc [catch {exec $tclsh $root/scripts/check.tcl -spec $cases/spec.tcl -run $dir/run \
-                   -notmet $dir/notmet.txt} out]
+                   -notmet $dir/notmet.txt -allcorners {tt ss_125_3v0 ff_m40_3v6}} out]
     set got [expr {$rc ? [lindex $::errorCode 2] : 0}]
     set ok [expr {$got eq $want}]
     puts "[expr {$ok ? {ok  } : {BAD }}] [file tail $dir]: checker exit $got, expected $want"

@@ -69,7 +69,7 @@ dict for {name e} [expects tests/cases/lvs/expect.txt] {
     set src tests/cases/lvs/$name
     set dir [file join $work lvs $name]
     file mkdir $dir
-    foreach {from to} {klayout.log.txt toy.log extracted.cir.txt toy_extracted.cir schematic.cdl toy.cdl} {
+    foreach {from to} {klayout.log.txt toy.log extracted.cir.txt toy_extracted.cir schematic.cdl toy.cdl xref.lvsdb.txt toy.lvsdb} {
         if {[file exists $src/$from]} { file copy $src/$from $dir/$to }
     }
     lassign [run $tclsh scripts/lvs_report.tcl $dir toy $dir/toy.cdl $dir/lvs.txt] got out

@@ -31,11 +31,12 @@ proc build {case dir block} {
     set pairs [$specvars eval {set pairs}]
     set xviews [$specvars eval {set xviews}]
     interp delete $specvars
-    set gate ""; set fillv {}; set sets {}
+    set gate ""; set fillv {}; set sets {}; set drops {}
     foreach line [split [slurp $case] \n] {
         switch -- [lindex $line 0] {
             gate { set gate [lindex $line 1] }
             set  { lappend sets [lrange $line 1 3] }
+            drop { lappend drops [lrange $line 1 2] }
         }
     }
     # fill: spec rows at their limits, pair sides at 100
@@ -60,6 +61,7 @@ proc build {case dir block} {
             dict for {src val} $vals {
                 set step [lindex [split $src .] 0]
                 if {[dict exists $::stepfile $step]} { dict set layout $src $val; continue }
+                if {[list $step $v/$c] in $drops} continue
                 lappend lines "$src $val"
                 if {$step ni $benches} { lappend benches $step }
             }

@@ -1,32 +1,52 @@
 # nokit.tcl: with no kit at $PDK_ROOT/ihp-sg13g2, every step that needs the kit
 # says "nokit" and fails; none passes silently. The steps are every target of
-# every block's `make help` (but help, clean and the kit-free lint and hand),
-# the top-level signoff, and the test scripts that read the kit.
+# every block's `make help` (blocks/*/Makefile: obuf, ota2, ...), the top-level
+# signoff and runner-speed, and the test scripts that read the kit.
+# help and clean are housekeeping. lint and hand are kit-free where a block has
+# them (they read the netlist and, for hand, results if there are any): they may
+# pass, but a failure must still say nokit.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set tclsh [info nameofexecutable]
 set nowhere /nonexistent/pdk
+set kitfree {lint hand}
 set steps {}
+set nblocks 0
 foreach mk [lsort [glob blocks/*/Makefile]] {
     set b [file dirname $mk]
-    foreach line [split [exec make -s -C $b help] \n] {
-        set t [lindex $line 0]
-        if {$t eq "" || $t in {help clean lint hand}} continue
-        lappend steps [list "make -C $b $t" [list make -C $b $t PDK_ROOT=$nowhere]]
+    incr nblocks
+    set targets {}
+    foreach line [split [exec make -s --no-print-directory -C $b help] \n] {
+        if {[regexp {^\s+([a-z][a-z0-9_-]*)\s} $line -> t]} { lappend targets $t }
+    }
+    if {![llength $targets]} { puts "BAD  $b: make help lists no target"; exit 1 }
+    foreach t $targets {
+        if {$t in {help clean}} continue
+        lappend steps [list "make -C $b $t" [list make --no-print-directory -C $b $t PDK_ROOT=$nowhere] \
+                           [expr {$t in $kitfree}]]
     }
 }
-lappend steps [list "make signoff" [list make signoff PDK_ROOT=$nowhere]]
+foreach t {signoff runner-speed} {
+    lappend steps [list "make $t" [list make --no-print-directory $t PDK_ROOT=$nowhere] 0]
+}
 foreach t {check_cases limit_cases brief} {
-    lappend steps [list "tests/$t.tcl" [list env PDK_ROOT=$nowhere $tclsh tests/$t.tcl]]
+    lappend steps [list "tests/$t.tcl" [list env PDK_ROOT=$nowhere $tclsh tests/$t.tcl] 0]
 }
 set bad 0
+set nkit 0
 foreach s $steps {
-    lassign $s name cmd
+    lassign $s name cmd free
     set rc [catch {exec {*}$cmd 2>@1} out]
-    if {!$rc || [string first nokit $out] < 0} {
+    set said [expr {[string first nokit $out] >= 0}]
+    if {$free} {
+        if {$rc && !$said} { puts "BAD  $name: kit-free step failed without saying nokit"; incr bad }
+        continue
+    }
+    incr nkit
+    if {!$rc || !$said} {
         puts "BAD  $name: [expr {$rc ? {failed without saying nokit} : {passed with no kit}}]"
         incr bad
     }
 }
-puts "nokit: [llength $steps] kit steps, each says nokit and fails; $bad do not"
+puts "nokit: $nblocks blocks, $nkit kit steps, each says nokit and fails; $bad do not"
 exit [expr {$bad ? 1 : 0}]

@@ -1,9 +1,18 @@
 # tests/run.tcl: the project's tests, in order. Each test is a command run from
 # the repository root with its log in runs/tests/<name>.log; it passes on exit 0
 # (and, where given, when its output holds an expected text).
-# Prints the spec table and the not-yet-met list, then "N passed, N failed".
 #
-#   tclsh tests/run.tcl [name ...]      (no names: all tests)
+# The block-independent tests run once; every block (blocks/*/Makefile) gets
+# one test per make target it has, named <block>.<target> (obuf.sim, ota2.drc),
+# in the flow's order. The targets a block has are read from its `make help`,
+# so a block gains its layout tests when its Makefile gains the targets; the
+# test <block>.targets fails when a block lists a target that no test runs, or
+# lacks one that every block (or every block with a layout) must have.
+# Prints every block's spec table and cross-check table, the not-yet-met list,
+# then "N passed, N failed".
+#
+#   tclsh tests/run.tcl [pattern ...]   (no pattern: all tests; else the tests
+#                                        whose name matches one, e.g. 'ota2.*')
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -13,50 +22,113 @@ set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
 set logs [file join $root runs tests]
 file mkdir $logs
 set tclsh [info nameofexecutable]
-set obuf "make -C blocks/obuf"
 
-# name  command  [text the output must hold]
+# A block's targets in the order they run (each step reads what the one before
+# wrote: hand reads the typical sim, drc/lvs/pex the layout, postsim the
+# extraction, check and xcheck every result), then its planted faults (fault_*,
+# in make help's order). Expected text in the output, where exit 0 is not enough.
+set order {lint size sim hand layout drc lvs pex postsim check xcheck}
+set expect_text {hand predicted check {check PASS} xcheck {xcheck PASS}}
+# targets that are not tests: aggregates of the tests above, the picture
+# (needs ImageMagick, which no test needs), housekeeping
+set not_tests {help clean faults signoff png}
+# every block has these; a block with a layout also has the physical ones
+set must_all {lint sim check xcheck}
+set must_layout {layout drc lvs pex postsim}
+# tests that need no kit (the others fail with "nokit" when it is missing)
+set kitfree_pat {nokit gate_cases *.targets *.lint}
+
+set blocks [lmap mk [lsort [glob blocks/*/Makefile]] {file tail [file dirname $mk]}]
+
+# <block>.targets, run in this process: the block's make help against the order
+proc targets_test {block} {
+    global order not_tests must_all must_layout
+    set have $::help($block)
+    if {[info exists ::helperr($block)]} { return -code error "make help failed: $::helperr($block)" }
+    set why {}
+    foreach t $have {
+        if {$t ni $order && $t ni $not_tests && ![string match fault_* $t]} {
+            lappend why "make help lists '$t', which no test runs (add it to tests/run.tcl's order)"
+        }
+    }
+    set must $must_all
+    if {"layout" in $have} { lappend must {*}$must_layout }
+    foreach t $must { if {$t ni $have} { lappend why "no '$t' target" } }
+    if {![llength [lsearch -all -inline $have fault_*]]} { lappend why "no planted fault (fault_*)" }
+    # the root Makefile's sign-off must reach every block
+    set f [open Makefile]; set mk [read $f]; close $f
+    if {![regexp -line {^BLOCKS\s*:=\s*(.*)$} $mk -> listed] || $block ni $listed} {
+        lappend why "not in the root Makefile's BLOCKS (make signoff would skip it)"
+    }
+    if {[llength $why]} { return -code error [join $why \n] }
+    return "targets: $block: [llength $have] targets, each run by a test or an aggregate of them"
+}
+
+# name  command  [text the output must hold]; a command "proc ..." runs in-process
 set tests [list \
     nokit         "$tclsh tests/nokit.tcl" "" \
-    lint          "$obuf lint"  "" \
     gate_cases    "$tclsh tests/gate_cases.tcl" "" \
     checker_cases "$tclsh tests/check_cases.tcl" "" \
     limit_cases   "$tclsh tests/limit_cases.tcl" "" \
-    sim           "$obuf sim"   "" \
-    hand          "$obuf hand"  "predicted" \
-    layout        "$obuf layout" "" \
-    drc           "$obuf drc"   "" \
-    lvs           "$obuf lvs"   "" \
-    pex           "$obuf pex"   "" \
-    postsim       "$obuf postsim" "" \
-    check         "$obuf check" "check PASS" \
-    xcheck        "$obuf xcheck" "xcheck PASS" \
-    brief         "$tclsh tests/brief.tcl" "" \
-    fault_drc_spacing     "$obuf fault_drc_spacing"     "caught" \
-    fault_lvs_miller_open "$obuf fault_lvs_miller_open" "caught" \
-    fault_spec_cc         "$obuf fault_spec_cc"         "caught" \
 ]
-# tests that need no kit (the others fail with "nokit" when it is missing)
-set kitfree {nokit lint gate_cases}
+foreach b $blocks {
+    set help($b) {}
+    if {[catch {exec make -s --no-print-directory -C blocks/$b help} out]} {
+        set helperr($b) $out
+    } else {
+        foreach line [split $out \n] {
+            if {[regexp {^\s+([a-z][a-z0-9_-]*)\s} $line -> t]} { lappend help($b) $t }
+        }
+    }
+    lappend tests $b.targets "proc targets_test $b" ""
+    foreach t $order {
+        if {$t in $help($b)} {
+            lappend tests $b.$t "make -C blocks/$b $t" \
+                [expr {[dict exists $expect_text $t] ? [dict get $expect_text $t] : ""}]
+        }
+    }
+    foreach t $help($b) {
+        if {[string match fault_* $t]} { lappend tests $b.$t "make -C blocks/$b $t" "caught" }
+    }
+}
+# the brief reads obuf's bench results: after the blocks
+lappend tests brief "$tclsh tests/brief.tcl" ""
 
-set only $argv
+proc selected {name} {
+    if {![llength $::argv]} { return 1 }
+    foreach p $::argv { if {[string match $p $name]} { return 1 } }
+    return 0
+}
+proc kitfree {name} {
+    foreach p $::kitfree_pat { if {[string match $p $name]} { return 1 } }
+    return 0
+}
+
 set passed 0
 set failed 0
 set failures {}
+set ran_blocks {}
 set t0 [clock seconds]
 foreach {name cmd expect} $tests {
-    if {[llength $only] && $name ni $only} continue
+    if {![selected $name]} continue
+    set b [lindex [split $name .] 0]
+    if {$b in $blocks && $b ni $ran_blocks} { lappend ran_blocks $b }
     set start [clock seconds]
     set log [file join $logs $name.log]
-    if {![file isdirectory $kit] && $name ni $kitfree} {
+    if {![file isdirectory $kit] && ![kitfree $name]} {
         # no kit: every kit test fails and says why, never a silent pass
         puts "FAIL $name: nokit ($kit not found)"
         incr failed
         lappend failures $name
         continue
     }
-    set rc [catch {exec sh -c "$cmd > $log 2>&1"}]
-    set f [open $log]; set out [read $f]; close $f
+    if {[lindex $cmd 0] eq "proc"} {
+        set rc [catch {{*}[lrange $cmd 1 end]} out]
+        set f [open $log w]; puts $f $out; close $f
+    } else {
+        set rc [catch {exec sh -c "$cmd > $log 2>&1"}]
+        set f [open $log]; set out [read $f]; close $f
+    }
     set ok [expr {$rc == 0 && ($expect eq "" || [string first $expect $out] >= 0)}]
     set secs [expr {[clock seconds] - $start}]
     if {$ok} {
@@ -70,18 +142,22 @@ foreach {name cmd expect} $tests {
     }
     # the fault lines and sign-off summaries are worth reading in the CI log
     foreach line [split $out \n] {
-        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|brief:|xcheck:|gds_bbox:)} $line]} {
+        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|brief:|xcheck:|gds_bbox:|lint:|targets:)} $line]} {
             puts "    $line"
         }
     }
 }
 
-# the spec table, the cross-checks and the not-yet-met list, as the last run wrote them
-foreach {report what} {runs/obuf/report.md "spec table" runs/obuf/xcheck.md "cross-check table"} {
-    if {[file exists $report]} {
-        set f [open $report]; puts "\n[read $f]"; close $f
-    } else {
-        puts "\nno $what: the step did not run"
+# every block's spec table and cross-checks as this run wrote them (a report
+# left by an earlier run is not shown), and the not-yet-met list
+if {![llength $argv]} { set ran_blocks $blocks }
+foreach b $ran_blocks {
+    foreach {report what} [list runs/$b/report.md "spec table" runs/$b/xcheck.md "cross-check table"] {
+        if {[file exists $report] && [file mtime $report] >= $t0} {
+            set f [open $report]; puts "\n[read $f]"; close $f
+        } else {
+            puts "\nno $b $what from this run: the step did not run or stopped before writing it"
+        }
     }
 }
 set f [open [file join $root spec not-yet-met.txt]]

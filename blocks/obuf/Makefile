@@ -1,30 +1,36 @@
-# obuf: small form of the OPRAIL output buffer. `make help` lists the targets.
+# obuf: the OPRAIL 3.3 V rail-to-rail class-AB output buffer. `make help` lists the targets.
+# Schematic level: the layout comes with its own issue (the physical flow runs on ota2 meanwhile).
 CELL    := obuf
 include ../../mk/env.mk
 BLOCK   := $(CURDIR)
 RUN     := $(RUNS)/$(CELL)
-CORNERS ?= tt ss ff
-BENCHES ?= op loop swing thd psrr cmrr noise mc
-# second methods for every figure (xcheck.tcl pairs them); schematic view only
-XBENCHES ?= ol iqtran swingcl thdfft pelgrom noisesum
+CORNERS ?= $(ALLCORNERS)
+# benches at every corner, and their second methods (xcheck.tcl pairs them)
+BENCHES ?= op loop ring swing thd psrr cmrr noise gmcm loadstep linestep startup
+XBENCHES ?= ol iqtran swingcl thdfft pelgrom noisesum gmcm_fd loadstep_ss loadstep_tr linestep_ss startup_iq
+# local-mismatch Monte Carlo (fixed seeds, 50 draws) at tt only
+MCBENCHES ?= mc thdmc thdqs
+MCCORNERS := $(filter tt,$(CORNERS))
 
 .DEFAULT_GOAL := help
-.PHONY: help hand lint sim layout drc lvs pex postsim check xcheck faults fault_spec_cc signoff clean
+.PHONY: help size lint sim check xcheck faults fault_spec_wpo signoff clean
 
 help: ## list the targets
 	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
 
-sim: ## pre-layout benches and their second methods at CORNERS (default: tt ss ff)
+size: ## sizing as code: size.tcl rewrites the netlist in runs/obuf/size, must equal the committed one; predictions vs tt
 	$(need_kit)
-	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view sch \
-	  -netlist $(BLOCK)/netlist/$(CELL).spice -corners "$(CORNERS)" -benches "$(BENCHES) $(XBENCHES)" \
-	  -out $(RUN)/sim
+	$(TCLSH) $(BLOCK)/size.tcl -write -out $(RUN)/size/obuf.spice -results $(RUN)/sim/sch/tt/results.txt
+	@cmp -s $(RUN)/size/obuf.spice $(BLOCK)/netlist/$(CELL).spice \
+	  && echo "size: netlist/$(CELL).spice is what size.tcl writes" \
+	  || { diff $(BLOCK)/netlist/$(CELL).spice $(RUN)/size/obuf.spice | head -20; \
+	       echo "size FAIL: netlist/$(CELL).spice differs from size.tcl's (run: tclsh size.tcl -write)"; exit 1; }
 
-postsim: pex ## the same benches on the extracted views (c and rc)
-	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view c \
-	  -netlist $(RUN)/pex/$(CELL)_c.spice -corners "$(CORNERS)" -benches "$(BENCHES)" -out $(RUN)/sim
-	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view rc \
-	  -netlist $(RUN)/pex/$(CELL)_rc.spice -corners "$(CORNERS)" -benches "$(BENCHES)" -out $(RUN)/sim
+sim: ## pre-layout benches and their second methods at CORNERS (default: every corner), Monte Carlo at tt
+	$(need_kit)
+	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view sch -jobs $(JOBS) \
+	  -netlist $(BLOCK)/netlist/$(CELL).spice -corners "$(CORNERS)" -benches "$(BENCHES) $(XBENCHES)" \
+	  -also "$(MCBENCHES)" -also_corners "$(MCCORNERS)" -out $(RUN)/sim
 
 check: ## compare every result with the spec table; print the not-yet-met list
 	$(need_kit)
@@ -36,22 +42,20 @@ xcheck: ## every figure against its second method (xcheck.tcl): runs/obuf/xcheck
 	$(TCLSH) $(TOP)/scripts/xcheck.tcl -pairs $(BLOCK)/xcheck.tcl -run $(RUN) -corners "$(CORNERS)" \
 	  -report $(RUN)/xcheck.md
 
-hand: ## hand analysis from the netlist sizes, beside the typical simulation
-	$(TCLSH) $(BLOCK)/hand.tcl -netlist $(BLOCK)/netlist/$(CELL).spice -results $(RUN)/sim/sch/tt/results.txt
-
 lint: ## the netlist holds kit devices only (no ideal source, switch, E/G, behavioural R)
 	$(TCLSH) $(TOP)/scripts/lint_netlist.tcl $(BLOCK)/netlist/$(CELL).spice $(CELL)
 
-include $(TOP)/mk/layout.mk
-
-fault_spec_cc: ## planted fault: Miller cap width cut 4x in the netlist; the spec check must miss pm
+# The client's first planted fault: the output PMOS cut to a quarter of its
+# width cannot hold OUT within 150 mV of VDD into 2 kOhm; it bites at the slow,
+# hot, low-supply corner (least drive), where the swing bench runs.
+fault_spec_wpo: ## planted fault: output PMOS width cut 4x in the netlist; the spec check must miss swing (high side)
 	$(need_kit)
-	$(TCLSH) $(TOP)/scripts/fault_spec.tcl -block $(BLOCK) -cell $(CELL) -device XCC -param w \
-	  -scale 0.25 -row pm -benches "op loop" -out $(RUN)/faults/spec_cc
+	$(TCLSH) $(TOP)/scripts/fault_spec.tcl -block $(BLOCK) -cell $(CELL) -device XMPO -param w \
+	  -scale 0.25 -row swing -side swing.swing_hi_mv -benches "swing" -corners "ss_125_3v0" -out $(RUN)/faults/spec_wpo
 
-faults: fault_drc_spacing fault_lvs_miller_open fault_spec_cc ## all planted faults; each must be caught
+faults: fault_spec_wpo ## all planted faults of the schematic; each must be caught
 
-signoff: sim drc lvs postsim check xcheck ## main job: sim, DRC, LVS, extraction, post-layout sim, check, cross-checks
+signoff: sim check xcheck ## main job at schematic level: benches, spec check, cross-checks
 
 clean: ## remove this block's run folder
 	rm -rf $(RUN)

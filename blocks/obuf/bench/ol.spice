@@ -15,6 +15,7 @@ LF out inn 1e9
 X1 vdd 0 inp inn out obuf
 RL out mid 2k
 CL out 0 20p
+IL out 0 dc 0
 .control
 set num_threads=1
 * 1) differential: AC on INN only; A = v(out)/(v(inp)-v(inn))
@@ -49,6 +50,30 @@ echo "gbw_mhz $&gbw_mhz" >> results.txt
 echo "pm_deg $&pm_deg" >> results.txt
 echo "psrr_db $&psrr_db" >> results.txt
 echo "cmrr_db $&cmrr_db" >> results.txt
+* 5), 6) the differential run again with the buffer sourcing and sinking 1 mA
+* (second method for loop's pm_src/pm_snk/pm_load)
+alter @vcm[acmag] = 0
+alter @il[dc] = 1m
+ac dec 40 1 1g
+alter @il[dc] = -1m
+ac dec 40 1 1g
+alter @il[dc] = 0
+let as = ac5.v(out)/(ac5.v(inp) - ac5.v(inn))
+let ak = ac6.v(out)/(ac6.v(inp) - ac6.v(inn))
+let asdb = db(as)
+let asph = 180/pi*cph(as)
+let akdb = db(ak)
+let akph = 180/pi*cph(ak)
+meas ac ugfs when asdb=0 fall=1
+meas ac phs find asph when asdb=0 fall=1
+meas ac ugfk when akdb=0 fall=1
+meas ac phk find akph when akdb=0 fall=1
+let pm_src = 180 + phs
+let pm_snk = 180 + phk
+let pm_load = min(pm_src, pm_snk)
+echo "pm_src_deg $&pm_src" >> results.txt
+echo "pm_snk_deg $&pm_snk" >> results.txt
+echo "pm_load_deg $&pm_load" >> results.txt
 .include meta.ctl
 .endc
 .end

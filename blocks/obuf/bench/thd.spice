@@ -12,7 +12,7 @@ VIN inp 0 sin({vdd/2} {ain} {fin})
 X1 vdd 0 inp out out obuf
 RL out mid 2k
 CL out 0 20p
-.option reltol=1e-5 vntol=1e-7
+.option reltol=1e-5 vntol=1e-7 method=gear
 .control
 set num_threads=1
 tran 0.5u 3m 1m 0.5u

@@ -1,0 +1,68 @@
+* startup: VDD ramps from 0 to {vdd} in 1 us (first transient) and in 1 ms
+* (second transient, the same source altered); uic, so every node starts at 0 V.
+* Unity-gain buffer. The input follows the supply at VDD/2 and the load
+* returns to 0.4 VDD: a buffer that does not start (bias latched off, dead
+* output stage) leaves OUT at the load return, 0.1 VDD (>= 300 mV) outside the
+* band, and fails; with the load also at VDD/2 a dead buffer would sit in the
+* band and pass. Start-up time: from the end of the ramp until |vout - {vdd}/2|
+* stays below 10 mV (0 if it is already there when the ramp ends). A run that
+* is not inside the band over the last part of its window (5 us, 100 us) fails
+* a measurement on purpose.
+.include corner.inc
+.include dut.inc
+.include meta.inc
+VDD vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+EIN inp 0 vdd 0 0.5
+EMID mid 0 vdd 0 0.4
+X1 vdd 0 inp out out obuf
+RL out mid 2k
+CL out 0 20p
+.control
+set num_threads=1
+* gear: the bias loop snaps on during the ramp (x1.nbn jumps ~0.6 V in a few
+* us at the slow ramp, in ns at the fast one); trapezoidal stopped there with
+* a too-small step at ff_m40_3v0
+* chgtol 1e-15, abstol 1e-11: with the defaults gear also stopped there, at
+* ff_m40_3v6 on the slow ramp (seen with the cascoded-Miller netlist)
+option method=gear chgtol=1e-15 abstol=1e-11
+op
+let vtop = v(vdd)
+let vhalf = vtop/2
+* 1) 1 us ramp, 10 us after it (10 ns steps at most: ~1100 points)
+tran 10n 11u uic
+let e = abs(v(out) - op1.vhalf)
+meas tran tf when e=10m fall=last
+* the whole last 5 us, not one sample: a ringing output can sit outside the
+* band at every sample after some time, and "fall=last" then returns that time
+meas tran eend max e from=6u to=11u
+let startup_fast_us = max(0, tf - 1u)*1e6
+let np_fast = length(time)
+if eend > 10m
+  meas tran unsettled_fast when e=-1
+end
+* 2) 1 ms ramp, 200 us after it (1 us steps at most: ~1300 points). With 5 us
+* steps gear stopped on a too-small step where the bias snaps on (x1.nbn,
+* ss_m40_3v6, VDD ~ 0.8 V); trapezoidal (ff_m40_3v0) and gear with
+* abstol 1e-14 (fs_m40_3v0) failed elsewhere; 1 us steps ran at all 17 corners.
+setplot op1
+alter @vdd[pwl] = [ 0 0 1m $&vtop ]
+tran 5u 1.2m 0 1u uic
+let e = abs(v(out) - op1.vhalf)
+meas tran ts when e=10m fall=last
+meas tran eend max e from=1.1m to=1.2m
+let startup_slow_us = max(0, ts - 1m)*1e6
+let np_slow = length(time)
+if eend > 10m
+  meas tran unsettled_slow when e=-1
+end
+let startup_fast_us = tran1.startup_fast_us
+let np_fast = tran1.np_fast
+let startup_us = max(startup_fast_us, startup_slow_us)
+echo "startup_fast_us $&startup_fast_us" > results.txt
+echo "startup_slow_us $&startup_slow_us" >> results.txt
+echo "startup_us $&startup_us" >> results.txt
+echo "tran_points_fast $&np_fast" >> results.txt
+echo "tran_points_slow $&np_slow" >> results.txt
+.include meta.ctl
+.endc
+.end

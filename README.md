@@ -11,11 +11,25 @@ test, is `tests/fixtures/brief/statement-of-work.md`).
 On a machine with the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`):
 
 ```sh
-source .ci/setup && make signoff   # set-up, then the main job: every block at the typical corner:
-                                   # sim, DRC, LVS, extraction, post-layout sim, spec check, cross-checks
-make test                          # all tests: three corners pre- and post-layout, limit cases,
-                                   # cross-checks, DRC, LVS, planted faults, spec check
+source .ci/setup && make signoff   # set-up, then the main job: every block's signoff at the typical
+                                   # corner: sim, DRC, LVS, extraction, post-layout sim, spec check,
+                                   # cross-checks (the steps each block has)
+make test                          # all tests: every block at every corner of spec/corners.tcl, pre-
+                                   # and post-layout; limit cases, cross-checks, DRC, LVS, planted
+                                   # faults, spec check
 ```
+
+`make test` (`tests/run.tcl`) runs the block-independent tests once (`nokit`,
+`gate_cases`, `checker_cases`, `limit_cases`, and `brief` last) and, for every
+folder in `blocks/`, one test per make target the block has, in the flow's
+order: `<block>.lint`, `.size`, `.sim`, `.hand`, `.layout`, `.drc`, `.lvs`,
+`.pex`, `.postsim`, `.check`, `.xcheck`, then its planted faults
+(`<block>.fault_*`). `<block>.targets` fails when a block's `make help` lists a
+target no test runs, lacks one every block must have (lint, sim, check, xcheck,
+a fault; and drc, lvs, pex, postsim once it has a layout), or is missing from
+the root Makefile's `BLOCKS`. `tclsh tests/run.tcl 'ota2.*'` runs the tests
+whose names match. `JOBS=N` caps the ngspice runs at once for a block that
+takes it (default `nproc`).
 
 `.ci/setup` installs the Debian packages the flow calls when the machine lacks
 them (`tcl`, `make`, and the shell tools the Makefiles use) with `apt-get`, and
@@ -25,8 +39,8 @@ named and fails. `tcllib` is checked the same way (tclsh must find `struct::set`
 set-up plus `make test`, run with a fresh empty `HOME`. `make -C blocks/<block> png`,
 which redraws the committed layout picture, also uses ImageMagick's `convert`;
 no test needs it. `make signoff` writes `runs/<block>/report.md` and
-`runs/<block>/xcheck.md`; `make test` prints the spec table, the cross-check
-table and the not-yet-met list and ends with `N passed, N failed`. Without the
+`runs/<block>/xcheck.md`; `make test` prints every block's spec table and
+cross-check table and the not-yet-met list and ends with `N passed, N failed`. Without the
 kit every kit step fails and says `nokit` (a test holds every one of them to that).
 
 The project sets `PDK=ihp-sg13g2` itself (the shell may say `sky130A`). Kit files
@@ -39,7 +53,8 @@ reason beside the rule (see `mk/layout.mk`).
 Makefile            signoff, test, runner-speed, clean, help
 mk/env.mk           kit paths, PDK forced to ihp-sg13g2, nokit guard
 mk/layout.mk        layout, drc, lvs, pex, png and the layout faults, for any block
-spec/corners.tcl    the corners: tt 27 C 3.3 V; ss/res_wcs/cap_wcs 125 C 3.0 V; ff/res_bcs/cap_bcs -40 C 3.6 V
+spec/corners.tcl    the 17 PVT corners: tt 27 C 3.3 V; ss, ff, sf, fs each at -40 C and 125 C and at
+                    3.0 V and 3.6 V (ss with res_wcs/cap_wcs, ff with res_bcs/cap_bcs, sf/fs typical)
 spec/meta.inc, meta.ctl  included by every bench: it reports the temperature, supply and kit sections it ran at
 spec/not-yet-met.txt the one list of binding rows not yet met
 scripts/            runbench.tcl (benches over corners, in parallel), check.tcl (spec checker),
@@ -47,8 +62,9 @@ scripts/            runbench.tcl (benches over corners, in parallel), check.tcl 
                     limit cases from the tables), kitcorner.tcl, results.tcl, lint_netlist.tcl,
                     gds_bbox.tcl (area from the GDS stream), fault_spec.tcl, runner_speed.tcl,
                     and the layout-flow scripts
-blocks/<block>/     netlist/<block>.spice, bench/*.spice, layout/<block>.tcl, spec.tcl,
-                    xcheck.tcl, hand.tcl, Makefile, README.md
+blocks/<block>/     netlist/<block>.spice, bench/*.spice, spec.tcl, xcheck.tcl, Makefile, README.md,
+                    layout/<block>.tcl once laid out; the hand analysis: obuf/size.tcl (sizing as
+                    code, writes the netlist and obuf/milestone-1.md), ota2/hand.tcl
 tests/run.tcl       the test list; tests/cases/ (our inputs), tests/fixtures/ (taken from elsewhere)
 runs/               every generated file (git-ignored): run folders, GDS, reports
 ```
@@ -66,14 +82,17 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | DRC report (one violation, zero, cut short, not a report, missing) | `scripts/drc_report.tcl` | `tests/cases/drc/` |
 | LVS report (counts off by one, a side zero, empty layout, property warning) | `scripts/lvs_report.tcl` | `tests/cases/lvs/` |
 | netlist lint (V I E G F H B S W R C L, .model, .include, foreign or nested subcircuit) | `scripts/lint_netlist.tcl` | `tests/cases/lint/` |
-| spec against the brief (figures, senses, one revision at most) and corner table | `tests/brief.tcl` | `tests/cases/brief/` |
+| spec rows held at every view and corner they name (a bench that did not run there is a hole, a miss) | `scripts/check.tcl` | `tests/cases/limits/<block>/spec.*.hole`, `tests/cases/check/hole` |
+| spec against the brief (figures, senses, one revision at most, a reason for every limit that is not the client's) and against the milestone-one note (the table fixed there); corner table (PVT, RES/CAP pairing) | `tests/brief.tcl` | `tests/cases/brief/` |
+| the committed obuf netlist is what `size.tcl` writes | `make -C blocks/obuf size` | the test `obuf.size` |
 | no kit | every kit step | `tests/nokit.tcl` |
 
 ## Blocks
 
 | block | what | status |
 |---|---|---|
-| [obuf](blocks/obuf/README.md) | 3.3 V output buffer, small form (two-stage Miller) | spine: every sign-off step runs; see its not-yet-met rows |
+| [obuf](blocks/obuf/README.md) | 3.3 V output buffer, the full form (rail-to-rail input, class-AB output) | schematic: sized by `size.tcl`, sim at every corner, spec check, cross-checks, netlist faults; no layout yet (see its not-yet-met rows) |
+| [ota2](blocks/ota2/README.md) | two-stage Miller OTA (obuf's former small form), limits from its hand analysis | signed off: 17 corners pre- and post-layout (C and R+C), DRC clean, LVS match (17 devices), layout and netlist faults caught; no not-yet-met row |
 
 ## Rules kept here
 
