@@ -49,10 +49,14 @@ layout: $(MAGICRC) ## Magic builds the cell: runs/CELL/layout/{CELL.mag,CELL.gds
 $(GDS): $(LAYSRC) $(S)/mag_build.tcl $(MAGICRC)
 	$(build_layout)
 
-png: $(GDS) ## picture of the layout: runs/CELL/layout/CELL.png (and .svg)
+# the picture a block's README shows: rendered in runs/, copied beside the README
+PNG_PX_PER_UM ?= 12
+png: $(GDS) ## picture of the layout (needs ImageMagick's convert): $(BLOCK)/CELL.png
 	$(need_kit)
-	cd $(LAY) && CELL=$(CELL) $(MAGICB) $(S)/mag_png.tcl > png.log 2>&1 || { tail -5 $(LAY)/png.log; exit 1; }
+	cd $(LAY) && CELL=$(CELL) PNG_PX_PER_UM=$(PNG_PX_PER_UM) $(MAGICB) $(S)/mag_png.tcl > png.log 2>&1 \
+	  || { tail -5 $(LAY)/png.log; exit 1; }
 	@grep mag_png: $(LAY)/png.log
+	cp $(LAY)/$(CELL).png $(BLOCK)/$(CELL).png
 
 # run_drc.py exits 1 on violations and on its own failures alike: the report decides.
 drc: $(GDS) ## KLayout DRC, full kit deck (density excluded only): runs/CELL/drc/drc.txt, fails on errors
@@ -95,13 +99,13 @@ pex: $(GDS) ## Magic extraction: runs/CELL/pex/CELL_c.spice (C) and CELL_rc.spic
 # $(call fault_pex,NAME,ROW,BENCHES,CORNER).
 FDIR = $(RUN)/faults/$(1)
 
-# the changed layout: NAME/layout/CELL.gds, expect.txt; with a 2nd argument
-# "save", also the changed .mag files (for extraction)
+# the changed layout: DIR/layout/CELL.gds, expect.txt (DIR: the 3rd argument, else
+# faults/NAME); with a 2nd argument "save", also the changed .mag files (for extraction)
 define fault_layout
 	$(need_kit)
-	rm -rf $(FDIR) && mkdir -p $(FDIR)/layout
-	cp $(LAY)/*.mag $(FDIR)/layout/
-	cd $(FDIR)/layout && CELL=$(CELL) FAULT_SRC=$(FAULTS)/$(1).tcl FAULT_SAVE=$(2) \
+	rm -rf $(or $(3),$(FDIR)) && mkdir -p $(or $(3),$(FDIR))/layout
+	cp $(LAY)/*.mag $(or $(3),$(FDIR))/layout/
+	cd $(or $(3),$(FDIR))/layout && CELL=$(CELL) FAULT_SRC=$(FAULTS)/$(1).tcl FAULT_SAVE=$(2) \
 	  $(MAGICB) $(S)/mag_fault.tcl > fault.log 2>&1 || { tail -5 fault.log; exit 1; }
 endef
 
@@ -137,15 +141,17 @@ define fault_width
 endef
 
 # the changed layout extracted (C), BENCHES run on it at CORNER, and the spec
-# check must miss ROW on that view (the post-layout rows are held at view c)
+# check must miss ROW on that view (the post-layout rows are held at view c);
+# in faults/NAME_pex, so that the LVS run of the same fault keeps its folder
+PDIR = $(RUN)/faults/$(1)_pex
 define fault_pex
-	$(call fault_layout,$(1),save)
-	mkdir -p $(FDIR)/pex
-	cp $(FDIR)/layout/*.mag $(FDIR)/pex/
-	cd $(FDIR)/pex && CELL=$(CELL) PEX=c $(MAGICB) $(S)/mag_pex.tcl > extract.log 2>&1
+	$(call fault_layout,$(1),save,$(PDIR))
+	mkdir -p $(PDIR)/pex
+	cp $(PDIR)/layout/*.mag $(PDIR)/pex/
+	cd $(PDIR)/pex && CELL=$(CELL) PEX=c $(MAGICB) $(S)/mag_pex.tcl > extract.log 2>&1
 	-$(TCLSH) $(S)/runbench.tcl -block $(BLOCK) -cell $(CELL) -view c -jobs $(JOBS) \
-	  -netlist $(FDIR)/pex/$(CELL)_c.spice -corners "$(4)" -benches "$(3)" -out $(FDIR)/sim > /dev/null
-	-$(TCLSH) $(S)/check.tcl -spec $(BLOCK)/spec.tcl -run $(FDIR) -notmet $(TOP)/spec/not-yet-met.txt \
-	  -views c -corners "$(4)" -verdicts $(FDIR)/verdicts.txt > $(FDIR)/check.txt
-	$(TCLSH) $(S)/fault_verdict.tcl $(1) spec $(FDIR)/verdicts.txt $(CELL).$(2)
+	  -netlist $(PDIR)/pex/$(CELL)_c.spice -corners "$(4)" -benches "$(3)" -out $(PDIR)/sim > /dev/null
+	-$(TCLSH) $(S)/check.tcl -spec $(BLOCK)/spec.tcl -run $(PDIR) -notmet $(TOP)/spec/not-yet-met.txt \
+	  -views c -corners "$(4)" -verdicts $(PDIR)/verdicts.txt > $(PDIR)/check.txt
+	$(TCLSH) $(S)/fault_verdict.tcl $(1) spec $(PDIR)/verdicts.txt $(CELL).$(2)
 endef

@@ -117,8 +117,8 @@ foreach row $rows {
         set verdict "not measured"
     } else {
         lassign [split $source .] step key
-        if {[dict exists $stepfile $step]} {
-            set d [read_kv [file join $opt(-run) [dict get $stepfile $step]]]
+        if {[step_file $step] ne ""} {
+            set d [read_kv [file join $opt(-run) [step_file $step]]]
             if {[dict exists $d $key]} {
                 set value [lindex [dict get $d $key] 0]
                 set cells [list [list layout [expr {[string is double -strict $value] ? $value : "FAILED"}]]]

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# fault_verdict.tcl NAME drc|lvs|width|spec REPORT EXPECT
+# fault_verdict.tcl NAME drc|lvs|width|lcheck|spec REPORT EXPECT
 # Says whether the named check caught a planted fault and exits 0 only then:
 #   drc:   REPORT (drc.txt) lists a rule whose name starts with the expected one
 #   lvs:   REPORT (lvs.txt) says lvs_match 0 while both sides still have devices
@@ -7,6 +7,7 @@
 #          device); expected "parameter": a device parameter mismatch too
 #   width: REPORT (metal_width.tcl's) fails (metal_width_pass 0) on a narrow or
 #          few_cuts line holding the expected text
+#   lcheck: REPORT (layout_check.tcl's) has problems, one line holding the expected text
 #   spec:  REPORT (check.tcl -verdicts) gives the expected <cell>.<row> "miss"
 # EXPECT is a file holding the expected text (the fault script wrote it), or for
 # spec the row itself. Prints "fault NAME: caught (...)" or "fault NAME: NOT caught (...)".
@@ -43,13 +44,23 @@ switch -- $kind {
         }
         if {!$caught} { set why "no narrow or few_cuts line naming '$exp' in a failed report" }
     }
+    lcheck {
+        # the layout check (scripts/layout_check.tcl) found problems, one naming the expected text
+        set caught 0
+        if {[regexp -line {^lcheck_problems ([1-9]\d*)} $rep]} {
+            foreach l [split $rep \n] {
+                if {[string match "problem: *" $l] && [string first $exp $l] >= 0} { set caught 1; set why [string range $l 9 end]; break }
+            }
+        }
+        if {!$caught} { set why "no problem line naming '$exp' in [lindex [regexp -inline -line {^lcheck_problems.*$} $rep] 0]" }
+    }
     spec {
         set v none
         foreach l [split $rep \n] { if {[lindex $l 0] eq $exp} { set v [lindex $l 1] } }
         set caught [expr {$v eq "miss"}]
         set why "$exp $v"
     }
-    default { puts stderr "fault_verdict: kind drc|lvs|width|spec"; exit 2 }
+    default { puts stderr "fault_verdict: kind drc|lvs|width|lcheck|spec"; exit 2 }
 }
 puts "fault $name: [expr {$caught ? {caught} : {NOT caught}}] ($why)"
 exit [expr {!$caught}]

@@ -7,61 +7,14 @@
 # in OUT. Exit 2 when the file or the cell cannot be read.
 lassign $argv gds top out
 if {$out eq ""} { puts stderr "usage: gds_bbox.tcl GDS TOPCELL OUT"; exit 2 }
-if {[catch {open $gds rb} f]} { puts stderr "gds_bbox: $f"; exit 2 }
-set data [read $f]
-close $f
-
-# GDS 8-byte real: sign, excess-64 base-16 exponent, 56-bit mantissa
-proc gdsreal {bytes} {
-    binary scan $bytes Wu all
-    set b0 [expr {$all >> 56}]
-    set rest $all
-    set sign [expr {$b0 & 0x80 ? -1 : 1}]
-    set exp [expr {($b0 & 0x7f) - 64}]
-    set mant [expr {($rest & 0x00ffffffffffffff) / double(1 << 56)}]
-    return [expr {$sign * $mant * pow(16, $exp)}]
-}
-
-set pos 0
-set n [string length $data]
-set cur ""
-set dbu 1e-9
-array set shapes {}
-array set refs {}
-set el ""
-while {$pos + 4 <= $n} {
-    binary scan $data @${pos}Sucucu len rtype dtype
-    if {$len < 4} break
-    set body [string range $data [expr {$pos + 4}] [expr {$pos + $len - 1}]]
-    incr pos $len
-    switch -- $rtype {
-        3  { set dbu [gdsreal [string range $body 8 15]] }
-        6  { set cur [string trimright $body "\0"]; set shapes($cur) {}; set refs($cur) {} }
-        8 - 9 - 45 { set el [dict create kind shape width 0] }
-        10 { set el [dict create kind sref mag 1.0 angle 0.0 mirror 0] }
-        11 { set el [dict create kind aref mag 1.0 angle 0.0 mirror 0] }
-        12 { set el [dict create kind text] }
-        15 { binary scan $body I w; dict set el width [expr {abs($w)}] }
-        18 { dict set el sname [string trimright $body "\0"] }
-        19 { binary scan $body SS c r; dict set el cols $c; dict set el rows $r }
-        26 { binary scan $body Su fl; dict set el mirror [expr {($fl & 0x8000) != 0}] }
-        27 { dict set el mag [gdsreal $body] }
-        28 { dict set el angle [gdsreal $body] }
-        16 { binary scan $body I* xy; dict set el xy $xy }
-        17 {
-            switch -- [dict get $el kind] {
-                shape {
-                    set xs {}; set ys {}
-                    foreach {x y} [dict get $el xy] { lappend xs $x; lappend ys $y }
-                    set h [expr {[dict get $el width] / 2.0}]
-                    lappend shapes($cur) [list [expr {[tcl::mathfunc::min {*}$xs] - $h}] [expr {[tcl::mathfunc::min {*}$ys] - $h}] \
-                                               [expr {[tcl::mathfunc::max {*}$xs] + $h}] [expr {[tcl::mathfunc::max {*}$ys] + $h}]]
-                }
-                sref - aref { lappend refs($cur) $el }
-            }
-            set el ""
-        }
-    }
+set here [file dirname [file normalize [info script]]]
+source [file join $here gds.tcl]
+if {[catch {gds::read $gds} err]} { puts stderr "gds_bbox: $err"; exit 2 }
+set dbu $gds::dbu
+# every shape's box counts (texts do not)
+foreach cell [array names gds::shapes] {
+    set shapes($cell) [lmap s $gds::shapes($cell) {lrange $s 2 5}]
+    set refs($cell) $gds::refs($cell)
 }
 
 # a box through a placement: mirror about x, rotate, magnify, then move

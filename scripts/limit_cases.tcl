@@ -72,7 +72,7 @@ foreach row $rows {
     write_case spec.$id.past [list $head "gate spec" fill "set $source * $past" \
         "expect exit $fails" "expect verdict $id miss" "expect worst $id $past"]
     set step [lindex [split $source .] 0]
-    if {[dict exists $stepfile $step]} continue
+    if {[step_file $step] ne ""} continue
     set rv [held [lindex $row 8] views $views]
     set rc [held [lindex $row 8] corners $cornerlist]
     set kinds {}
@@ -109,7 +109,7 @@ if {$opt(-xcheck) ne ""} {
                     "expect verdict $id [expr {$ex ? {disagree} : {agree}}]"]
             }
         }
-        if {[dict exists $stepfile [lindex [split $prim .] 0]]} continue
+        if {[step_file [lindex [split $prim .] 0]] ne ""} continue
         set pc [held [lindex $p 6] corners $cornerlist]
         if {[llength $pc] < 2} continue
         set xone "[lindex $xviews 0]/[lindex $pc end]"

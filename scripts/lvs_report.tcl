@@ -4,7 +4,9 @@
 #   lvs_match 1|0          the deck's log says "Congratulations! Netlists match"
 #   lvs_warnings N         warning lines in the deck's logs (property/parameter ones included)
 #   devices_layout N       element lines in the extracted layout netlist
-#   devices_schematic N    element lines in the CDL
+#   devices_schematic N    devices in the CDL as the deck compares them (parallel
+#                          fingers, series resistors combined; see ndev_combined)
+#   devices_schematic_lines N  the CDL's element lines, when combination changed the count
 #   lvs_param_mismatch N   device pairs that the comparison matched by their nets
 #                          but flagged (status W in the lvsdb cross-reference:
 #                          a W or L that differs); a clean match has 0
@@ -38,8 +40,75 @@ proc ndev {text} {
     foreach l [split $text \n] { if {[regexp -nocase {^\s*[mrcdq]\S*\s} $l]} { incr n } }
     return $n
 }
+# The schematic's devices as the deck compares them: it combines parallel MOS
+# (same nets, source and drain either way, same L: the fingers of one device
+# drawn as devices of their own), series resistors of one model and width
+# through a node nothing else touches (not a pin), and parallel R and C. The
+# extracted layout netlist is written after that combination, so the schematic
+# is counted the same way; a netlist without such devices counts its lines.
+proc ndev_combined {text} {
+    set lines {}
+    foreach l [split $text \n] {
+        if {[string index $l 0] eq "+" && [llength $lines]} { lset lines end "[lindex $lines end] [string range $l 1 end]"; continue }
+        lappend lines $l
+    }
+    set pins {}
+    set devs {}
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        if {[regexp -nocase {^\.subckt$} [lindex $w 0]]} { lappend pins {*}[lrange $w 2 end]; continue }
+        if {![regexp -nocase {^[mrcdq]} [lindex $w 0]]} continue
+        set k [lsearch -regexp $w {=}]
+        if {$k < 0} { set k [llength $w] }
+        set model [lindex $w [expr {$k - 1}]]
+        set nodes [lrange $w 1 [expr {$k - 2}]]
+        set par [dict create]
+        foreach t [lrange $w $k end] { if {[regexp {^(\w+)=(\S+)$} $t -> a b]} { dict set par [string tolower $a] $b } }
+        lappend devs [list [string toupper [string index [lindex $w 0] 0]] $model $nodes $par]
+    }
+    # series resistors: merge pairs through an inner node until none is left
+    set merged 1
+    while {$merged} {
+        set merged 0
+        set use [dict create]
+        foreach d $devs { foreach n [lindex $d 2] { dict incr use $n } }
+        for {set i 0} {$i < [llength $devs] && !$merged} {incr i} {
+            lassign [lindex $devs $i] ki mi ni pi
+            if {$ki ne "R"} continue
+            for {set j [expr {$i + 1}]} {$j < [llength $devs] && !$merged} {incr j} {
+                lassign [lindex $devs $j] kj mj nj pj
+                if {$kj ne "R" || $mj ne $mi || [lrange $ni 2 end] ne [lrange $nj 2 end]} continue
+                if {[dict exists $pi w] && [dict exists $pj w] && [dict get $pi w] ne [dict get $pj w]} continue
+                foreach a [lrange $ni 0 1] {
+                    if {$a in [lrange $nj 0 1] && $a ni $pins && [dict get $use $a] == 2} {
+                        set ends [concat [lsearch -all -inline -not -exact [lrange $ni 0 1] $a] \
+                                         [lsearch -all -inline -not -exact [lrange $nj 0 1] $a]]
+                        set devs [lreplace $devs $j $j]
+                        lset devs $i [list R $mi [concat $ends [lrange $ni 2 end]] $pi]
+                        set merged 1
+                        break
+                    }
+                }
+            }
+        }
+    }
+    # parallel devices: one key per model and nets (and L for MOS)
+    set keys [dict create]
+    foreach d $devs {
+        lassign $d k model nodes par
+        switch -- $k {
+            M { lassign $nodes dd g ss b
+                set key [list M $model [lsort [list $dd $ss]] $g $b [expr {[dict exists $par l] ? [dict get $par l] : ""}]] }
+            R - C { set key [list $k $model [lsort [lrange $nodes 0 1]] [lrange $nodes 2 end]] }
+            default { set key [list $k [dict size $keys] $nodes] }
+        }
+        dict set keys $key 1
+    }
+    return [dict size $keys]
+}
 set nl [ndev [slurp $ext]]
-set ns [ndev [slurp $cdl]]
+set ns [ndev_combined [slurp $cdl]]
+set nsl [ndev [slurp $cdl]]
 
 # the cross-reference (Z section) of the lvsdb: "D(layout schematic status)"
 set np 0
@@ -53,6 +122,8 @@ if {[llength $db] == 1} {
 }
 set ok [expr {$match && $warn == 0 && $nl > 0 && $nl == $ns && $np == 0}]
 set lines [list "lvs_match $match" "lvs_warnings $warn" "devices_layout $nl" "devices_schematic $ns" "lvs_param_mismatch $np"]
+# the schematic's element lines before combination (fingers drawn as devices of their own)
+if {$nsl != $ns} { lappend lines "devices_schematic_lines $nsl" }
 if {$ngrep ne ""} {
     set ng 0
     if {[file exists $ngrep]} {

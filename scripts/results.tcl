@@ -5,8 +5,20 @@
 #   runs/<cell>/<file of a step>                  "name value" lines (layout steps)
 
 # sources "<step>.<name>" whose step is one of these are read from the file
-# beside it, not from the benches: one value per layout
-set stepfile {drc drc/drc.txt lvs lvs/lvs.txt layout layout/area.txt gds layout/gds_area.txt}
+# beside it, not from the benches: one value per layout (lcheck: a block's
+# layout check, scripts/layout_check.tcl)
+set stepfile {drc drc/drc.txt lvs lvs/lvs.txt layout layout/area.txt gds layout/gds_area.txt lcheck lcheck/lcheck.txt}
+
+# The file of a layout step, relative to the run folder, or "" when the step is
+# a bench. A block with more than one layout of its netlist (bias: bias_ring1
+# and bias_ring2) names the layout: "<layout>:<step>" reads the step's file in
+# runs/<block>/<layout>/ (e.g. ring1:drc.drc_errors -> ring1/drc/drc.txt).
+proc step_file {step} {
+    set sub ""
+    regexp {^(\w+):(\w+)$} $step -> sub step
+    if {![dict exists $::stepfile $step]} { return "" }
+    return [expr {$sub eq "" ? "" : "$sub/"}][dict get $::stepfile $step]
+}
 
 proc read_kv {file} {
     set d [dict create]

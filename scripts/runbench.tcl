@@ -3,9 +3,11 @@
 #
 #   tclsh runbench.tcl -block DIR -cell NAME -view sch|c|rc -netlist FILE \
 #         -corners "tt ss ff" -benches "op loop ..." -out DIR [-jobs N] \
-#         [-also "mc ..." -also_corners "tt"]
+#         [-also "mc ..." -also_corners "tt"] [-bench_netlist {BENCH FILE ...}]
 # -also: benches run only at -also_corners (the Monte Carlo benches at tt), in
 # the same queue, merged into the same results files.
+# -bench_netlist: a bench that runs on a netlist of its own (bias's gradient
+# bench: the view's netlist with a threshold offset on every bank finger).
 #
 # Each run folder gets the bench deck, the kit's .spiceinit (the kit wants it
 # beside the deck), corner.inc / corner_mm.inc (library sections, temperature,
@@ -17,7 +19,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. spec corners.tcl]
 
-array set opt {-jobs 0 -view sch -also "" -also_corners ""}
+array set opt {-jobs 0 -view sch -also "" -also_corners "" -bench_netlist ""}
 foreach {k v} $argv { set opt($k) $v }
 foreach k {-block -cell -netlist -corners -benches -out} {
     if {![info exists opt($k)]} { puts stderr "runbench: missing $k"; exit 2 }
@@ -69,7 +71,8 @@ dict for {corner benches} $percorner {
         write_file $dir/corner.inc ".lib cornerMOShv.lib [dict get $c mos]\n.lib cornerRES.lib [dict get $c res]\n.lib cornerCAP.lib [dict get $c cap]\n$common"
         write_file $dir/corner_mm.inc ".lib cornerMOShv.lib [dict get $c mos]_mismatch\n.lib cornerRES.lib [dict get $c res]_mismatch\n.lib cornerCAP.lib [dict get $c cap]_mismatch\n$common"
         # extracted C-only views can leave a resistor body node floating
-        write_file $dir/dut.inc ".option rshunt=1e12\n.include $netlist\n"
+        set nl [expr {[dict exists $opt(-bench_netlist) $bench] ? [file normalize [dict get $opt(-bench_netlist) $bench]] : $netlist}]
+        write_file $dir/dut.inc ".option rshunt=1e12\n.include $nl\n"
         lappend queue [list $dir $bench $corner]
     }
 }

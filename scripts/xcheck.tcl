@@ -54,11 +54,11 @@ set ncmp 0
 foreach p $pairs {
     lassign $p id prim sec kind tol why
     set step [lindex [split $prim .] 0]
-    if {[dict exists $stepfile $step]} {
+    if {[step_file $step] ne ""} {
         set sources {}
         foreach s [list $prim $sec] {
             lassign [split $s .] st key
-            set d [read_kv [file join $opt(-run) [dict get $stepfile $st]]]
+            set d [read_kv [file join $opt(-run) [step_file $st]]]
             set x [expr {[dict exists $d $key] ? [lindex [dict get $d $key] 0] : "-"}]
             lappend sources [expr {[string is double -strict $x] ? $x : "FAILED"}]
         }

@@ -60,7 +60,7 @@ proc build {case dir block} {
             set benches {}
             dict for {src val} $vals {
                 set step [lindex [split $src .] 0]
-                if {[dict exists $::stepfile $step]} { dict set layout $src $val; continue }
+                if {[step_file $step] ne ""} { dict set layout $src $val; continue }
                 if {[list $step $v/$c] in $drops} continue
                 lappend lines "$src $val"
                 if {$step ni $benches} { lappend benches $step }
@@ -79,7 +79,7 @@ proc build {case dir block} {
     }
     dict for {src val} $layout {
         lassign [split $src .] step key
-        set fn [file join $dir [dict get $::stepfile $step]]
+        set fn [file join $dir [step_file $step]]
         set old [expr {[file exists $fn] ? [slurp $fn] : ""}]
         spit $fn "$old$key $val\n"
     }

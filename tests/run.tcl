@@ -27,7 +27,7 @@ set tclsh [info nameofexecutable]
 # wrote: hand reads the typical sim, drc/lvs/pex the layout, postsim the
 # extraction, check and xcheck every result), then its planted faults (fault_*,
 # in make help's order). Expected text in the output, where exit 0 is not enough.
-set order {lint size sim hand layout drc lvs pex postsim check xcheck}
+set order {lint size sim hand layout drc lvs width pex postsim check xcheck prepost}
 set expect_text {hand predicted check {check PASS} xcheck {xcheck PASS}}
 # targets that are not tests: aggregates of the tests above, the picture
 # (needs ImageMagick, which no test needs), housekeeping
@@ -142,7 +142,7 @@ foreach {name cmd expect} $tests {
     }
     # the fault lines and sign-off summaries are worth reading in the CI log
     foreach line [split $out \n] {
-        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|brief:|xcheck:|gds_bbox:|lint:|targets:)} $line]} {
+        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|brief:|xcheck:|gds_bbox:|lint:|targets:|metal_width_pass|size:)} $line]} {
             puts "    $line"
         }
     }
@@ -152,7 +152,9 @@ foreach {name cmd expect} $tests {
 # left by an earlier run is not shown), and the not-yet-met list
 if {![llength $argv]} { set ran_blocks $blocks }
 foreach b $ran_blocks {
-    foreach {report what} [list runs/$b/report.md "spec table" runs/$b/xcheck.md "cross-check table"] {
+    foreach {report what} [list runs/$b/report.md "spec table" runs/$b/xcheck.md "cross-check table" runs/$b/prepost.md "before/after layout table"] {
+        # a block without the step (no prepost: no layout yet) has nothing to show
+        if {[file tail $report] eq "prepost.md" && "prepost" ni $::help($b)} continue
         if {[file exists $report] && [file mtime $report] >= $t0} {
             set f [open $report]; puts "\n[read $f]"; close $f
         } else {

@@ -1,5 +1,4 @@
 # obuf: the OPRAIL 3.3 V rail-to-rail class-AB output buffer. `make help` lists the targets.
-# Schematic level: the layout comes with its own issue (the physical flow runs on ota2 meanwhile).
 CELL    := obuf
 include ../../mk/env.mk
 BLOCK   := $(CURDIR)
@@ -11,12 +10,21 @@ XBENCHES ?= ol iqtran swingcl thdfft pelgrom noisesum gmcm_fd loadstep_ss loadst
 # local-mismatch Monte Carlo (fixed seeds, 50 draws) at tt only
 MCBENCHES ?= mc thdmc thdqs
 MCCORNERS := $(filter tt,$(CORNERS))
+# post-layout: every bench on both extracted views at tt and the four extreme
+# corners (spec.tcl's pexcorners), the offset Monte Carlo at tt; but gmcm, which
+# reads the gm of XMN1/XMP1 by name (the extraction splits them into finger units)
+PEXBENCHES := $(filter-out gmcm,$(BENCHES))
+PEXCORNERS := $(filter $(shell echo 'source $(CURDIR)/spec.tcl; puts $$pexcorners' | $(TCLSH)),$(CORNERS))
+# the load current the output and supply wiring must carry (metal_width.tcl):
+# 2 mA into 2 kOhm at the rails plus 20 pF x the slew rate (~5.5 V/us), rounded up
+WIDTH_OPTS := -current 2.2 -nets "VDD VSS OUT"
+# the committed picture: 4 px per um keeps a 230 um wide cell's PNG small
+PNG_PX_PER_UM := 4
 
 .DEFAULT_GOAL := help
-.PHONY: help size lint sim check xcheck faults fault_spec_wpo signoff clean
-
-help: ## list the targets
-	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
+.PHONY: help size lint sim postsim width prepost check xcheck faults signoff clean \
+        fault_spec_wpo fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short \
+        fault_lvs_finger_drop fault_width_neck
 
 size: ## sizing as code: size.tcl rewrites the netlist in runs/obuf/size, must equal the committed one; predictions vs tt
 	$(need_kit)
@@ -32,18 +40,28 @@ sim: ## pre-layout benches and their second methods at CORNERS (default: every c
 	  -netlist $(BLOCK)/netlist/$(CELL).spice -corners "$(CORNERS)" -benches "$(BENCHES) $(XBENCHES)" \
 	  -also "$(MCBENCHES)" -also_corners "$(MCCORNERS)" -out $(RUN)/sim
 
-check: ## compare every result with the spec table; print the not-yet-met list
-	$(need_kit)
-	$(TCLSH) $(TOP)/scripts/check.tcl -spec $(BLOCK)/spec.tcl -cell $(CELL) -run $(RUN) \
-	  -notmet $(TOP)/spec/not-yet-met.txt -corners "$(CORNERS)" -report $(RUN)/report.md
+postsim: pex ## every bench on both extracted views (c, rc) at the post-layout corners; offset Monte Carlo at tt
+	for v in c rc; do \
+	  $(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view $$v -jobs $(JOBS) \
+	    -netlist $(RUN)/pex/$(CELL)_$$v.spice -corners "$(PEXCORNERS)" -benches "$(PEXBENCHES)" \
+	    -also "mc" -also_corners "$(MCCORNERS)" -out $(RUN)/sim || exit 1; \
+	done
 
-xcheck: ## every figure against its second method (xcheck.tcl): runs/obuf/xcheck.md
+width: $(GDS) ## the load current's metal (OUT, VDD, VSS) against the kit's current-density rules: runs/obuf/width.txt
 	$(need_kit)
-	$(TCLSH) $(TOP)/scripts/xcheck.tcl -pairs $(BLOCK)/xcheck.tcl -run $(RUN) -corners "$(CORNERS)" \
-	  -report $(RUN)/xcheck.md
+	$(TCLSH) $(TOP)/scripts/metal_width.tcl $(GDS) $(CELL) $(RUN)/width.txt $(WIDTH_OPTS)
+	@# the check bites at its limit on this geometry: the paths are drawn 1.2 um wide
+	@# (2 mA/um: 2.40 mA), so 2.40 mA must pass and 2.41 mA must fail
+	$(TCLSH) $(TOP)/scripts/metal_width.tcl $(GDS) $(CELL) $(RUN)/width_at.txt -current 2.40 > /dev/null
+	! $(TCLSH) $(TOP)/scripts/metal_width.tcl $(GDS) $(CELL) $(RUN)/width_past.txt -current 2.41 > /dev/null
+	@echo "width: passes at 2.40 mA, fails at 2.41 mA (1.2 um paths)"
 
-lint: ## the netlist holds kit devices only (no ideal source, switch, E/G, behavioural R)
-	$(TCLSH) $(TOP)/scripts/lint_netlist.tcl $(BLOCK)/netlist/$(CELL).spice $(CELL)
+prepost: ## every figure before and after layout, side by side with the shift: runs/obuf/prepost.md
+	$(need_kit)
+	$(TCLSH) $(TOP)/scripts/prepost.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -corners "$(PEXCORNERS)" \
+	  -report $(RUN)/prepost.md
+
+include $(TOP)/mk/layout.mk
 
 # The client's first planted fault: the output PMOS cut to a quarter of its
 # width cannot hold OUT within 150 mV of VDD into 2 kOhm; it bites at the slow,
@@ -53,9 +71,27 @@ fault_spec_wpo: ## planted fault: output PMOS width cut 4x in the netlist; the s
 	$(TCLSH) $(TOP)/scripts/fault_spec.tcl -block $(BLOCK) -cell $(CELL) -device XMPO -param w \
 	  -scale 0.25 -row swing -side swing.swing_hi_mv -benches "swing" -corners "ss_125_3v0" -out $(RUN)/faults/spec_wpo
 
-faults: fault_spec_wpo ## all planted faults of the schematic; each must be caught
+# Layout faults (tests/cases/faults/obuf/*.tcl, each in its own run folder)
+fault_drc_spacing: $(GDS) ## planted fault: a Metal3 piece 0.15 um from the INP track; KLayout DRC must name M3.b
+	$(call fault_drc,drc_spacing)
 
-signoff: sim check xcheck ## main job at schematic level: benches, spec check, cross-checks
+fault_lvs_miller_open: $(GDS) ## planted fault: the Miller cap XCMA's tab cut; KLayout LVS must report a mismatch
+	$(call fault_lvs,lvs_miller_open)
 
-clean: ## remove this block's run folder
-	rm -rf $(RUN)
+fault_pex_miller_open: $(GDS) ## the same cut, extracted: the loop bench on it must miss pm_pex at tt
+	$(call fault_pex,lvs_miller_open,pm_pex,loop,tt)
+
+fault_lvs_short: $(GDS) ## planted fault: OUT shorted to vbpab (class-AB control gates); KLayout LVS must report it
+	$(call fault_lvs,lvs_short)
+
+fault_lvs_finger_drop: $(GDS) ## planted fault: one XMPO finger dropped; LVS must report a W mismatch, counts equal
+	$(call fault_lvs,lvs_finger_drop)
+
+fault_width_neck: $(GDS) ## planted fault: the OUT track necked to 0.4 um; the metal-width check must fail there
+	$(call fault_width,width_neck)
+
+faults: fault_spec_wpo fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short fault_lvs_finger_drop fault_width_neck ## all planted faults; each must be caught
+
+signoff: lint sim drc lvs width postsim check xcheck prepost ## main job: benches, DRC, LVS, metal widths, extraction, post-layout, spec check, cross-checks
+
+include $(TOP)/mk/block.mk

@@ -43,22 +43,24 @@ set cmim_p 0.19e-9     ;# cap_cmim perimeter, F/m
 set ch {
     Ib      5e-6    K 4     W1 20   L1 1
     Wup 4   Lup 2           Wsn 24  Lsn 3
-    tail    3.5     sink    3.5
+    tail    3.2     sink    3.5
     Lpair   1       Wpp 240 Wpn 120
     Lmir    1       Lcp 1.5 Wcp 120 Lcn 2 Wcn 40 Lsink 3
     Vcp     0.23    Vcn 0.25
     Iab     0.5     Iqout 95e-6
     Wab_p 4 Wab_n 2 Lab 1
     Lout    0.5     swing_margin 2.75
-    gbw     8.5e6   tdamp 1.3e-9  Rdsq 50
+    gbw     7.6e6   tdamp 1.3e-9  Rdsq 50
     Iref    0.5     Wref 5 Lref 1
 }
 # Meaning (currents are multiples of Ib unless in A):
 #  Ib: unit bias current (beta multiplier, PMOS unit mirror Wup/Lup); K: beta-
 #    multiplier ratio, XMB1 W1/L1 in weak inversion so Ib*R = n UT ln K.
 #  Wsn/Lsn: NMOS diode that sets the sink bias (strong enough for matching).
-#  tail: PMOS tail XMP5 = tail*Ib; sink: each sink XMN7/8 = sink*Ib (= the tail,
-#    so the PMOS pair can steer all of it into one side).
+#  tail: PMOS tail XMP5 = tail*Ib; sink: each sink XMN7/8 = sink*Ib (at least
+#    the tail, so the PMOS pair can steer all of it into one side). The tail
+#    sets gm_in, so with the largest cap the kit draws (30 x 30 um) it sets the
+#    GBW spread's top: 3.2 Ib keeps 57+ deg of PM after extraction at ff, -40 C, 3.6 V.
 #  Wpp, Wpn at Lpair: the pairs, wide enough for weak inversion (gm = I/(n UT)).
 #  Lmir, Lcp/Wcp, Lcn/Wcn, Lsink: the summing stage; the top mirror's L is
 #    short (its gate is a signal node: the mirror pole); its W is solved below.
@@ -230,6 +232,8 @@ set Cc [expr {$gm_in / (4 * acos(-1) * $gbw) * $A2 / (1 + $A2)}]
 # a square cmim: area a^2, perimeter 4a
 set a [expr {(-4 * $cmim_p + sqrt(16 * $cmim_p**2 + 4 * $cmim * $Cc)) / (2 * $cmim) * 1e6}]
 set Wc [expr {round($a)}]
+# the kit's cap_cmim generator draws at most 30 x 30 um (wmax, lmax)
+if {$Wc > 30} { puts stderr "size: Cc needs a ${Wc} um cap_cmim, the kit's generator stops at 30 um: raise gbw or split the cap"; exit 1 }
 set Cc [expr {$cmim * ($Wc * 1e-6)**2 + $cmim_p * 4 * $Wc * 1e-6}]
 # The cascoded caps close a local loop at each output gate: OUT -> Cc -> the
 # cascode source (pole gm_cas / C of that node, ~30 MHz: the pair's drains sit

@@ -64,4 +64,6 @@ set pairs {
      "0.3 V supply edges in 1 us, transient, vs the same edges built from Re(VDD-to-OUT) (AC) at the supply before each edge; seen worst 0.5 % (ss_m40_3v0; an earlier netlist read 14 % there, where the 0.3 V edge drove the output stage past small signal); a factor 2 is 50/100 %"}
     {startup   startup.startup_us    startup_iq.startup_us   abs 0.25
      "output within 10 mV of VDD/2 vs supply current within 2 % of its op value, the same ramps (0 -> VDD in 1 us and in 1 ms); seen worst 0.144 us (ss_125_3v0: the current settles after the output); both figures are 0..0.15 us after the ramp, below what either observable resolves, so a factor 2 of the figure is not caught here; what is caught is a start-up slower than 0.25 us in one observable only, and a buffer that does not start fails its bench outright (bias start-up removed: both fail; output stage removed: startup fails)"}
+    {area      layout.area_um2       gds.area_um2            rel 0.02
+     "Magic's bounding box vs the GDS stream read by a Tcl reader (scripts/gds_bbox.tcl); Magic's box holds ~0.2 um of its own past the drawn shapes; a factor 2 (or width taken for area) is far outside"}
 }

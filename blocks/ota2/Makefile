@@ -11,9 +11,6 @@ XBENCHES ?= ol iqtran
 .DEFAULT_GOAL := help
 .PHONY: help hand lint sim layout drc lvs pex postsim check xcheck faults fault_drc_spacing fault_lvs_miller_open fault_spec_cc signoff clean
 
-help: ## list the targets
-	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-22s %s\n", $$1, $$2}'
-
 sim: ## pre-layout benches and their second methods at CORNERS (default: every corner of spec/corners.tcl)
 	$(need_kit)
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view sch \
@@ -26,21 +23,8 @@ postsim: pex ## the same benches on the extracted views (c and rc)
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view rc \
 	  -netlist $(RUN)/pex/$(CELL)_rc.spice -corners "$(CORNERS)" -benches "$(BENCHES)" -out $(RUN)/sim -jobs $(JOBS)
 
-check: ## compare every result with the spec table; print the not-yet-met list
-	$(need_kit)
-	$(TCLSH) $(TOP)/scripts/check.tcl -spec $(BLOCK)/spec.tcl -cell $(CELL) -run $(RUN) \
-	  -notmet $(TOP)/spec/not-yet-met.txt -corners "$(CORNERS)" -report $(RUN)/report.md
-
-xcheck: ## every figure against its second method (xcheck.tcl): runs/ota2/xcheck.md
-	$(need_kit)
-	$(TCLSH) $(TOP)/scripts/xcheck.tcl -pairs $(BLOCK)/xcheck.tcl -run $(RUN) -corners "$(CORNERS)" \
-	  -report $(RUN)/xcheck.md
-
 hand: ## hand analysis from the netlist sizes, beside the typical simulation
 	$(TCLSH) $(BLOCK)/hand.tcl -netlist $(BLOCK)/netlist/$(CELL).spice -results $(RUN)/sim/sch/tt/results.txt
-
-lint: ## the netlist holds kit devices only (no ideal source, switch, E/G, behavioural R)
-	$(TCLSH) $(TOP)/scripts/lint_netlist.tcl $(BLOCK)/netlist/$(CELL).spice $(CELL)
 
 include $(TOP)/mk/layout.mk
 
@@ -59,5 +43,4 @@ faults: fault_drc_spacing fault_lvs_miller_open fault_spec_cc ## all planted fau
 
 signoff: lint sim drc lvs postsim check xcheck ## main job: lint, sim, DRC, LVS, extraction, post-layout sim, check, cross-checks
 
-clean: ## remove this block's run folder
-	rm -rf $(RUN)
+include $(TOP)/mk/block.mk

@@ -33,24 +33,8 @@ set cmim_area 1.5e-3 ;# F/m^2 = 1.5 fF/um^2
 set cmim_peri 0.19e-9 ;# F/m  = 0.19 fF/um
 
 # ---- read the sizes from the netlist ----
-proc si {x} {
-    set mult {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
-    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumk])?$} $x -> num sfx]} {
-        if {$sfx eq ""} { return $num }
-        return [expr {$num * [dict get $mult [string tolower $sfx]]}]
-    }
-    error "not a number: $x"
-}
-set f [open $opt(-netlist)]
-foreach line [split [read $f] \n] {
-    if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} continue
-    set p [dict create]
-    foreach tok $rest {
-        if {[regexp {^(\w+)=(\S+)$} $tok -> k v]} { dict set p $k [si $v] }
-    }
-    set size($name) $p
-}
-close $f
+source [file join $here .. .. scripts netlist.tcl]
+foreach {name p} [netlist_sizes $opt(-netlist)] { set size($name) $p }
 proc wl {name} { expr {[dict get $::size($name) w] / [dict get $::size($name) l]} }
 proc L {name}  { dict get $::size($name) l }
 

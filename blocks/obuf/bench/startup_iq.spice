@@ -18,11 +18,14 @@ RL out mid 2k
 CL out 0 20p
 .control
 set num_threads=1
-* gear and at most 1 us steps on the slow ramp, as in startup (the bias loop
-* snaps on during the ramp; other settings stopped there with a too-small step)
-* chgtol 1e-15, abstol 1e-11: with the defaults gear also stopped there, at
-* ff_m40_3v6 on the slow ramp (seen with the cascoded-Miller netlist)
-option method=gear chgtol=1e-15 abstol=1e-11
+* The bias loop snaps on during the ramps (x1.nbn jumps ~0.6 V, in ns on the
+* fast ramp, near VDD = 0.6..0.9 V on the slow one), where most nodes are cut
+* off and float: gear, tight charge and current tolerances, and 10 GOhm from
+* every node to ground (0.1 nS: under 1 % of the conductance of the highest-
+* impedance node, the output gates) keep the step from collapsing. Seen: the
+* defaults, trapezoidal, or gear without the shunt stopped with a too-small
+* step at one corner or another (ff_m40_3v6, sf_m40_3v0, fs_125_3v6 c view).
+option method=gear rshunt=1e10 chgtol=1e-14 abstol=1e-12 reltol=1e-4
 op
 let vtop = v(vdd)
 let iq = -i(vdd)

@@ -1,0 +1,22 @@
+# Targets every block has, the same way: help, lint, check, xcheck, clean.
+# Included by a block Makefile after env.mk, with CELL, BLOCK, RUN and CORNERS set.
+.PHONY: help lint check xcheck clean
+
+help: ## list the targets
+	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-22s %s\n", $$1, $$2}'
+
+lint: ## the netlist holds kit devices only (no ideal source, switch, E/G, behavioural R)
+	$(TCLSH) $(TOP)/scripts/lint_netlist.tcl $(BLOCK)/netlist/$(CELL).spice $(CELL)
+
+check: ## compare every result with the spec table; print the not-yet-met list: runs/<block>/report.md
+	$(need_kit)
+	$(TCLSH) $(TOP)/scripts/check.tcl -spec $(BLOCK)/spec.tcl -cell $(CELL) -run $(RUN) \
+	  -notmet $(TOP)/spec/not-yet-met.txt -corners "$(CORNERS)" -report $(RUN)/report.md
+
+xcheck: ## every figure against its second method (xcheck.tcl): runs/<block>/xcheck.md
+	$(need_kit)
+	$(TCLSH) $(TOP)/scripts/xcheck.tcl -pairs $(BLOCK)/xcheck.tcl -run $(RUN) -corners "$(CORNERS)" \
+	  -report $(RUN)/xcheck.md
+
+clean: ## remove this block's run folder
+	rm -rf $(RUN)

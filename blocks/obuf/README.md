@@ -1,11 +1,15 @@
 # obuf: OPRAIL 3.3 V rail-to-rail class-AB output buffer
 
+![obuf layout](obuf.png)
+
 The buffer of the statement of work (requirements 1 and 2): a complementary
 input pair with constant-gm control, a folded-cascode summing stage, a floating
 class-AB output control and cascoded Miller compensation with cap_cmim, driving
 2 kOhm || 20 pF at 3.3 V. The netlist is written by `size.tcl` (sizing as code);
 the milestone-one note [milestone-1.md](milestone-1.md) fixed the spec table.
-Schematic level: the layout is issue 7 (the physical flow runs on `ota2` until then).
+Laid out whole (242 x 80 um), DRC clean, LVS match, extracted (C and R+C) and
+re-simulated at tt and the four extreme corners: every binding row is met
+before and after layout; the not-yet-met list holds no obuf row.
 
 ## Pins
 
@@ -41,7 +45,8 @@ The block takes no bias input: its rppd beta multiplier is inside.
   gates A and B, biased by two translinear stacks (XMPd1/XMPd2, XMNd1/XMNd2)
   that set the quiescent current of the common-source XMPO/XMNO to ~95 uA.
 - **Compensation.** Cascoded Miller: XCMA (OUT to fp2, the source of XMP10
-  above A) and XCMB (OUT to fn2, above B), 1.37 pF each; a damping RC at each
+  above A) and XCMB (OUT to fn2, above B), 1.37 pF each (30 x 30 um, the largest
+  cap the kit's generator draws); a damping RC at each
   gate (XRDA/XCDA, XRDB/XCDB: 13 kOhm, 0.1 pF to OUT) for the local loop of
   each output gate through its cascode, which rang at 1 mA of load without it.
 - **Dummies.** The matched arrays of the layout end in dummy fingers; the
@@ -55,12 +60,12 @@ The block takes no bias input: its rppd beta multiplier is inside.
 | start-up | XMS1; XMS2; XMS3 | 0.5/50; 20/1 ng2; 1/2 |
 | sink reference | XMB5; XMB6 | 4/2; 24/3 ng4 |
 | cascode gates | XMNbcs, XMPbc, XRPC; XMPbcs, XMNbc, XRNC | 24/3, 34/1.5, rppd 0.5/88; 4/2, 11/2, rppd 0.5/95 |
-| class-AB stacks | XMNabs, XMPd1, XMPd2; XMPabs, XMNd1, XMNd2 | 12/3, 3.18/0.5, 1.5/1; 2/2, 0.85/0.5, 0.8/1 |
+| class-AB stacks | XMNabs, XMPd1, XMPd2; XMPabs, XMNd1, XMNd2 | 12/3, 3.18/0.5, 1.5/1; 2/2, 0.85/0.5, 0.7/1 |
 | switch reference | XMPrs; XMNr1, XMNr2 | 2/2; 5/1 |
-| PMOS tail, pair | XMP5; XMP1, XMP2 | 14/2 ng2; 240/1 ng24 |
+| PMOS tail, pair | XMP5; XMP1, XMP2 | 13/2 ng2; 240/1 ng24 |
 | current switch | XMP6; XMN6, XMN5 | 20/1 ng2; 8/2, 6.5/2 ng2 |
 | NMOS pair | XMN1, XMN2 | 120/1 ng12 |
-| top mirror, cascodes | XMP7, XMP8; XMP9, XMP10 | 34/1 ng4; 120/1.5 ng12 |
+| top mirror, cascodes | XMP7, XMP8; XMP9, XMP10 | 36/1 ng4; 120/1.5 ng12 |
 | sinks, cascodes | XMN7, XMN8; XMN9, XMN10 | 84/3 ng14; 40/2 ng4 |
 | floating source, class-AB control | XMP11, XMN11; XMP12, XMN12 | 4/1, 2/1 |
 | output | XMPO; XMNO | 120/0.5 ng12; 32/0.5 ng4 |
@@ -76,8 +81,12 @@ size.tcl             sizing as code: hand analysis from design choices and one-p
                      writes milestone-1.md once (milestone.tcl)
 netlist/obuf.spice   the netlist (written by size.tcl; `make size` fails if it differs)
 milestone-1.md       the milestone-one note: the spec table fixed, with reasons
+layout/obuf.tcl      Magic layout script: reads w, l, ng and nets from the netlist, unit cells
+                     measured and placed on pitches, rows and rings per device group, channel
+                     tracks per net, generated pin labels
 bench/*.spice        ngspice benches (below)
 spec.tcl             the spec table (data); xcheck.tcl: each figure and its second method (data)
+obuf.png             the layout (make png)
 Makefile             make help
 ```
 
@@ -86,9 +95,16 @@ Makefile             make help
 ```sh
 make -C blocks/obuf size       # rewrite the netlist in runs/obuf/size, compare; hand vs tt simulation
 make -C blocks/obuf sim        # every bench at every corner (17), Monte Carlo at tt: runs/obuf/sim/sch/
+make -C blocks/obuf layout     # Magic: runs/obuf/layout/obuf.{mag,gds}, area.txt
+make -C blocks/obuf drc        # kit KLayout DRC, full deck, --no_density only
+make -C blocks/obuf lvs        # kit KLayout LVS (device counts, parameters) and Netgen
+make -C blocks/obuf width      # the load current's wiring against the kit's current-density rules
+make -C blocks/obuf pex        # Magic extraction: obuf_c.spice, obuf_rc.spice (flat R+C)
+make -C blocks/obuf postsim    # every bench on both extracted views at the five post-layout corners
 make -C blocks/obuf check      # spec table and the not-yet-met list: runs/obuf/report.md
 make -C blocks/obuf xcheck     # every figure against its second method: runs/obuf/xcheck.md
-make -C blocks/obuf faults     # planted faults (fault_spec_wpo: output PMOS width / 4 must miss swing)
+make -C blocks/obuf prepost    # before and after layout, side by side: runs/obuf/prepost.md
+make -C blocks/obuf faults     # the planted faults, each must be caught
 make -C blocks/obuf signoff CORNERS=tt
 ```
 
@@ -116,47 +132,122 @@ tolerances and the worst disagreement seen are in `xcheck.tcl`.
 
 ## Hand analysis against simulation (tt)
 
-`make size` prints it; the milestone note has the table with the reasons.
+`make size` prints it; the milestone note has it with the reasons for the gaps.
 
 | quantity | hand | simulated |
 |---|---|---|
-| quiescent current | 173 uA | 166 uA |
-| DC loop gain | 87.8 dB | 96.1 dB |
-| GBW | 8.25 MHz | 9.12 MHz |
-| phase margin | 77 deg | 73.2 deg |
+| quiescent current | 172 uA | 167 uA |
+| DC loop gain | 87.3 dB | 95.8 dB |
+| GBW | 7.64 MHz | 8.55 MHz |
+| phase margin | 77.9 deg | 73.9 deg |
 | swing (hand at ss 125 C 3.0 V) | 58 mV | 40 mV at tt, 63 mV worst |
-| THD | -100 dB | -113 dB |
-| gm spread | 8.9 % | 9.1 % |
-| offset sigma | 1.71 mV | 1.43 mV |
-| noise at 1 kHz | 197 nV/rtHz | 116 nV/rtHz |
+| THD | -99 dB | -113 dB |
+| gm spread | 8.4 % | 8.5 % |
+| offset sigma | 1.80 mV | 1.52 mV |
+| noise at 1 kHz | 205 nV/rtHz | 123 nV/rtHz |
+| start-up | 0.14 us | 0.14 us |
 | THD under mismatch | -59.4 dB | -60.8 dB |
 
 ## Worst corner (schematic, 17 corners)
 
 | row | limit | worst | at | margin |
 |---|---|---|---|---|
-| iq | <= 250 uA | 227.3 uA | ff_125_3v0 | 22.7 uA (9 %) |
-| dc_gain | >= 80 dB | 81.6 dB | ff_125_3v6 | 1.6 dB |
-| gbw | >= 5 MHz | 6.17 MHz | ss_125_3v0 | 1.17 MHz (23 %) |
-| pm | >= 55 deg | 63.6 deg | ff_m40_3v6 | 8.6 deg |
+| iq | <= 250 uA | 230.6 uA | ff_125_3v0 | 19.4 uA (8 %) |
+| dc_gain | >= 80 dB | 82.3 dB | ff_125_3v6 | 2.3 dB |
+| gbw | >= 5 MHz | 5.88 MHz | ss_125_3v0 | 0.88 MHz (18 %) |
+| pm | >= 55 deg | 66.2 deg | ff_m40_3v6 | 11.2 deg |
 | swing | <= 150 mV | 63.3 mV | ss_125_3v6 | 86.7 mV (58 %) |
-| thd | <= -66 dB | -96.7 dB | ff_125_3v6 | 30.7 dB |
+| thd | <= -66 dB | -98.0 dB | ff_125_3v6 | 32 dB |
 | ring (ours) | <= 1 mV | 1.3e-7 mV | sf_m40_3v0 | stable |
-| pm_load (stretch) | >= 45 deg | 70.8 deg | ff_125_3v6 | |
-| vos_sigma (stretch, tt) | <= 2 mV | 1.43 mV | tt | |
+| pm_load (stretch) | >= 45 deg | 71.3 deg | ff_125_3v6 | |
+| vos_sigma (stretch, tt) | <= 2 mV | 1.52 mV | tt | |
 | thd_mc (stretch, tt) | <= -66 dB | -60.8 dB | tt | miss |
-| gm_spread (stretch) | <= 15 % | 12.2 % | ff_m40_3v6 | |
-| psrr, cmrr (stretch) | >= 60 dB | 82.7, 80.5 dB | ss_125_3v0, ff_125_3v6 | |
-| noise (stretch) | <= 200 nV/rtHz | 211.9 | fs_125_3v6 | miss |
-| load_droop, load_settle (stretch) | <= 700 mV, 1 us | 174 mV, 0.19 us | ss_125_3v0, ss_m40_3v0 | |
-| line_dev (stretch) | <= 10 mV | 3.56 mV | ss_125_3v0 | |
-| startup (stretch) | <= 10 us | 0.35 us | ss_m40_3v0 | |
+| gm_spread (stretch) | <= 15 % | 11.5 % | ff_m40_3v6 | |
+| psrr, cmrr (stretch) | >= 60 dB | 82.2, 81.7 dB | ss_125_3v0, sf_125_3v6 | |
+| noise (stretch) | <= 200 nV/rtHz | 221 | fs_125_3v6 | miss |
+| load_droop, load_settle (stretch) | <= 700 mV, 1 us | 171 mV, 0.17 us | ss_125_3v0, ss_m40_3v0 | |
+| line_dev (stretch) | <= 10 mV | 3.76 mV | ss_125_3v0 | |
+| startup (stretch) | <= 10 us | 0.33 us | ss_m40_3v0 | |
 
 The full table by corner is `runs/obuf/report.md` after `make check`. The
-post-layout rows (`*_pex`), `drc` and `lvs` stand in `spec/not-yet-met.txt`
-until the layout (issue 7). The stretch misses: thd_mc (the pairs would need
-3.3 times their gate area, see the note) and noise at the hot 3.6 V corners
-(flicker of the NMOS pair, sinks and mirror).
+stretch misses: thd_mc (the pairs would need 3.3 times their gate area, see
+the note) and noise at the hot 3.6 V corners (flicker of the NMOS pair, sinks
+and mirror; the devices would need ~4.5 times their area for 100 nV/rtHz).
+
+### After milestone one
+
+The table is fixed at the note; the circuit moved on within it. The layout's
+wiring cost 5 deg of phase margin at ff, -40 C, 3.6 V, and the cascoded caps
+cannot grow past the kit's 30 x 30 um, so the PMOS tail went from 3.5 to 3.2 Ib
+(gm_in and GBW 8 % lower): post-layout PM 60.9 deg and GBW 5.79 MHz at their
+worst corners. The startup benches got a 10 GOhm shunt to ground on every node
+and tighter tolerances: the bias loop's snap near VDD = 0.7 V stopped the
+solver at some corners.
+
+## Layout
+
+One cell, 242.1 x 80.3 um = 19456 um^2 (hand estimate 20240 um^2: 4 x the
+devices' W L; Magic's box and the GDS stream agree within 0.5 %). From top to
+bottom: the VDD rail (Metal5), the PMOS tier (bias, the PMOS input pair, the
+summing mirror and cascode rows, the class-AB control, XMPO), a channel of
+Metal3 tracks, one per net (A and B on rows of their own, the fold nodes with
+free rows beside them, OUT wide), the NMOS tier (bias, the NMOS pair, the
+cascode and sink rows, the class-AB control, XMNO), the VSS rail. Left: the
+bias rppd and the decoupling caps; right: the damping RCs and the two Miller
+caps on a 10 um Metal5 OUT bar.
+
+- Input pairs: interdigitated common centroid, two rows each (ABBA per row,
+  mirrored between the rows), a dummy finger at both ends of each row; the
+  summing mirror, cascodes and sinks in matched rows, dummies at the ends.
+- Every device group in its own guard ring: P+ tied to VSS around NMOS, N+ to
+  VDD around PMOS, wide stacks to the rails.
+- Current density (`SG13G2_os_process_spec.pdf`, 2.15 "Maximum Current
+  Densities", 11 years at 105 C): Metal2..Metal5 2 mA/um (w > 0.3 um),
+  TopMetal1 15 mA/um, Via2..Via4 0.4 mA a cut, TopVia1 1.4 mA. The design
+  current is 2.2 mA (2 mA into 2 kOhm at the rails plus 20 pF x ~5.5 V/us):
+  OUT, VDD and VSS run 1.2 um wide on Metal3..Metal5 (2.40 mA), output straps
+  2 um, via groups of 9 cuts (6 needed). `make width` checks it on the GDS
+  (`scripts/metal_width.tcl`), and shows the check bites: 2.40 mA passes, 2.41 mA fails.
+
+| sign-off | result |
+|---|---|
+| KLayout DRC, full deck, --no_density | 0 errors |
+| KLayout LVS | match, 62/62 devices (the deck's merged count), no warnings, no parameter mismatch |
+| Netgen | circuits match uniquely, no property errors |
+| metal width at 2.2 mA | pass |
+
+## Before and after layout
+
+Every bench on both extracted views (C only, and R+C flattened) at tt and the
+four extreme corners; `runs/obuf/prepost.md` has every figure and its shift.
+The binding rows (iq, dc_gain, gbw, pm, swing, thd as `*_pex`):
+
+| corner | Iq uA sch/c/rc | DC gain dB | GBW MHz | PM deg | swing mV | THD dB |
+|---|---|---|---|---|---|---|
+| tt | 167.4 / 167.4 / 167.7 | 95.8 / 95.8 / 96.0 | 8.55 / 8.58 / 8.58 | 73.9 / 70.9 / 70.4 | 40.1 / 40.1 / 52.7 | -112.8 / -112.4 / -111.4 |
+| ss_125_3v0 | 197.2 / 197.2 / 197.7 | 95.7 / 95.7 / 95.9 | 5.88 / 5.81 / 5.79 | 77.1 / 75.1 / 74.7 | 57.6 / 57.6 / 68.0 | -109.5 / -109.0 / -107.9 |
+| ff_m40_3v6 | 139.9 / 139.9 / 140.0 | 94.7 / 94.8 / 94.9 | 12.5 / 12.5 / 12.6 | 66.2 / 61.6 / 60.9 | 30.8 / 30.8 / 45.3 | -110.6 / -110.3 / -109.3 |
+| sf_125_3v6 | 201.8 / 201.7 / 202.1 | 88.9 / 88.9 / 89.1 | 8.39 / 8.40 / 8.42 | 72.7 / 69.9 / 69.4 | 59.4 / 59.4 / 73.4 | -103.9 / -103.7 / -102.9 |
+| fs_125_3v6 | 193.7 / 193.7 / 193.9 | 85.7 / 85.8 / 85.9 | 8.04 / 8.01 / 8.03 | 72.8 / 70.2 / 69.8 | 56.0 / 56.0 / 70.1 | -101.6 / -101.4 / -100.7 |
+
+Wiring costs 3 to 5 deg of phase margin (most of it on the output gates A and
+B); the output path's resistance adds 10 to 15 mV of swing headroom in R+C.
+The post-layout offset Monte Carlo at tt (50 draws, seed 12): 1.21 mV (c),
+1.18 mV (rc) against 1.52 mV before (the extracted views order the devices,
+and so the draws, differently). gmcm reads the input devices' gm by name and
+does not run on the extracted views (the layout splits them into finger units).
+
+## Planted faults
+
+| fault | change (scripted, in a run folder) | caught by |
+|---|---|---|
+| fault_spec_wpo | XMPO width / 4 in the netlist | spec check: swing misses, high side (206 mV at ss_125_3v0) |
+| fault_drc_spacing | a Metal3 piece 0.15 um from the INP track | KLayout DRC: M3.b |
+| fault_lvs_miller_open | XCMA's TopMetal1 tab cut | KLayout LVS mismatch, counts equal |
+| fault_pex_miller_open | the same cut, extracted, loop bench at tt | spec check: pm_pex misses (PM -3.6 deg) |
+| fault_lvs_short | OUT shorted to vbpab (gates of XMP11/XMP12) | KLayout LVS mismatch, counts equal |
+| fault_lvs_finger_drop | one XMPO finger dropped (110 um of 120) | KLayout LVS: a W mismatch (lvsdb status W), counts equal |
+| fault_width_neck | the OUT track necked to 0.4 um | metal_width: narrow OUT Metal3 at the neck |
 
 ## Runner speed
 
