@@ -1,7 +1,7 @@
 # Oprail: analog blocks on IHP SG13G2. `make help` lists the targets.
 include mk/env.mk
 # every block; `make signoff` runs each, tests/run.tcl holds this list to blocks/*
-BLOCKS := obuf ota2
+BLOCKS := obuf ota2 bias
 
 .DEFAULT_GOAL := help
 .PHONY: help signoff test runner-speed clean

@@ -1,0 +1,83 @@
+# bias: rppd current reference and mirror bank, in two layouts (single and
+# double guard ring). `make help` lists the targets.
+CELL    := bias
+include ../../mk/env.mk
+BLOCK   := $(CURDIR)
+RUN     := $(RUNS)/$(CELL)
+CORNERS ?= $(ALLCORNERS)
+# the two layouts of the one netlist (cell.mk runs mk/layout.mk for each)
+RINGS   := 1 2
+CELLMK   = $(MAKE) --no-print-directory -f $(BLOCK)/cell.mk
+# benches at every corner; grad runs on the gradient view (gradient.tcl)
+BENCHES ?= op sweep startup grad
+# second methods for every figure (xcheck.tcl pairs them); schematic view
+XBENCHES ?= optran smallsig startup_iq gradlin
+# local-mismatch Monte Carlo (fixed seed, 50 draws) and its hand sum, at tt only
+MCBENCHES ?= mc pelgrom
+MCCORNERS := $(filter tt,$(CORNERS))
+# post-layout: the benches on both extracted views of both layouts at the
+# corners spec.tcl names (pexcorners), the Monte Carlo at tt
+PEXCORNERS := $(filter $(shell echo 'source $(CURDIR)/spec.tcl; puts $$pexcorners' | $(TCLSH)),$(CORNERS))
+PEXBENCHES ?= op sweep startup
+GRAD_SCH := $(RUN)/grad/bias_grad.spice
+
+.DEFAULT_GOAL := help
+.PHONY: help lint hand sim layout png drc lvs pex postsim check xcheck faults signoff clean \
+        fault_lcheck_swap fault_lcheck_ring_gap fault_lcheck_tap fault_lcheck_limits
+
+sim: ## pre-layout benches and their second methods at CORNERS (default: every corner), Monte Carlo at tt
+	$(need_kit)
+	@mkdir -p $(RUN)/grad
+	$(TCLSH) $(BLOCK)/gradient.tcl -netlist $(BLOCK)/netlist/$(CELL).spice -out $(GRAD_SCH)
+	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view sch -jobs $(JOBS) \
+	  -netlist $(BLOCK)/netlist/$(CELL).spice -corners "$(CORNERS)" -benches "$(BENCHES) $(XBENCHES)" \
+	  -also "$(MCBENCHES)" -also_corners "$(MCCORNERS)" \
+	  -bench_netlist "grad $(GRAD_SCH) gradlin $(GRAD_SCH)" -out $(RUN)/sim
+
+hand: ## hand analysis from the netlist sizes, beside the typical simulation: the limits' basis
+	$(TCLSH) $(BLOCK)/hand.tcl -netlist $(BLOCK)/netlist/$(CELL).spice -results $(RUN)/sim/sch/tt/results.txt
+
+layout: ## Magic builds bias_ring1 and bias_ring2 and the layout check reads them back: runs/bias/ring<N>/{layout,lcheck}
+	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r layout lcheck || exit 1; done
+
+png: ## pictures of both layouts (needs ImageMagick's convert): blocks/bias/bias_ring<N>.png
+	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r png || exit 1; done
+
+drc: ## KLayout DRC of both layouts, full kit deck (density excluded only): runs/bias/ring<N>/drc/drc.txt
+	@fail=0; for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r drc || fail=1; done; exit $$fail
+
+lvs: ## KLayout LVS of both layouts vs CDL from the one netlist (+ netgen), device counts: runs/bias/ring<N>/lvs/lvs.txt
+	@fail=0; for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r lvs || fail=1; done; exit $$fail
+
+pex: ## Magic C and R+C extraction of both layouts; the benches' views and the gradient view: runs/bias/ring<N>/pex/
+	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r views || exit 1; done
+
+postsim: ## the benches on both extracted views of both layouts (c1 rc1 c2 rc2) at the post-layout corners; Monte Carlo at tt
+	$(need_kit)
+	@for r in $(RINGS); do test -s $(RUN)/ring$$r/pex/bias_c_grad.spice || $(CELLMK) CELL=bias_ring$$r views || exit 1; done
+	@fail=0; for r in $(RINGS); do for v in c rc; do \
+	  if [ $$v = c ]; then g="grad"; gn="grad $(RUN)/ring$$r/pex/bias_c_grad.spice"; else g=""; gn=""; fi; \
+	  $(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view $$v$$r -jobs $(JOBS) \
+	    -netlist $(RUN)/ring$$r/pex/bias_$$v.spice -corners "$(PEXCORNERS)" -benches "$(PEXBENCHES) $$g" \
+	    -bench_netlist "$$gn" -also "mc" -also_corners "$(MCCORNERS)" -out $(RUN)/sim || fail=1; \
+	done; done; exit $$fail
+
+# Planted faults (tests/cases/faults/bias/*.tcl, each applied to a copy of one
+# layout in runs/bias/ring<N>/faults/<name>/): the layout check must report it.
+fault_lcheck_swap: ## planted fault: an IN1A and an IN1B finger trade drains (bias_ring1); the layout check must report the pattern and grad_pex miss at tt
+	@$(CELLMK) CELL=bias_ring1 fault_swap
+
+fault_lcheck_ring_gap: ## planted fault: a slot cut in the NMOS bank's P+ ring diffusion (bias_ring2); the layout check must report it open, with the place
+	@$(CELLMK) CELL=bias_ring2 fault_ring_gap
+
+fault_lcheck_tap: ## planted fault: one tap of the PMOS bank's N+ ring removed (bias_ring1); the layout check must report too few taps
+	@$(CELLMK) CELL=bias_ring1 fault_tap
+
+fault_lcheck_limits: ## the layout check at its limits: a tap gap just inside and just past 1.5 um, a ring bridged by one grid step, cut by one, a piece of the wrong implant (tests/cases/bias/lcheck/)
+	@$(CELLMK) CELL=bias_ring1 lcheck_limits
+
+faults: fault_lcheck_swap fault_lcheck_ring_gap fault_lcheck_tap fault_lcheck_limits ## all planted faults; each must be caught
+
+signoff: lint sim layout drc lvs postsim check xcheck ## main job: lint, sim, layout and its check, DRC, LVS, extraction, post-layout sim, check, cross-checks
+
+include $(TOP)/mk/block.mk

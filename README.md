@@ -60,8 +60,10 @@ spec/not-yet-met.txt the one list of binding rows not yet met
 scripts/            runbench.tcl (benches over corners, in parallel), check.tcl (spec checker),
                     xcheck.tcl (figures against their second method), limit_cases.tcl (writes the
                     limit cases from the tables), kitcorner.tcl, results.tcl, lint_netlist.tcl,
-                    gds_bbox.tcl (area from the GDS stream), fault_spec.tcl, runner_speed.tcl,
-                    and the layout-flow scripts
+                    gds.tcl (a GDS stream reader) with gds_bbox.tcl (area) and metal_width.tcl
+                    (current density on the drawn wiring), layout_check.tcl (finger order and guard
+                    rings on the drawn geometry), prepost.tcl (before/after layout), fault_spec.tcl,
+                    runner_speed.tcl, and the layout-flow scripts
 blocks/<block>/     netlist/<block>.spice, bench/*.spice, spec.tcl, xcheck.tcl, Makefile, README.md,
                     layout/<block>.tcl once laid out; the hand analysis: obuf/size.tcl (sizing as
                     code, writes the netlist and obuf/milestone-1.md), ota2/hand.tcl
@@ -91,8 +93,9 @@ Every gate has committed cases just inside and just past its limit, run by `make
 
 | block | what | status |
 |---|---|---|
-| [obuf](blocks/obuf/README.md) | 3.3 V output buffer, the full form (rail-to-rail input, class-AB output) | schematic: sized by `size.tcl`, sim at every corner, spec check, cross-checks, netlist faults; no layout yet (see its not-yet-met rows) |
-| [ota2](blocks/ota2/README.md) | two-stage Miller OTA (obuf's former small form), limits from its hand analysis | signed off: 17 corners pre- and post-layout (C and R+C), DRC clean, LVS match (17 devices), layout and netlist faults caught; no not-yet-met row |
+| [obuf](blocks/obuf/README.md) | 3.3 V rail-to-rail class-AB output buffer (complementary input with constant gm, floating class-AB output, cascoded Miller) | signed off: sized by `size.tcl`, 17 corners pre-layout, laid out whole, DRC clean, LVS match, C and R+C extraction re-simulated at five corners, seven planted faults caught |
+| [ota2](blocks/ota2/README.md) | two-stage Miller OTA (obuf's former small form), limits from its hand analysis | signed off: 17 corners pre- and post-layout (C and R+C), DRC clean, LVS match (17 devices), layout and netlist faults caught |
+| [bias](blocks/bias/README.md) | rppd current reference and a fine-interdigitated common-centroid mirror bank, single and double guard ring | signed off: both layouts DRC clean and LVS match, a Magic Tcl layout check (finger order, closed rings, taps), gradient and Monte Carlo benches, three planted faults caught |
 
 ## Rules kept here
 
