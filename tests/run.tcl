@@ -164,9 +164,11 @@ foreach b $ran_blocks {
 }
 set f [open [file join $root spec not-yet-met.txt]]
 puts "Committed not-yet-met list (spec/not-yet-met.txt):"
+set nrows 0
 foreach line [split [read $f] \n] {
-    if {[string trim $line] ne "" && [string index $line 0] ne "#"} { puts "  $line" }
+    if {[string trim $line] ne "" && [string index $line 0] ne "#"} { puts "  $line"; incr nrows }
 }
+if {!$nrows} { puts "  (empty: every binding row is met)" }
 close $f
 puts "tests took [expr {[clock seconds] - $t0}] s"
 if {[llength $failures]} { puts "failed: [join $failures {, }]" }

@@ -21,7 +21,9 @@
 set cell obuf
 # views the rows are held at: pre-layout, C-extracted, R+C-extracted
 set views {sch c rc}
-# the post-layout rows are held at tt and the four extreme corners (issue 7)
+# the post-layout rows are held at tt and the four extreme corners: ss hot at
+# the low supply (least GBW), ff cold at the high supply (least PM), sf and fs
+# hot at the high supply (their least DC gain, most swing headroom, worst THD)
 set pexcorners {tt ss_125_3v0 ff_m40_3v6 sf_125_3v6 fs_125_3v6}
 
 set rows [subst {

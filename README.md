@@ -82,7 +82,9 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | bench ran at its corner (temperature, supply, MOS/RES/CAP sections) | `scripts/check.tcl` with `spec/meta.*` | `tests/cases/check/` |
 | not-yet-met list (new miss, listed row now met, stretch or unknown row listed) | `scripts/check.tcl` | `tests/cases/check/` |
 | DRC report (one violation, zero, cut short, not a report, missing) | `scripts/drc_report.tcl` | `tests/cases/drc/` |
-| LVS report (counts off by one, a side zero, empty layout, property warning) | `scripts/lvs_report.tcl` | `tests/cases/lvs/` |
+| LVS report (counts off by one, a side zero, empty layout, property warning, a W mismatch in the cross-reference, fingers combined as the deck combines them) | `scripts/lvs_report.tcl` | `tests/cases/lvs/` |
+| load-current wiring against the kit's current densities | `scripts/metal_width.tcl` | `make -C blocks/obuf width`: the drawn 1.2 um paths pass at 2.40 mA and fail at 2.41 mA; the fault `fault_width_neck` |
+| layout check: finger order, closed guard rings, taps per side | `scripts/layout_check.tcl` | `tests/cases/bias/` (a tap gap of 1.495 and 1.505 um, a 5 nm bridge and cut, a wrong implant), `make -C blocks/bias fault_lcheck_limits` |
 | netlist lint (V I E G F H B S W R C L, .model, .include, foreign or nested subcircuit) | `scripts/lint_netlist.tcl` | `tests/cases/lint/` |
 | spec rows held at every view and corner they name (a bench that did not run there is a hole, a miss) | `scripts/check.tcl` | `tests/cases/limits/<block>/spec.*.hole`, `tests/cases/check/hole` |
 | spec against the brief (figures, senses, one revision at most, a reason for every limit that is not the client's) and against the milestone-one note (the table fixed there); corner table (PVT, RES/CAP pairing) | `tests/brief.tcl` | `tests/cases/brief/` |
@@ -105,8 +107,9 @@ Every gate has committed cases just inside and just past its limit, run by `make
   bash only where Tcl may not be there yet (`.ci/`).
 - One ngspice thread per run; runs go in parallel up to `nproc`. Fixed seeds.
   `make runner-speed` prints serial against parallel wall time on the same runs
-  (a benchmark, not a test): 42 runs, 20.4 s with 1 job, 10.7 s with 2 jobs on
-  2 cores (`taskset -c 0,1`), a speed-up of 1.91, 0.96 x jobs.
+  (a benchmark, not a test): every obuf bench at tt, ss_125_3v0 and ff_m40_3v6,
+  78 runs, 351.6 s with 1 job and 197.3 s with 2 jobs on 2 cores
+  (`taskset -c 0,1`): a speed-up of 1.78, 0.89 x jobs.
 - No GDS, waveforms or extraction output in git; `make` regenerates them.
 - A binding row that misses must stand in `spec/not-yet-met.txt`; a listed row
   that is met on a complete run fails the check too.

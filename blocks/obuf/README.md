@@ -257,6 +257,8 @@ closed as soon as ngspice started, the runner saw EOF at once, and its
 (blocking) close then waited on that oldest run while the other slots sat idle.
 Now the shell keeps the pipe until ngspice exits and then reports, so EOF means
 "done". `make runner-speed` runs the same runs with 1 job and with nproc jobs in
-one invocation: on 2 cores (`taskset -c 0,1`), 42 runs (14 benches x 3
-corners of the small form), 20.4 s and 10.7 s, a speed-up of 1.91, 0.96 x jobs
-(was 12.6 s against 11.4 s on 24 runs, 0.55 x jobs).
+one invocation. On 2 cores (`taskset -c 0,1`): every bench of this buffer at tt,
+ss_125_3v0 and ff_m40_3v6, 78 runs, 351.6 s against 197.3 s, a speed-up of
+1.78, 0.89 x jobs (the Monte Carlo runs, 50 to 80 s each, leave a core idle at
+the end); on the small form's 42 runs it was 20.4 s against 10.7 s, 0.96 x jobs
+(before the fix: 12.6 s against 11.4 s on 24 runs, 0.55 x jobs).
