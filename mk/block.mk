@@ -1,6 +1,6 @@
 # Targets every block has, the same way: help, lint, check, xcheck, clean.
 # Included by a block Makefile after env.mk, with CELL, BLOCK, RUN and CORNERS set.
-.PHONY: help lint check xcheck clean
+.PHONY: help lint check xcheck tstep clean
 
 help: ## list the targets
 	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-22s %s\n", $$1, $$2}'
@@ -20,3 +20,11 @@ xcheck: ## every figure against its second method (xcheck.tcl): runs/<block>/xch
 
 clean: ## remove this block's run folder
 	rm -rf $(RUN)
+
+# benches whose maximum step must resolve the loop's fastest dynamics (the
+# block sets it: obuf's ringing benches)
+TSTEP_F20 ?=
+tstep: ## every transient figure rerun with its maximum time step halved at tt and its worst corner; must hold within its cross-check tolerance: runs/<block>/tstep.md
+	$(need_kit)
+	$(TCLSH) $(TOP)/scripts/tstep.tcl -block $(BLOCK) -cell $(CELL) -run $(RUN) -jobs $(JOBS) \
+	  -f20 "$(TSTEP_F20)" -report $(RUN)/tstep.md

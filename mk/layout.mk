@@ -82,12 +82,15 @@ lvs: $(GDS) ## KLayout LVS vs CDL from the hand-written netlist (+ netgen): runs
 	  $(RUN)/lvs/netgen/netgen.out
 
 # Extraction on copies of the .mag files; each view must keep the netlist's pin order.
+# A block may ask for the C view with each device's fingers merged into one
+# instance (PEX_C_MERGE = 1), to simulate faster where no bench needs them apart.
+PEX_C_MERGE ?= 0
 pex: $(GDS) ## Magic extraction: runs/CELL/pex/CELL_c.spice (C) and CELL_rc.spice (R+C, flat)
 	$(need_kit)
 	rm -rf $(RUN)/pex && mkdir -p $(RUN)/pex/c $(RUN)/pex/rc
 	for v in c rc; do \
 	  cp $(LAY)/*.mag $(RUN)/pex/$$v/ && \
-	  ( cd $(RUN)/pex/$$v && CELL=$(CELL) PEX=$$v $(MAGICB) $(S)/mag_pex.tcl > extract.log 2>&1 ) && \
+	  ( cd $(RUN)/pex/$$v && CELL=$(CELL) PEX=$$v MERGE=$(PEX_C_MERGE) $(MAGICB) $(S)/mag_pex.tcl > extract.log 2>&1 ) && \
 	  cp $(RUN)/pex/$$v/$(CELL)_$$v.spice $(RUN)/pex/ || exit 1; \
 	done
 	$(TCLSH) $(S)/pex_pins.tcl $(CELL) $(NETLIST) c=$(RUN)/pex/$(CELL)_c.spice rc=$(RUN)/pex/$(CELL)_rc.spice
@@ -148,7 +151,7 @@ define fault_pex
 	$(call fault_layout,$(1),save,$(PDIR))
 	mkdir -p $(PDIR)/pex
 	cp $(PDIR)/layout/*.mag $(PDIR)/pex/
-	cd $(PDIR)/pex && CELL=$(CELL) PEX=c $(MAGICB) $(S)/mag_pex.tcl > extract.log 2>&1
+	cd $(PDIR)/pex && CELL=$(CELL) PEX=c MERGE=$(PEX_C_MERGE) $(MAGICB) $(S)/mag_pex.tcl > extract.log 2>&1
 	-$(TCLSH) $(S)/runbench.tcl -block $(BLOCK) -cell $(CELL) -view c -jobs $(JOBS) \
 	  -netlist $(PDIR)/pex/$(CELL)_c.spice -corners "$(4)" -benches "$(3)" -out $(PDIR)/sim > /dev/null
 	-$(TCLSH) $(S)/check.tcl -spec $(BLOCK)/spec.tcl -run $(PDIR) -notmet $(TOP)/spec/not-yet-met.txt \

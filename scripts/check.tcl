@@ -19,8 +19,8 @@
 # "bench.status ok|failed ..."), runs/X/drc/drc.txt, runs/X/lvs/lvs.txt and
 # runs/X/layout/area.txt. Prints the table (row, limit, client, value per
 # view and corner, worst, margin, verdict) and the not-yet-met list of binding
-# rows, then compares that list with the committed one:
-#   - a binding row that misses and is not listed fails the check;
+# and stretch rows, then compares that list with the committed one:
+#   - a row (binding or stretch) that misses and is not listed fails the check;
 #   - a listed row that is now met fails the check, but only when every view and
 #     corner of the spec was measured (a typical-only run cannot prove a row met);
 #   - a bench that ran at another corner than spec/corners.tcl names (its meta
@@ -28,7 +28,7 @@
 #     compared with the kit's corner libraries in -kitmodels) fails the check and
 #     its figures count as misses.
 # Exit 0 when the lists agree, 1 otherwise, 2 on bad input (a list row that is
-# not a binding row of the spec, or no kit to read the corner libraries from).
+# not a row of the spec, or no kit to read the corner libraries from).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. spec corners.tcl]
@@ -197,10 +197,13 @@ lappend out "Conditions:"
 foreach t $table { lappend out "- [lindex $t 0]: [lindex $t 10]" }
 lappend out ""
 lappend out "Coverage: views {$want_views}, corners {$want_corners}, [expr {$complete ? {complete} : {partial}}]."
-lappend out "Stretch rows not met (gate nothing): [expr {[llength $stretch_miss] ? [join $stretch_miss {, }] : {none}}]"
+lappend out "Stretch rows not met (gate no sign-off, stand in the list): [expr {[llength $stretch_miss] ? [join $stretch_miss {, }] : {none}}]"
 
 # ---- the committed not-yet-met list ----
-# Only binding rows of this spec may stand in it; anything else is an error.
+# Every row of this spec that misses, binding or stretch, stands in it (a
+# stretch miss gates no sign-off, but it is not met and blocks a release); a
+# line may carry the figure and a note after the name. A name that is no row
+# of the spec is an error.
 set listed {}
 set f [open $opt(-notmet)]
 foreach line [split [read $f] \n] {
@@ -213,22 +216,19 @@ foreach line [split [read $f] \n] {
     if {$row eq ""} {
         puts "check ERROR: $name in [file tail $opt(-notmet)] is not a row of the spec"; exit 2
     }
-    if {[lindex $row 1] ne "binding"} {
-        puts "check ERROR: $name in [file tail $opt(-notmet)] is a [lindex $row 1] row; only binding rows may stand in the list"
-        exit 2
-    }
     lappend listed $name
 }
 close $f
 lappend out ""
 lappend out "Not-yet-met (binding rows missed or not measured): [expr {[llength $misses] ? [join $misses {, }] : {none}}]"
+lappend out "Not-yet-met (stretch rows missed or not measured): [expr {[llength $stretch_miss] ? [join $stretch_miss {, }] : {none}}]"
 lappend out "Not-yet-met list committed in [file tail $opt(-notmet)]: [expr {[llength $listed] ? [join $listed {, }] : {none}}]"
 set bad $corner_bad
-foreach m $misses {
+foreach m [concat $misses $stretch_miss] {
     if {$m ni $listed} { lappend bad "new miss not in the list: $m" }
 }
 foreach l $listed {
-    if {$l ni $misses} {
+    if {$l ni $misses && $l ni $stretch_miss} {
         if {$complete} {
             lappend bad "listed row now met (take it off the list): $l"
         } else {

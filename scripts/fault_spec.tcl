@@ -1,68 +1,93 @@
-# fault_spec.tcl: planted netlist fault. Scales one parameter of one device in a
-# copy of the netlist (in a run folder), runs the named benches at the given
-# corners (default tt) and asks the spec checker for the verdict on one row.
-# Passes (exit 0) only when that row misses; with -side, only when that result
-# (one side of the row, e.g. swing.swing_hi_mv) is itself past the row's limit.
+# fault_spec.tcl: planted netlist fault. Changes a copy of the netlist in a run
+# folder (scales one parameter of one device, or removes a device), runs the
+# named benches at the given corners (default tt) and asks the spec checker for
+# the verdict on the named rows. Passes (exit 0) only when every named row
+# misses with a figure past its limit at one of the corners run: the check ran
+# to the end and reported that miss. A bench that failed or gave no figure is
+# an error of the fault test, never a catch. With -side, the named result (one
+# side of the first row, e.g. swing.swing_hi_mv) must itself be past the limit.
+# -netlist runs a given netlist instead (a committed earlier design that must
+# fail the rows).
 #
-#   tclsh fault_spec.tcl -block DIR -cell NAME -device XCC -param w -scale 0.25 \
-#         -row pm -benches "op loop" [-corners "tt"] [-side bench.result] -out DIR
+#   tclsh fault_spec.tcl -block DIR -cell NAME (-device XCC -param w -scale 0.25
+#         | -device XCC -remove 1 | -netlist FILE) -row "pm ..." -benches "op loop"
+#         [-corners "tt"] [-side bench.result] -out DIR
 set here [file dirname [file normalize [info script]]]
-array set opt {-corners tt -side ""}
+source [file join $here results.tcl]
+array set opt {-corners tt -side "" -remove 0 -netlist "" -param "" -scale ""}
 foreach {k v} $argv { set opt($k) $v }
-set name "$opt(-device).$opt(-param)x$opt(-scale)"
 set out [file normalize $opt(-out)]
 file delete -force $out
 file mkdir $out
 
-# the change: <param>=<value><unit> on the device's line, scaled
 set src [file join $opt(-block) netlist $opt(-cell).spice]
-set f [open $src]; set text [read $f]; close $f
-set lines {}
-set hit 0
-foreach line [split $text \n] {
-    if {[lindex $line 0] eq $opt(-device)} {
-        set re "(\\s$opt(-param)=)(\[0-9.eE+-\]+)(\[a-z\]*)"
-        if {[regexp $re $line -> key num unit]} {
-            set new [expr {$num * $opt(-scale)}]
-            regsub $re $line "\\1$new\\3" line
-            set hit 1
+if {$opt(-netlist) ne ""} {
+    set name "[file tail $opt(-netlist)]"
+    file copy [file normalize $opt(-netlist)] $out/$opt(-cell).spice
+} else {
+    set name [expr {$opt(-remove) ? "$opt(-device) removed" : "$opt(-device).$opt(-param)x$opt(-scale)"}]
+    set f [open $src]; set text [read $f]; close $f
+    set lines {}
+    set hit 0
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq $opt(-device)} {
+            if {$opt(-remove)} { set hit 1; continue }
+            # <param>=<value><unit> on the device's line, scaled
+            set re "(\\s$opt(-param)=)(\[0-9.eE+-\]+)(\[a-z\]*)"
+            if {[regexp $re $line -> key num unit]} {
+                set new [expr {$num * $opt(-scale)}]
+                regsub $re $line "\\1$new\\3" line
+                set hit 1
+            }
         }
+        lappend lines $line
     }
-    lappend lines $line
+    if {!$hit} { puts "fault $name: ERROR: device or parameter not found in $src"; exit 2 }
+    set f [open $out/$opt(-cell).spice w]; puts -nonewline $f [join $lines \n]; close $f
 }
-if {!$hit} { puts "fault $name: device or parameter not found in $src"; exit 1 }
-set f [open $out/$opt(-cell).spice w]; puts -nonewline $f [join $lines \n]; close $f
 
 set tclsh [info nameofexecutable]
-# a run that fails outright is also a miss for the checker, so ignore the exit code
+# the benches' exit code says nothing here: a failed run is an error below, not a catch
 catch {exec $tclsh $here/runbench.tcl -block $opt(-block) -cell $opt(-cell) -view sch \
            -netlist $out/$opt(-cell).spice -corners $opt(-corners) -benches $opt(-benches) -out $out/sim >@ stdout}
 catch {exec $tclsh $here/check.tcl -spec [file join $opt(-block) spec.tcl] -run $out \
            -notmet [file join $here .. spec not-yet-met.txt] -views sch -corners $opt(-corners) \
            -verdicts $out/verdicts.txt > $out/check.txt}
-set verdict none
-set f [open $out/verdicts.txt]
-foreach line [split [read $f] \n] {
-    if {[lindex $line 0] eq "$opt(-cell).$opt(-row)"} { set verdict [lindex $line 1] }
-}
-close $f
-set side ""
-if {$verdict eq "miss" && $opt(-side) ne ""} {
-    # the named side must be the one past the limit, at one of the corners run
-    source [file join $here results.tcl]
-    set i [interp create]; $i eval [list source [file join $opt(-block) spec.tcl]]
-    set row [lsearch -inline -index 0 [$i eval {set rows}] $opt(-row)]; interp delete $i
-    lassign [lrange $row 3 4] cmp limit
+if {![file exists $out/verdicts.txt]} { puts "fault $name: ERROR: the spec check wrote no verdicts (see $out/check.txt)"; exit 2 }
+set verdicts [read_kv $out/verdicts.txt]
+set i [interp create]; $i eval [list source [file join $opt(-block) spec.tcl]]
+set rows [$i eval {set rows}]; interp delete $i
+
+set caught {}
+set errors {}
+set missed {}
+foreach r $opt(-row) {
+    set row [lsearch -inline -index 0 $rows $r]
+    if {$row eq ""} { lappend errors "no row $r"; continue }
+    lassign $row - - source cmp limit
+    set v [expr {[dict exists $verdicts $opt(-cell).$r] ? [lindex [dict get $verdicts $opt(-cell).$r] 0] : "none"}]
+    # the figures each corner gave: a number past the limit is the catch; a
+    # failed or missing figure is an error of this test
+    set key [expr {$opt(-side) ne "" && $r eq [lindex $opt(-row) 0] ? $opt(-side) : $source}]
     set past {}
     foreach c $opt(-corners) {
-        set x [result_value [read_kv [file join $out sim sch $c results.txt]] $opt(-side)]
-        if {[string is double -strict $x] && ($cmp eq "max" ? $x > $limit : $x < $limit)} { lappend past "$c $x" }
+        set x [result_value [read_kv [file join $out sim sch $c results.txt]] $key]
+        if {![string is double -strict $x]} { lappend errors "$key at $c is '$x' (the bench did not complete: see $out/sim/sch/$c)"; continue }
+        if {$cmp eq "max" ? $x > $limit : $x < $limit} { lappend past "$c [format %.4g $x]" }
     }
-    if {![llength $past]} { set verdict "miss, but $opt(-side) is within $limit" } else { set side ", $opt(-side) [join $past {, }]" }
+    if {$v eq "miss" && [llength $past]} {
+        lappend caught "$r miss: $key [join $past {, }] against $limit"
+    } else {
+        lappend missed "$r $v[expr {[llength $past] ? {} : ", $key within $limit"}]"
+    }
 }
-if {$verdict eq "miss"} {
-    puts "fault $name: caught (row $opt(-row) miss at $opt(-corners)$side)"
+if {[llength $errors]} {
+    puts "fault $name: ERROR, not a catch: [join $errors {; }]"
+    exit 2
+}
+if {![llength $missed]} {
+    puts "fault $name: caught ([join $caught {; }])"
     exit 0
 }
-puts "fault $name: NOT caught (row $opt(-row) $verdict)"
+puts "fault $name: NOT caught ([join $missed {; }])"
 exit 1

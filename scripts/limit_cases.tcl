@@ -5,16 +5,18 @@
 #
 # Spec rows (scripts/check.tcl is the gate), for each measured row:
 #   spec.<row>.at    every cell at the limit: met, exit 0
-#   spec.<row>.past       every cell a hair past the limit: miss; binding exit 1, stretch exit 0
+#   spec.<row>.past       every cell a hair past the limit: miss, exit 1 (binding or
+#                    stretch: the case's not-yet-met list is empty and every miss must
+#                    stand in it)
 #   spec.<row>.one_corner one corner of the first view past, the rest far inside on the
 #                    other side: a min taken for a max (or the other way) reports a
 #                    wrong worst and is caught
 #   spec.<row>.one_view   the same in the last view at the first corner
 #   spec.<row>.hole       the row's bench missing at one corner it is held at
-#                    (not run there): binding exit 1, stretch exit 0
+#                    (not run there): exit 1
 # (one_corner, one_view and hole use the row's own views and corners; a row held
 # at one corner or one view has no such case)
-# A row with no source gets <row>.unmeasured (binding: exit 1, stretch: exit 0).
+# A row with no source gets <row>.unmeasured (exit 1).
 # Cross-check pairs (scripts/xcheck.tcl is the gate), for each pair:
 #   xcheck.<pair>.{high,low}.{inside,past}  secondary at 0.999 and 1.001 times the tolerance
 #                                    above and below the primary
@@ -56,7 +58,7 @@ set specrel [file join blocks [file tail [file dirname $opt(-spec)]] [file tail 
 
 foreach row $rows {
     lassign $row id class source cmp limit client unit
-    set fails [expr {$class eq "binding" ? 1 : 0}]
+    set fails 1
     if {$source eq "-"} {
         write_case spec.$id.unmeasured [list "# $id ($class): no source yet" "gate spec" fill \
             "expect exit $fails" "expect verdict $id not_measured"]
@@ -67,8 +69,16 @@ foreach row $rows {
     set past [num [expr {$limit + $sgn * $h}]]
     set far  [num [expr {$limit - $sgn * max(abs($limit) / 2.0, 1.0)}]]
     set head "# $id ($class): $cmp $limit $unit"
+    # a row that reads the same figure with a tighter limit (gain_margin and
+    # its stretch gain_margin_10) misses at this one's limit: the check then
+    # fails on that row, and this row's own verdict is what the case holds
+    set atexit 0
+    foreach o $rows {
+        lassign $o oid - osource ocmp olimit
+        if {$oid ne $id && $osource eq $source && ($ocmp eq "min" ? $limit < $olimit : $limit > $olimit)} { set atexit 1 }
+    }
     write_case spec.$id.at   [list $head "gate spec" fill "set $source * [num $limit]" \
-        "expect exit 0" "expect verdict $id met" "expect worst $id [num $limit]"]
+        "expect exit $atexit" "expect verdict $id met" "expect worst $id [num $limit]"]
     write_case spec.$id.past [list $head "gate spec" fill "set $source * $past" \
         "expect exit $fails" "expect verdict $id miss" "expect worst $id $past"]
     set step [lindex [split $source .] 0]
@@ -83,16 +93,10 @@ foreach row $rows {
             "expect exit $fails" "expect verdict $id miss" "expect worst $id $past"]
     }
     if {[llength $rc] > 1 || [llength $rv] > 1} {
-        # the bench is dropped, so every binding row it feeds at that cell misses too
+        # the bench is dropped: a hole, a miss
         set hv [lindex $rv end]; set hc [lindex $rc end]
-        set hfails $fails
-        foreach o $rows {
-            lassign $o - oclass osource
-            if {$oclass ne "binding" || [lindex [split $osource .] 0] ne $step} continue
-            if {$hv in [held [lindex $o 8] views $views] && $hc in [held [lindex $o 8] corners $cornerlist]} { set hfails 1 }
-        }
         write_case spec.$id.hole [list $head "gate spec" fill "drop $step $hv/$hc" \
-            "expect exit $hfails" "expect verdict $id holes"]
+            "expect exit $fails" "expect verdict $id holes"]
     }
 }
 

@@ -65,6 +65,8 @@ dict for {corner benches} $percorner {
         file mkdir $dir
         file copy [file join $kit libs.tech ngspice .spiceinit] $dir
         file copy $deck $dir
+        # control-language pieces a bench includes (obuf's margins.ctl)
+        foreach ctl [glob -nocomplain -directory [file join $opt(-block) bench] *.ctl] { file copy $ctl $dir }
         # sensors and control lines that report the corner the deck ran at
         file copy [file join $here .. spec meta.inc] [file join $here .. spec meta.ctl] $dir
         set common ".temp [dict get $c temp]\n.param vdd=[dict get $c vdd]\n"

@@ -10,8 +10,9 @@
 #    6 dB for dB rows, 10 degrees for phase margin;
 #  - reason: a limit that is not the client's figure (or has none) carries a
 #    reason in the row's opts;
-#  - freeze: every limit equals the "limit" column of the milestone-one note
-#    (blocks/obuf/milestone-1.md) and every row is in the note: the table is
+#  - freeze: every limit equals the "limit" column of the milestone-one note,
+#    (blocks/obuf/milestone-1.md), or for a row added after it the limit it was
+#    first committed with (spec/frozen.tcl); every row is in one of them: the table is
 #    fixed after milestone one;
 #  - spec/corners.tcl: every section exists in the kit's cornerMOShv/RES/CAP
 #    libraries; tt is the typical sections at 27 C and 3.3 V; every skewed MOS
@@ -76,10 +77,13 @@ proc note_limits {file} {
 }
 set note_file blocks/obuf/milestone-1.md
 set note [note_limits $note_file]
+# rows added after the note, at the limit each was first committed with: <cell>.<row> -> {limit unit}
+source spec/frozen.tcl
+set frozen [dict create {*}[concat {*}[lmap {n l u i} $frozen {list $n [list $l $u]}]]]
 
 # problems as {kind text}
 proc hold_spec {rows} {
-    global brief figures sense count_words note note_file
+    global brief figures sense count_words note note_file frozen
     set out {}
     if {![regexp -nocase {(\w+) binding rows:([^\n]*)} $brief -> nword text]} {
         return [list [list brief "the brief's binding rows sentence was not found"]]
@@ -106,7 +110,15 @@ proc hold_spec {rows} {
             lappend out [list reason "$id: limit $limit $unit is not the client's figure ($client) and gives no reason"]
         }
         if {![dict exists $note $id]} {
-            if {[dict size $note]} { lappend out [list freeze "$id: not in the milestone-one note (the table was fixed there)"] }
+            # a row added after the note: held to the limit it was first committed with
+            if {[dict exists $frozen obuf.$id]} {
+                lassign [dict get $frozen obuf.$id] flimit funit
+                if {$flimit != $limit || $funit ne $unit} {
+                    lappend out [list freeze "$id: limit $limit $unit, first committed (spec/frozen.tcl) at $flimit $funit"]
+                }
+            } elseif {[dict size $note]} {
+                lappend out [list freeze "$id: not in the milestone-one note (the table was fixed there) nor in spec/frozen.tcl"]
+            }
             continue
         }
         lassign [dict get $note $id] before nlimit
@@ -188,9 +200,15 @@ if {![string match "*1 kHz*" [lindex $thdrow 7]] || ![string match "*2.5 Vpp*" [
 }
 set runs [glob -nocomplain runs/obuf/sim/*/*/results.txt]
 if {![llength $runs]} { lappend problems "no obuf bench results in runs/obuf/sim: run the benches first" }
+set nthd 0
 foreach fn $runs {
     set d [read_kv $fn]
     set where [file join {*}[lrange [file split $fn] end-2 end-1]]
+    # a view and corner where the THD bench did not run (the stability benches
+    # alone, post-layout) makes no THD claim; where the THD rows are held and it
+    # did not run, scripts/check.tcl reports the hole
+    if {![dict exists $d thd.status]} continue
+    incr nthd
     foreach {key want tol} {thd.fin_hz 1000 0.005 thd.vpp_in 2.5 0.01} {
         set x [expr {[dict exists $d $key] ? [lindex [dict get $d $key] 0] : ""}]
         if {![string is double -strict $x] || abs($x - $want) > $tol * $want} {
@@ -198,6 +216,7 @@ foreach fn $runs {
         }
     }
 }
+if {$nthd == 0} { lappend problems "no run of the THD bench in runs/obuf/sim" }
 
 # cases: one field of one row changed; one kind of the spec check above must
 # then say so (fail) or stay quiet (pass)

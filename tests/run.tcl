@@ -27,13 +27,13 @@ set tclsh [info nameofexecutable]
 # wrote: hand reads the typical sim, drc/lvs/pex the layout, postsim the
 # extraction, check and xcheck every result), then its planted faults (fault_*,
 # in make help's order). Expected text in the output, where exit 0 is not enough.
-set order {lint size sim hand layout drc lvs width pex postsim check xcheck prepost}
-set expect_text {hand predicted check {check PASS} xcheck {xcheck PASS}}
+set order {lint size sim hand layout drc lvs width pex postsim check xcheck tstep prepost}
+set expect_text {hand predicted check {check PASS} xcheck {xcheck PASS} tstep {tstep PASS}}
 # targets that are not tests: aggregates of the tests above, the picture
 # (needs ImageMagick, which no test needs), housekeeping
 set not_tests {help clean faults signoff png}
 # every block has these; a block with a layout also has the physical ones
-set must_all {lint sim check xcheck}
+set must_all {lint sim check xcheck tstep}
 set must_layout {layout drc lvs pex postsim}
 # tests that need no kit (the others fail with "nokit" when it is missing)
 set kitfree_pat {nokit gate_cases *.targets *.lint}
@@ -70,6 +70,7 @@ set tests [list \
     gate_cases    "$tclsh tests/gate_cases.tcl" "" \
     checker_cases "$tclsh tests/check_cases.tcl" "" \
     limit_cases   "$tclsh tests/limit_cases.tcl" "" \
+    tstep_cases   "$tclsh tests/tstep_cases.tcl" "" \
 ]
 foreach b $blocks {
     set help($b) {}
@@ -142,7 +143,7 @@ foreach {name cmd expect} $tests {
     }
     # the fault lines and sign-off summaries are worth reading in the CI log
     foreach line [split $out \n] {
-        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|brief:|xcheck:|gds_bbox:|lint:|targets:|metal_width_pass|size:)} $line]} {
+        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|tstep cases:|tstep (PASS|FAIL)|brief:|xcheck:|gds_bbox:|lint:|targets:|metal_width_pass|size:)} $line]} {
             puts "    $line"
         }
     }
@@ -152,7 +153,7 @@ foreach {name cmd expect} $tests {
 # left by an earlier run is not shown), and the not-yet-met list
 if {![llength $argv]} { set ran_blocks $blocks }
 foreach b $ran_blocks {
-    foreach {report what} [list runs/$b/report.md "spec table" runs/$b/xcheck.md "cross-check table" runs/$b/prepost.md "before/after layout table"] {
+    foreach {report what} [list runs/$b/report.md "spec table" runs/$b/xcheck.md "cross-check table" runs/$b/tstep.md "time-step table" runs/$b/prepost.md "before/after layout table"] {
         # a block without the step (no prepost: no layout yet) has nothing to show
         if {[file tail $report] eq "prepost.md" && "prepost" ni $::help($b)} continue
         if {[file exists $report] && [file mtime $report] >= $t0} {

@@ -5,25 +5,40 @@ BLOCK   := $(CURDIR)
 RUN     := $(RUNS)/$(CELL)
 CORNERS ?= $(ALLCORNERS)
 # benches at every corner, and their second methods (xcheck.tcl pairs them)
-BENCHES ?= op loop ring swing thd psrr cmrr noise gmcm loadstep linestep startup
-XBENCHES ?= ol iqtran swingcl thdfft pelgrom noisesum gmcm_fd loadstep_ss loadstep_tr linestep_ss startup_iq
+BENCHES ?= op loop ring step swing thd psrr cmrr noise gmcm loadstep linestep startup
+XBENCHES ?= ol iqtran swingcl thdfft pelgrom noisesum gmcm_fd loadstep_ss loadstep_tr linestep_ss startup_iq stepfd
 # local-mismatch Monte Carlo (fixed seeds, 50 draws) at tt only
 MCBENCHES ?= mc thdmc thdqs
 MCCORNERS := $(filter tt,$(CORNERS))
-# post-layout: every bench on both extracted views at tt and the four extreme
-# corners (spec.tcl's pexcorners), the offset Monte Carlo at tt; but gmcm, which
-# reads the gm of XMN1/XMP1 by name (the extraction splits them into finger units)
+# post-layout, view c (C only, fingers merged: fast): every bench but gmcm, which
+# reads the gm of XMN1/XMP1 by name, at tt and the four extreme corners (spec.tcl's
+# pexcorners), the offset Monte Carlo at tt. View rc (R+C, flat: every finger
+# apart): the benches of the client rows held there (op loop swing thd) at the
+# same corners; it simulates ~8x slower than the schematic, so it runs what its
+# rows read.
 PEXBENCHES := $(filter-out gmcm,$(BENCHES))
+RCBENCHES  := op loop swing thd
 PEXCORNERS := $(filter $(shell echo 'source $(CURDIR)/spec.tcl; puts $$pexcorners' | $(TCLSH)),$(CORNERS))
+# the stability rows post-layout, where the pre-layout gain margin is least
+# (spec.tcl's gmcorners): on c the stability benches, on rc ring (and loop where
+# the pexcorners did not run it)
+GMCORNERS  := $(filter $(shell echo 'source $(CURDIR)/spec.tcl; puts $$gmcorners' | $(TCLSH)),$(CORNERS))
+GMBOTH     := $(filter $(PEXCORNERS),$(GMCORNERS))
+GMONLY     := $(filter-out $(PEXCORNERS),$(GMCORNERS))
+GMBENCHES  := loop ring step
+RCGMBENCHES := loop ring
+PEX_C_MERGE := 1
 # the load current the output and supply wiring must carry (metal_width.tcl):
 # 2 mA into 2 kOhm at the rails plus 20 pF x the slew rate (~5.5 V/us), rounded up
 WIDTH_OPTS := -current 2.2 -nets "VDD VSS OUT"
+# the benches that must resolve a ring: their step is held to 1/(20 loop.f20_mhz)
+TSTEP_F20 := ring step
 # the committed picture: 4 px per um keeps a 230 um wide cell's PNG small
 PNG_PX_PER_UM := 4
 
 .DEFAULT_GOAL := help
 .PHONY: help size lint sim postsim width prepost check xcheck faults signoff clean \
-        fault_spec_wpo fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short \
+        fault_spec_wpo fault_spec_ring fault_spec_landed fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short \
         fault_lvs_finger_drop fault_width_neck
 
 size: ## sizing as code: size.tcl rewrites the netlist in runs/obuf/size, must equal the committed one; predictions vs tt
@@ -40,12 +55,17 @@ sim: ## pre-layout benches and their second methods at CORNERS (default: every c
 	  -netlist $(BLOCK)/netlist/$(CELL).spice -corners "$(CORNERS)" -benches "$(BENCHES) $(XBENCHES)" \
 	  -also "$(MCBENCHES)" -also_corners "$(MCCORNERS)" -out $(RUN)/sim
 
-postsim: pex ## every bench on both extracted views (c, rc) at the post-layout corners; offset Monte Carlo at tt
-	for v in c rc; do \
-	  $(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view $$v -jobs $(JOBS) \
-	    -netlist $(RUN)/pex/$(CELL)_$$v.spice -corners "$(PEXCORNERS)" -benches "$(PEXBENCHES)" \
-	    -also "mc" -also_corners "$(MCCORNERS)" -out $(RUN)/sim || exit 1; \
-	done
+postsim: pex ## the benches on both extracted views at the post-layout corners (c: every bench; rc: the client rows' and the stability benches), the stability benches where the gain margin is least; offset Monte Carlo at tt (c)
+	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view c -jobs $(JOBS) \
+	  -netlist $(RUN)/pex/$(CELL)_c.spice -corners "$(PEXCORNERS)" -benches "$(PEXBENCHES)" \
+	  -also "mc" -also_corners "$(MCCORNERS)" -out $(RUN)/sim
+	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view rc -jobs $(JOBS) \
+	  -netlist $(RUN)/pex/$(CELL)_rc.spice -corners "$(PEXCORNERS)" -benches "$(RCBENCHES)" \
+	  -also "ring" -also_corners "$(GMBOTH)" -out $(RUN)/sim
+	test -z "$(GMONLY)" || $(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view c \
+	  -jobs $(JOBS) -netlist $(RUN)/pex/$(CELL)_c.spice -corners "$(GMONLY)" -benches "$(GMBENCHES)" -out $(RUN)/sim
+	test -z "$(GMONLY)" || $(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view rc \
+	  -jobs $(JOBS) -netlist $(RUN)/pex/$(CELL)_rc.spice -corners "$(GMONLY)" -benches "$(RCGMBENCHES)" -out $(RUN)/sim
 
 width: $(GDS) ## the load current's metal (OUT, VDD, VSS) against the kit's current-density rules: runs/obuf/width.txt
 	$(need_kit)
@@ -71,6 +91,24 @@ fault_spec_wpo: ## planted fault: output PMOS width cut 4x in the netlist; the s
 	$(TCLSH) $(TOP)/scripts/fault_spec.tcl -block $(BLOCK) -cell $(CELL) -device XMPO -param w \
 	  -scale 0.25 -row swing -side swing.swing_hi_mv -benches "swing" -corners "ss_125_3v0" -out $(RUN)/faults/spec_wpo
 
+# A buffer that rings: the damping branch of the NMOS output gate removed
+# (its cap), so the gate loop through the cascoded Miller cap has nothing but
+# the cascode's 1/gm to damp it; at 1 mA sunk it oscillates near 90 MHz when
+# cold. The ring bench (transient, 0.3 ns) and the gain-margin rows (loop
+# gain, every crossing) must both miss it at the cold corners.
+fault_spec_ring: ## planted fault: the damping cap XCDB of the NMOS output gate removed; ring and gain_margin must miss (ff and ss, -40 C, 3.0 V)
+	$(need_kit)
+	$(TCLSH) $(TOP)/scripts/fault_spec.tcl -block $(BLOCK) -cell $(CELL) -device XCDB -remove 1 \
+	  -row "ring gain_margin" -benches "loop ring" -corners "ff_m40_3v0 ss_m40_3v0" -out $(RUN)/faults/spec_ring
+
+# The netlist as landed before issue 11 (tests/cases/obuf/obuf_landed.spice)
+# oscillated at ff_m40_3v0 while sinking 1 mA, and the ring bench of that time
+# (2 ns steps) read 3e-8 mV there: the benches as they are now must fail it.
+fault_spec_landed: ## the netlist landed before issue 11 (it oscillates): ring and gain_margin must miss at ff_m40_3v0
+	$(need_kit)
+	$(TCLSH) $(TOP)/scripts/fault_spec.tcl -block $(BLOCK) -cell $(CELL) -netlist $(TOP)/tests/cases/obuf/obuf_landed.spice \
+	  -row "ring gain_margin" -benches "loop ring" -corners "ff_m40_3v0" -out $(RUN)/faults/spec_landed
+
 # Layout faults (tests/cases/faults/obuf/*.tcl, each in its own run folder)
 fault_drc_spacing: $(GDS) ## planted fault: a Metal3 piece 0.15 um from the INP track; KLayout DRC must name M3.b
 	$(call fault_drc,drc_spacing)
@@ -90,8 +128,8 @@ fault_lvs_finger_drop: $(GDS) ## planted fault: one XMPO finger dropped; LVS mus
 fault_width_neck: $(GDS) ## planted fault: the OUT track necked to 0.4 um; the metal-width check must fail there
 	$(call fault_width,width_neck)
 
-faults: fault_spec_wpo fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short fault_lvs_finger_drop fault_width_neck ## all planted faults; each must be caught
+faults: fault_spec_wpo fault_spec_ring fault_spec_landed fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short fault_lvs_finger_drop fault_width_neck ## all planted faults; each must be caught
 
-signoff: lint sim drc lvs width postsim check xcheck prepost ## main job: benches, DRC, LVS, metal widths, extraction, post-layout, spec check, cross-checks
+signoff: lint sim drc lvs width postsim check xcheck tstep prepost ## main job: benches, DRC, LVS, metal widths, extraction, post-layout, spec check, cross-checks, time steps
 
 include $(TOP)/mk/block.mk

@@ -43,14 +43,14 @@ set cmim_p 0.19e-9     ;# cap_cmim perimeter, F/m
 set ch {
     Ib      5e-6    K 4     W1 20   L1 1
     Wup 4   Lup 2           Wsn 24  Lsn 3
-    tail    3.2     sink    3.5
+    tail    3.4     sink    3.5
     Lpair   1       Wpp 240 Wpn 120
-    Lmir    1       Lcp 1.5 Wcp 120 Lcn 2 Wcn 40 Lsink 3
+    Lmir    1       Lcp 1 Wcp 240 Lcn 2 Wcn 80 Lsink 3
     Vcp     0.23    Vcn 0.25
     Iab     0.5     Iqout 95e-6
     Wab_p 4 Wab_n 2 Lab 1
-    Lout    0.5     swing_margin 2.75
-    gbw     7.6e6   tdamp 1.3e-9  Rdsq 50
+    Lout    0.5     swing_margin 2.0
+    gbw     6.9e6   zeta 0.35   kappa 2     Istep 1e-3  kgate 1.25
     Iref    0.5     Wref 5 Lref 1
 }
 # Meaning (currents are multiples of Ib unless in A):
@@ -59,20 +59,31 @@ set ch {
 #  Wsn/Lsn: NMOS diode that sets the sink bias (strong enough for matching).
 #  tail: PMOS tail XMP5 = tail*Ib; sink: each sink XMN7/8 = sink*Ib (at least
 #    the tail, so the PMOS pair can steer all of it into one side). The tail
-#    sets gm_in, so with the largest cap the kit draws (30 x 30 um) it sets the
-#    GBW spread's top: 3.2 Ib keeps 57+ deg of PM after extraction at ff, -40 C, 3.6 V.
+#    sets gm_in, so with the Miller capacitance (Cc + Cd) it sets the GBW
+#    spread: 3.4 Ib keeps the slow corner's GBW near 5.6 MHz.
 #  Wpp, Wpn at Lpair: the pairs, wide enough for weak inversion (gm = I/(n UT)).
 #  Lmir, Lcp/Wcp, Lcn/Wcn, Lsink: the summing stage; the top mirror's L is
 #    short (its gate is a signal node: the mirror pole); its W is solved below.
+#    The cascodes carry the Miller current to the output gates, so their gm
+#    and their own capacitance set how far up the cascoded Miller works (the
+#    damping below): the PMOS ones short (1 um), both wide (deep weak
+#    inversion: most gm for the current, and gm ro for the DC gain).
 #  Vcp, Vcn: Vds targets (27 C) of the top mirror and the sinks, set by I*R.
 #  Iab: the class-AB stacks' current; Iqout: output quiescent current.
 #  swing_margin: the output devices' width over the width that just meets
 #    150 mV into 2 kOhm at ss, 125 C, 3.0 V (the gates stop short of the
-#    rails, and at 2.5 Vpp the stage must stay well out of triode).
-#  gbw: the GBW target at tt for Cc (hand: gm_in/(2 pi 2 Cc) x A2/(1+A2); the
-#    cascode's zero lifts the real crossover ~15 %).
-#  tdamp, Rdsq: the damping branch at each output gate (an rppd of Rdsq squares,
-#    1 um wide, in series with a small cmim to OUT): its time constant.
+#    rails, and at 2.5 Vpp the stage must stay well out of triode). 2x, not
+#    more: the output gates' capacitance sets the gate loops' resonance below.
+#  gbw: the GBW target at tt for the Miller capacitance Cc + Cd (hand:
+#    gm_in/(2 pi 2 (Cc + Cd)) x A2/(1+A2); the cascode's zero lifts the real
+#    crossover ~15 %).
+#  zeta, kappa, Istep, kgate: the damping branch at each output gate (an rppd
+#    Rd, 1 um wide, in series with a cmim Cd to OUT). zeta: the damping ratio of
+#    the gate loops with the buffer sourcing or sinking Istep (the load step's
+#    current, where they ring); kappa: Rd over the reactance of Cd at their
+#    resonance (the branch must be a resistor there); kgate: the gate node's
+#    capacitance over the output device's own Cgg (the cascode's drain, the
+#    class-AB pair, the damping resistor's body).
 #  Iref, Wref/Lref: the switch reference (two NMOS diodes at Iref).
 dict with ch {}
 
@@ -102,22 +113,22 @@ proc sweep {type L vds} {
     set m "@n.xm.nsg13_hv_${type}mos"
     set deck "* size.tcl device sweep $type L=$L Vds=$vds\n.lib cornerMOShv.lib mos_tt\n.temp 27\n"
     append deck "VD d 0 [expr {$s * $vds}]\nVG g 0 0\nXM d g 0 0 sg13_hv_${type}mos w=10u l=${L}u ng=1 m=1\n"
-    append deck ".control\nset num_threads=1\nsave $m\[ids\] $m\[gm\] $m\[gds\] $m\[vdss\]\n"
+    append deck ".control\nset num_threads=1\nsave $m\[ids\] $m\[gm\] $m\[gds\] $m\[vdss\] $m\[cgg\]\n"
     append deck "dc vg [expr {$s * 0.15}] [expr {$s * 1.8}] [expr {$s * 0.01}]\n"
-    append deck "wrdata out.txt $m\[ids\] $m\[gm\] $m\[gds\] $m\[vdss\]\n.endc\n.end\n"
+    append deck "wrdata out.txt $m\[ids\] $m\[gm\] $m\[gds\] $m\[vdss\] $m\[cgg\]\n.endc\n.end\n"
     set dir [ngspice_cached ${type}_L${L}_V${vds} $deck]
     set rows {}
     set h [open $dir/out.txt]
     foreach line [split [read $h] \n] {
-        if {[llength $line] < 8} continue
-        lassign $line vg id - gm - gds - vdss
-        # per um of width: current density, gm/Id, gds/Id; |Vgs|, Vdsat
-        lappend rows [list [expr {abs($id) / 10.0}] [expr {abs($vg)}] [expr {$gm / abs($id)}] [expr {$gds / abs($id)}] $vdss]
+        if {[llength $line] < 10} continue
+        lassign $line vg id - gm - gds - vdss - cgg
+        # per um of width: current density, gm/Id, gds/Id; |Vgs|, Vdsat, gate capacitance
+        lappend rows [list [expr {abs($id) / 10.0}] [expr {abs($vg)}] [expr {$gm / abs($id)}] [expr {$gds / abs($id)}] $vdss [expr {$cgg / 10.0}]]
     }
     close $h
     return $rows
 }
-# figures of a device at a current I (A) and width W (um): vgs gm gds vdsat
+# figures of a device at a current I (A) and width W (um): vgs gm gds vdsat cgg
 proc dev {type L W I {vds 0.3}} {
     global tab
     if {![info exists tab($type,$L,$vds)]} { set tab($type,$L,$vds) [sweep $type $L $vds] }
@@ -127,9 +138,9 @@ proc dev {type L W I {vds 0.3}} {
         if {[lindex $r 0] >= $j && $prev ne ""} {
             set a [expr {(log($j) - log([lindex $prev 0])) / (log([lindex $r 0]) - log([lindex $prev 0]))}]
             set out {}
-            foreach k {1 2 3 4} { lappend out [expr {[lindex $prev $k] + $a * ([lindex $r $k] - [lindex $prev $k])}] }
-            lassign $out vgs gmid gdsid vdsat
-            return [dict create vgs $vgs gm [expr {$gmid * $I}] gds [expr {$gdsid * $I}] vdsat $vdsat gmid $gmid]
+            foreach k {1 2 3 4 5} { lappend out [expr {[lindex $prev $k] + $a * ([lindex $r $k] - [lindex $prev $k])}] }
+            lassign $out vgs gmid gdsid vdsat cggw
+            return [dict create vgs $vgs gm [expr {$gmid * $I}] gds [expr {$gdsid * $I}] vdsat $vdsat gmid $gmid cgg [expr {$cggw * $W}]]
         }
         set prev $r
     }
@@ -220,34 +231,69 @@ set Wnd2 [fmtu [expr {max(0.5, round($Wab_n * $Iabh / $Iabdev * 10) / 10.0)}]]
 # zero near the crossover that plateau sat above 0 dB and the buffer rang at
 # 40 to 60 MHz while it sourced 1 mA (gm_out x10). Through the cascodes the
 # output pole also moves up by about Cc/C(gate).
-# GBW = gm_in / (2 pi 2 Cc) x A2/(1 + A2): both caps load the first stage, and
-# the output stage gain A2 into 2 kOhm is only ~4.
+# GBW = gm_in / (2 pi 2 (Cc + Cd)) x A2/(1 + A2): both sides' Miller capacitance
+# (the cascoded Cc and the damping branch's Cd) loads the first stage, and the
+# output stage gain A2 into 2 kOhm is only ~4.
 set gm_n [dict get [dev n $Lpair $Wpn [expr {$In / 2}] 1.65] gm]
 set gm_in $gm_n
 set gpo [dev p $Lout $Wpo $Iqout 1.65]
 set gno [dev n $Lout $Wno $Iqout 1.65]
 set gm_out [expr {[dict get $gpo gm] + [dict get $gno gm]}]
 set A2 [expr {$gm_out / (1.0 / $RL + [dict get $gpo gds] + [dict get $gno gds])}]
-set Cc [expr {$gm_in / (4 * acos(-1) * $gbw) * $A2 / (1 + $A2)}]
-# a square cmim: area a^2, perimeter 4a
-set a [expr {(-4 * $cmim_p + sqrt(16 * $cmim_p**2 + 4 * $cmim * $Cc)) / (2 * $cmim) * 1e6}]
-set Wc [expr {round($a)}]
+set CM [expr {$gm_in / (4 * acos(-1) * $gbw) * $A2 / (1 + $A2)}]
+# a square cmim of capacitance C: its side in um (area a^2, perimeter 4a), and back
+proc cmim_side {C} { global cmim cmim_p; return [expr {(-4 * $cmim_p + sqrt(16 * $cmim_p**2 + 4 * $cmim * $C)) / (2 * $cmim) * 1e6}] }
+proc cmim_cap {a} { global cmim cmim_p; return [expr {$cmim * ($a * 1e-6)**2 + $cmim_p * 4 * $a * 1e-6}] }
+# The gate loops. Each cascoded cap closes a local loop at its output gate:
+# OUT -> Cc -> the cascode's source -> the cascode -> the gate -> the output
+# device -> OUT. The cascode's source is 1/gm_c in series with Cc, so above
+# gm_c/Cc (~20 MHz: gm_c ~ 0.2 mS, Cc ~ 1.4 pF) that branch is a conductance
+# gm_c, not a capacitor: the gate node (C_G) and OUT (CL) are then two
+# integrators in one loop, a resonance at
+#   w0^2 = gm_o (gm_c + 1/Rd) / (C_G CL)
+# that nothing damps but the damping branch: with Cd a short there, Rd from the
+# gate to OUT gives 2 zeta w0 = 1 / (Rd C_G). gm_o is the output device's gm,
+# ten times its quiescent value when the buffer sources or sinks Istep, which is
+# where the landed buffer rang (68 MHz at ff, -40 C, 3.0 V, sinking 1 mA: Rd 13 k
+# was right, but its 0.1 pF Cd was 5 kOhm at the resonance, not a short).
+# Solve Rd for zeta on each side at Istep,
+#   4 zeta^2 C_G gm_o (gm_c Rd^2 + Rd) = CL,
+# take the smaller (more damping), then Cd from kappa at the lower resonance.
+# Cd is Miller capacitance too: Cc = CM - Cd keeps the GBW target. Heavier
+# damping (smaller Rd) would tie each gate to OUT by a resistor and pull the
+# main loop's output pole at quiescent current down towards gm_o/CL (~10 MHz,
+# the GBW): zeta is not raised past what the load step needs.
+set gcp [dev p $Lcp $Wcp $Ibr 0.3]
+set gcn [dev n $Lcn $Wcn $Ibr 0.3]
+set sides [dict create \
+    A [list [dev p $Lout $Wpo $Istep 1.65] [dict get $gcp gm]] \
+    B [list [dev n $Lout $Wno $Istep 1.65] [dict get $gcn gm]]]
+set Rd 1e12
+dict for {side v} $sides {
+    lassign $v go gmc
+    set CG [expr {$kgate * [dict get $go cgg]}]
+    set qa [expr {4 * $zeta**2 * $CG * [dict get $go gm] * $gmc}]
+    set qb [expr {4 * $zeta**2 * $CG * [dict get $go gm]}]
+    set Rd [expr {min($Rd, (-$qb + sqrt($qb**2 + 4 * $qa * $CL)) / (2 * $qa))}]
+}
+# rppd 1 um wide, whole squares
+set Rdsq [expr {int(round($Rd / $rsh))}]
+set Rd [expr {$Rdsq * $rsh}]
+set w0 1e12
+set damp {}
+dict for {side v} $sides {
+    lassign $v go gmc
+    set CG [expr {$kgate * [dict get $go cgg]}]
+    set w [expr {sqrt([dict get $go gm] * ($gmc + 1.0 / $Rd) / ($CG * $CL))}]
+    set w0 [expr {min($w0, $w)}]
+    dict set damp $side [list $w [expr {1.0 / (2 * $Rd * $CG * $w)}] $CG [dict get $go gm] $gmc]
+}
+set Wd [expr {max(5, round([cmim_side [expr {$kappa / ($w0 * $Rd)}]]))}]
+set Cd [cmim_cap $Wd]
+set Wc [expr {round([cmim_side [expr {$CM - $Cd}]])}]
 # the kit's cap_cmim generator draws at most 30 x 30 um (wmax, lmax)
 if {$Wc > 30} { puts stderr "size: Cc needs a ${Wc} um cap_cmim, the kit's generator stops at 30 um: raise gbw or split the cap"; exit 1 }
-set Cc [expr {$cmim * ($Wc * 1e-6)**2 + $cmim_p * 4 * $Wc * 1e-6}]
-# The cascoded caps close a local loop at each output gate: OUT -> Cc -> the
-# cascode source (pole gm_cas / C of that node, ~30 MHz: the pair's drains sit
-# there) -> the gate -> the output device -> OUT. Its gain grows with gm_out:
-# at 1 mA of load it crosses near 300 MHz and rang (seen: 1 V p-p at tt while
-# sinking 1 mA). A small RC from each gate to OUT damps it: above 1/(2 pi Rd Cd)
-# the gate sees Rd to the low-impedance output, the local loop turns first
-# order. Rd Cd = tdamp (zero ~120 MHz); Cd stays a small part of the Miller
-# capacitance, so the global loop keeps the cascoded caps' high output pole.
-set Rd [expr {$Rdsq * $rsh}]
-set Cd [expr {$tdamp / $Rd}]
-set a [expr {(-4 * $cmim_p + sqrt(16 * $cmim_p**2 + 4 * $cmim * $Cd)) / (2 * $cmim) * 1e6}]
-set Wd [expr {max(5, round($a))}]
-set Cd [expr {$cmim * ($Wd * 1e-6)**2 + $cmim_p * 4 * $Wd * 1e-6}]
+set Cc [cmim_cap $Wc]
 # top mirror width: the floating current source XMP11/XMN11 in the left branch
 # sees nlt = VDD - Vsg(XMP7) where the class-AB control XMP12/XMN12 sees
 # A = VDD - Vsg(XMPO); both take their gates from vbpab/vbnab, so they split
@@ -335,10 +381,10 @@ set devs [list \
   "* output: common source, sized for 150 mV into 2 kOhm at ss 125 C 3.0 V x $swing_margin" \
   [m XMPO OUT A VDD VDD p $Wpo $Lout $ngpo] \
   [m XMNO OUT B VSS VSS n $Wno $Lout $ngno] \
-  "* Miller, cascoded: Cc = [format %.2f [expr {$Cc*1e12}]] pF from OUT to each cascode source (GBW target [expr {$gbw/1e6}] MHz)" \
+  "* Miller, cascoded: Cc = [format %.2f [expr {$Cc*1e12}]] pF from OUT to each cascode source (with Cd, GBW target [expr {$gbw/1e6}] MHz)" \
   [list XCMA "fp2 OUT cap_cmim w=${Wc}u l=${Wc}u m=1" ""] \
   [list XCMB "fn2 OUT cap_cmim w=${Wc}u l=${Wc}u m=1" ""] \
-  "* damping of the local loops at the output gates: Rd [format %.1f [expr {$Rd/1e3}]] kOhm + Cd [format %.0f [expr {$Cd*1e15}]] fF to OUT" \
+  "* damping of the gate loops at +-[expr {$Istep*1e3}] mA (zeta [format %.2f $zeta]): Rd [format %.1f [expr {$Rd/1e3}]] kOhm + Cd [format %.0f [expr {$Cd*1e15}]] fF to OUT" \
   [list XRDA "A cda VSS rppd w=1u l=${Rdsq}u b=0 m=1" ""] \
   [list XCDA "cda OUT cap_cmim w=${Wd}u l=${Wd}u m=1" ""] \
   [list XRDB "B cdb VSS rppd w=1u l=${Rdsq}u b=0 m=1" ""] \
@@ -418,20 +464,27 @@ set Rup [expr {[dict get $g10 gm] / [dict get $g10 gds] / ([dict get $g8 gds] + 
 set Rdn [expr {[dict get $gn10 gm] / [dict get $gn10 gds] / [dict get $gn8 gds]}]
 set R1 [expr {$Rup * $Rdn / ($Rup + $Rdn)}]
 set A0 [expr {20 * log10($gm_in * $R1 * $A2)}]
-set GBWh [expr {$gm_in / (4 * acos(-1) * $Cc) * $A2 / (1 + $A2)}]
+set GBWh [expr {$gm_in / (4 * acos(-1) * ($Cc + $Cd)) * $A2 / (1 + $A2)}]
 # the top mirror's pole-zero doublet (half the signal passes it): gate cap of
 # XMP7 + XMP8 (Cox ~ 4.9 fF/um^2 for the thick oxide, 2/3 W L in saturation)
 set Cmir [expr {2 * 2.0/3 * 4.9e-3 * $Wmir * $Lmir * 1e-12}]
 set pm_m [expr {[dict get $g8 gm] / (2 * acos(-1) * $Cmir)}]
 set d2r [expr {acos(-1) / 180}]
 # cascoded Miller: the output pole moves to gm_out Cc / (C_A (CL + Cc)), C_A the
-# output gate (2/3 Cox W L of XMPO); the cascode's own node (its Cgs) adds a
-# pole at gm(XMP10) / Cgs(XMP10)
-set Cgo [expr {2.0/3 * 4.9e-3 * $Wpo * $Lout * 1e-12}]
+# output gate (the kit's Cgg of XMPO at its quiescent current, kgate for the rest
+# of the node); the cascode's own node (its Cgs) adds a pole at gm(XMP10) / Cgs(XMP10)
+set Cgo [expr {$kgate * [dict get $gpo cgg]}]
 set p2 [expr {($gm_out + 1.0 / $RL) * $Cc / ($Cgo * ($CL + $Cc)) / (2 * acos(-1))}]
 set pcas [expr {[dict get $g10 gm] / (2.0/3 * 4.9e-3 * $Wcp * $Lcp * 1e-12) / (2 * acos(-1))}]
 set PMh [expr {90 - atan($GBWh / $p2) / $d2r - atan($GBWh / $pcas) / $d2r
                - atan($GBWh / $pm_m) / $d2r + atan($GBWh / (2 * $pm_m)) / $d2r}]
+# gain margin: the main loop falls at 20 dB/decade from GBW to the gate loops'
+# resonance w0 and peaks there by Q = 1/(2 zeta); the worse side at Istep
+set GMh 1e9
+dict for {side v} $damp {
+    lassign $v w z
+    set GMh [expr {min($GMh, 20 * log10($w / (2 * acos(-1) * $GBWh)) + 20 * log10(2 * $z))}]
+}
 # swing at ss, 125 C, 3.0 V: h = (VDD/2) Ron / (RL + Ron)
 set hp [expr {$VDDs / 2 * ([ronw p] / $Wpo) / ($RL + [ronw p] / $Wpo) * 1e3}]
 set hn [expr {$VDDs / 2 * ([ronw n] / $Wno) / ($RL + [ronw n] / $Wno) * 1e3}]
@@ -489,7 +542,7 @@ set LINEh [expr {0.3 / 10**(($LG1k - 20 * log10(160.0)) / 20) * 1e3}]
 set SETTLEh [expr {log($DROOPh / 1.0) / (2 * acos(-1) * $GBWh) * 1e6}]
 # start-up: once the bias loop has started, the output slews from 0 to VDD/2 on
 # the Miller capacitor with the tail current (the upper bound: slewing from scratch)
-set SRh [expr {$Ip / $Cc}]
+set SRh [expr {$Ip / ($Cc + $Cd)}]
 set STARTh [expr {$VDD / 2 / $SRh * 1e6}]
 # THD under mismatch: the input-referred offset steps by dvos where the input
 # crosses the pairs' hand-over (vref). For a sine that crosses one level twice a
@@ -510,7 +563,8 @@ set AREAh [expr {4 * $area}]
 set pred [dict create \
     iq [expr {$Iq * 1e6}] dc_gain $A0 gbw [expr {$GBWh / 1e6}] pm $PMh swing $swingh thd $THDh \
     vos_sigma $VOSh gm_spread $spreadh psrr $LG1k cmrr $LG1k noise $ENh area $AREAh \
-    load_droop $DROOPh load_settle $SETTLEh line_dev $LINEh startup $STARTh thd_mc $THDMCh]
+    load_droop $DROOPh load_settle $SETTLEh line_dev $LINEh startup $STARTh thd_mc $THDMCh \
+    gain_margin $GMh]
 
 puts "obuf sizing (tt, 27 C, VDD 3.3 V, input at VDD/2, hand analysis)"
 puts [format "  Ib %.2f uA (RB %d sq), tail P %.1f uA, N %.1f uA (8:%s), sinks %.1f uA, output %.0f uA" \
@@ -520,19 +574,25 @@ puts [format "  R_up %.1f MOhm, R_down %.1f MOhm; A2 %.2f; output pole %.1f MHz,
           [expr {$Rup/1e6}] [expr {$Rdn/1e6}] $A2 [expr {$p2/1e6}] [expr {$pcas/1e6}] [expr {$pm_m/1e6}]]
 puts [format "  Cc %.2f pF (%d x %d um, cascoded Miller), damping %.1f kOhm + %.0f fF (%d x %d um); output W P %s N %s um (swing minimum %.1f, %.1f)" \
           [expr {$Cc*1e12}] $Wc $Wc [expr {$Rd/1e3}] [expr {$Cd*1e15}] $Wd $Wd [fmtu $Wpo] [fmtu $Wno] $Wpo_min $Wno_min]
+dict for {side v} $damp {
+    lassign $v w z CG go gmc
+    puts [format "  gate loop %s at %.0f mA: gm_o %.2f mS, gm_c %.0f uS, C_G %.0f fF: f0 %.0f MHz, zeta %.2f" \
+              $side [expr {$Istep*1e3}] [expr {$go*1e3}] [expr {$gmc*1e6}] [expr {$CG*1e15}] [expr {$w/(2*acos(-1))/1e6}] $z]
+}
 
 # simulated tt figures beside the predictions
 set simsrc {iq op.iq_ua dc_gain loop.dc_gain_db gbw loop.gbw_mhz pm loop.pm_deg swing swing.swing_mv
             thd thd.thd_db vos_sigma mc.vos_sigma_mv gm_spread gmcm.gm_spread_pct psrr psrr.psrr_db
             cmrr cmrr.cmrr_db noise noise.en_nv load_droop loadstep.load_droop_mv line_dev linestep.line_dev_mv
-            load_settle loadstep.load_settle_us startup startup.startup_us thd_mc thdmc.thd_mc_db}
+            load_settle loadstep.load_settle_us startup startup.startup_us thd_mc thdmc.thd_mc_db
+            gain_margin loop.gm_db}
 set sim [dict create]
 if {$opt(-results) ne "" && [file exists $opt(-results)]} {
     set f [open $opt(-results)]
     foreach line [split [read $f] \n] { if {[llength $line] >= 2} { dict set sim [lindex $line 0] [lindex $line 1] } }
     close $f
 }
-set units {iq uA dc_gain dB gbw MHz pm deg swing mV thd dB vos_sigma mV gm_spread % psrr dB cmrr dB noise nV/rtHz area um2 load_droop mV line_dev mV load_settle us startup us thd_mc dB}
+set units {iq uA dc_gain dB gbw MHz pm deg swing mV thd dB vos_sigma mV gm_spread % psrr dB cmrr dB noise nV/rtHz area um2 load_droop mV line_dev mV load_settle us startup us thd_mc dB gain_margin dB}
 puts "\n  quantity     predicted    simulated (tt)"
 dict for {k v} $pred {
     set s "-"

@@ -26,11 +26,23 @@ set pairs {
     {gbw       loop.gbw_mhz          ol.gbw_mhz              rel 0.05
      "loop-gain crossover vs open-loop crossover; seen worst 1.2 % (sf_m40_3v6, the open-loop crossover always a little higher); a halved or doubled GBW is 50 or 100 %"}
     {pm        loop.pm_deg           ol.pm_deg               abs 2.0
-     "phase at the crossover by the two loop methods; seen worst 0.63 deg (ff_125_3v0); PM is 67..87 deg, so a factor 2 is > 30 deg and a sign or unwrap error is > 100 deg"}
+     "the worst phase margin over every 0 dB crossing, no load current, by the two loop methods (each with its own crossing search: linear and log-frequency interpolation); PM is 64..79 deg at the 17 corners, so a factor 2 is > 30 deg, a sign or unwrap error > 100 deg, and the first crossing taken where a later one is worse reads tens of degrees high"}
     {pm_load   loop.pm_load_deg      ol.pm_load_deg          abs 2.0
-     "phase margin with the buffer sourcing and sinking 1 mA, the worse of the two, by the two loop methods; a ringing loop (the earlier Rz compensation, ff_m40_3v6) read -3.6 vs -6.2 deg, a stable one agrees within 0.1 deg at tt"}
-    {ring      ring.ring_mv          loadstep.load_tail_mv   abs 1.0
-     "late peak-to-peak after an input kick at +-1 mA (gear, 2 ns) vs the largest deviation from the late average in the last 3 us of each half of the load step (another kick, the load edge; another deck): both far below 1 uV when the local loops are stable, both near 1 V when they ring (the earlier cascoded-only compensation: 1011 mV at tt, and loadstep fails outright)"}
+     "phase margin with the buffer sourcing and sinking 1 mA, the worse of the two and of every crossing, by the two loop methods; the landed netlist at ff_m40_3v0, sinking 1 mA, read -11.3 vs -12.8 deg (three crossings), a stable one agrees within 0.5 deg"}
+    {gain_margin loop.gm_db          ol.gm_db                abs 1.0
+     "gain margin, the worst of no load, sourcing and sinking 1 mA and of every -180 deg crossing, by the two loop methods; the landed netlist at ff_m40_3v0 read -1.01 vs -1.02 dB, the new one 8.89 vs 8.81 dB; a factor 2 of the loop gain is 6 dB"}
+    {gm_noload loop.gm0_db           ol.gm0_db               abs 1.0
+     "as gain_margin, no load current alone: the worst of three taken for the best is caught where the loads differ by more than 1 dB"}
+    {gm_src    loop.gms_db           ol.gms_db               abs 1.0
+     "as gain_margin, sourcing 1 mA alone"}
+    {gm_snk    loop.gmk_db           ol.gmk_db               abs 1.0
+     "as gain_margin, sinking 1 mA alone"}
+    {peaking   loop.peak_db          stepfd.peak_db          abs 0.5
+     "closed-loop peaking, the worst load: |T/(1+T)| from the probed loop gain vs |v(out)/v(inp)| of the closed loop itself (another deck); 0 to 0.01 dB on a stable buffer, 15 to 19 dB on the landed one sinking at ff_m40_3v0 (unstable, where both are ill-defined); a factor 2 at 1 dB is 6 dB"}
+    {overshoot step.overshoot_pct    stepfd.overshoot_pct    abs 1.0
+     "10 mV step, the worst load: transient (0.3 ns) vs the step response built from the closed-loop AC response by the sine integral (no time axis simulated); 1.25/0.62/1.30 vs 1.15/0.58/1.18 % at ff_m40_3v0 (no load, sourcing, sinking); at 5 to 15 % a factor 2 is 5 points or more"}
+    {ring      ring.ring_mv          step.tail_mv            abs 1.0
+     "late peak-to-peak at +-1 mA after a 2 mV kick (1.7..2.0 us) vs after a 10 mV step (0.7..1.0 us, another deck), both at a 0.3 ns step (1/20 of the period at loop.f20_mhz): both far below 1 uV when stable, both the limit cycle when the buffer oscillates (the landed netlist at ff_m40_3v0: 187 mV)"}
     {swing_hi  swing.swing_hi_mv     swingcl.swing_hi_mv     abs 3
      "open loop, 100 mV overdrive vs closed-loop inverting gain of 10 asked for +-3 V, input common mode at mid; seen worst 0.22 mV (ff_125_3v0); headroom is 28..63 mV, so a factor 2 is >= 14 mV; hi and lo swapped is caught where they differ by > 3 mV (up to 11.6 mV, ss_m40_3v0)"}
     {swing_lo  swing.swing_lo_mv     swingcl.swing_lo_mv     abs 3

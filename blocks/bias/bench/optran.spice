@@ -32,6 +32,8 @@ op
 let vtop = v(vdd)
 let vmid = v(vdd)/2
 * 1) start-up ramp, late average
+* time step: a start-up of a few us read late and settled: 100 ns (the
+* default maximum, tstep); bias.tstep reruns it halved
 tran 100n 80u uic
 meas tran iavg avg i(vn1) from=60u to=80u
 let iref = iavg*1e6
@@ -50,6 +52,7 @@ alter @vn3[pwl] = [ 0 0 200u $&vmid ]
 alter @vp1[pwl] = [ 0 0 200u $&dp ]
 alter @vp2[pwl] = [ 0 0 200u $&dp ]
 alter @vp3[pwl] = [ 0 0 200u $&dp ]
+* time step: a 200 us ramp read quasi-statically: 0.5 us, 1/400 of it
 tran 0.5u 200u
 foreach o vn1 vn2 vn3
   let ii = abs(i($o))

@@ -25,6 +25,8 @@ op
 let iop = i(vn1)
 let vtop = v(vdd)
 * 1) 1 us ramp, 10 us after it
+* time step: 1/50 of the 1 us supply ramp (the beta multiplier starts within
+* ~0.1 us after it); the slow ramp below: 2 us, 1/500 of 1 ms
 tran 20n 11u uic
 let e = abs(i(vn1)/op1.iop - 1)
 meas tran tf when e=0.01 fall=last

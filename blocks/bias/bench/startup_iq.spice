@@ -21,6 +21,8 @@ option method=gear
 op
 let iq = -i(vdd)
 let vtop = v(vdd)
+* time step: 1/50 of the 1 us supply ramp (the beta multiplier starts within
+* ~0.1 us after it); the slow ramp below: 2 us, 1/500 of 1 ms
 tran 20n 11u uic
 let e = abs(-i(vdd)/op1.iq - 1)
 meas tran tf when e=0.02 fall=last

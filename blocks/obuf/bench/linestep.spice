@@ -16,7 +16,9 @@ CL out 0 20p
 .control
 set num_threads=1
 option reltol=1e-6
-tran 20n 65u
+* time step: the fastest thing here is the 1 us supply edge (the loop follows
+* it quasi-statically, its own time constant being ~15 ns): 20 ns, 1/50 of it
+tran 20n 65u 0 20n
 meas tran v0 avg v(out) from=4u to=5u
 let e = abs(v(out) - v0)
 meas tran dup max e from=5u to=35u

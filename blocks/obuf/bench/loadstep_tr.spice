@@ -4,9 +4,9 @@
 * so this is a transient too, built differently from loadstep's:
 *   - each edge simulated on its own from the operating point before it (on
 *     edge: from IL = 0; off edge: from IL = 1 mA), 3 us after the edge, with
-*     steps of at most 2 ns (loadstep: one 42 us run, 20 ns steps);
+*     steps of at most 2 ns (loadstep: one 9 us run with both edges);
 *   - the final levels from DC operating points with the load at 1 mA and at 0
-*     (loadstep: the average of the last microsecond of each half);
+*     (loadstep: the average of the last half microsecond of each half);
 *   - the waveform resampled on a uniform 2 ns grid and the last sample
 *     outside the 1 mV band found by a vector scan (loadstep: meas when ...
 *     fall=last).

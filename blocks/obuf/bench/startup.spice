@@ -31,7 +31,9 @@ op
 let vtop = v(vdd)
 let vhalf = vtop/2
 * 1) 1 us ramp, 10 us after it (10 ns steps at most: ~1100 points)
-tran 10n 11u uic
+* time step: 1/100 of the 1 us supply ramp (the bias loop and the output
+* settle in ~0.3 us after it); the slow ramp below: 1/1000 of 1 ms
+tran 10n 11u 0 10n uic
 let e = abs(v(out) - op1.vhalf)
 meas tran tf when e=10m fall=last
 * the whole last 5 us, not one sample: a ringing output can sit outside the

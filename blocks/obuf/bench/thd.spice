@@ -15,6 +15,9 @@ CL out 0 20p
 .option reltol=1e-5 vntol=1e-7 method=gear
 .control
 set num_threads=1
+* time step: the 10th harmonic (10 kHz, 100 us) is the fastest thing the
+* DFT reads: 0.5 us, 1/200 of it (the loop's own dynamics are the ring and
+* gain-margin rows' business)
 tran 0.5u 3m 1m 0.5u
 linearize v(out)
 let npts = length(v(out)) - 1

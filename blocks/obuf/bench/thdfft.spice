@@ -16,6 +16,8 @@ CL out 0 20p
 .option reltol=1e-5 vntol=1e-7 method=gear
 .control
 set num_threads=1
+* time step: 1/100 of the 10th harmonic's period, a power-of-2 division of the
+* 1 ms period for the FFT
 tran 0.9765625u 4.9990234375m 1m 0.9765625u
 * input as applied: mid crossings (falling ones lie inside the window) and span
 let vmid = @vmid[dc]

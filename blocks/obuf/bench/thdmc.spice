@@ -48,6 +48,7 @@ dowhile i < n
   op
   let const.dvos[i] = v(out) - v(inp) - const.vlo[i]
   alter @vin[dc] = const.vsup/2
+  * time step: 1/50 of the 10th harmonic's period (100 us)
   tran 2u 1.5m 0.5m 2u
   let const.npts[i] = length(time)
   linearize v(out)

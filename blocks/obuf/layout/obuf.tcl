@@ -1,19 +1,19 @@
-# obuf.tcl: layout of the OPRAIL class-AB buffer obuf (netlist/obuf.spice, 62 devices
+# obuf.tcl: layout of the OPRAIL class-AB buffer obuf (netlist/obuf.spice, 61 devices
 # with the dummies). Sourced by scripts/mag_build.tcl inside Magic (kit magicrc,
 # `units microns`), with the empty top cell obuf loaded. All sizes in um on the 5 nm grid.
 #
 # Device sizes and nets are read from the netlist (w total, l, ng per device):
 # the layout follows size.tcl; LVS is the proof.
 #
-# Floorplan (x right, y up), 242.1 x 79.9 um:
+# Floorplan (x right, y up), 271.1 x 79.6 um:
 #
 #   VDD rail (Metal5, 3.85 um) ..........................................................
 #   RPC RPC RB RNC RNC XCDP | PB    | PIN (XMP1/2)   | PS (XMP7/8 row ABBA, | PA | PO   | RDA RDB fp2 fn2 XCDA | XCMA
-#   (rppd, standing)        |P bias | 2 rows ABBA /  |  XMP9/10 row ABBA)   |    | XMPO | (rppd)  stacks 8x8  | 30x30
+#   (rppd, standing)        |P bias | 2 rows ABBA /  |  XMP9/10 row ABBA)   |    | XMPO | (rppd) stacks 12x12 | 30x30
 #                           |       | BAAB           | XS (XMS1 0.5/50)     |    |      |             OUT bar |
 #         ~~~~ channel: A on top; Metal3 tracks packed left-edge; B; OUT wide ~~~~~~~~~~~~~~~~~~~~~~~~~~~~ |
 #                    XCDN   | NB    | NIN (XMN1/2)   | NS (XMN9/10 row,     | NA | NO   |                XCDB | XCMB
-#                           |N bias | 2 rows         |  XMN7/8 2 rows)      |    | XMNO |                 8x8 | 30x30
+#                           |N bias | 2 rows         |  XMN7/8 2 rows)      |    | XMNO |               12x12 | 30x30
 #   VSS rail (Metal5, 3.85 um) ..........................................................
 #
 # Compensation: cascoded Miller, XCMA from OUT to the fold node fp2, XCMB to
@@ -544,9 +544,38 @@ proc obuf::straps {bname {power 0}} {
             set span [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
             lappend order [list [expr {$wide ? 0 : 1}] [format %.2f [expr {$hi - $lo}]] [expr {-$span}] $n]
         }
+        # the row's wide straps share the columns' level range: each gets a slot
+        # of its own, spread evenly over it, the rail's next to its rail (taken
+        # from the middle outward, the first one left no room for a second on
+        # short fingers)
+        set wn {}
+        foreach o $order { if {[lindex $o 0] == 0} { lappend wn [lindex $o 3] } }
+        set slot [dict create]
+        if {[llength $wn] > 1} {
+            set lo -1e9; set hi 1e9
+            foreach n $wn {
+                lassign [strap_range [dict get $nets $n] 1] a z
+                set lo [expr {max($lo, $a)}]; set hi [expr {min($hi, $z)}]
+            }
+            # 2 um straps, 0.24 apart (the wide-metal space)
+            set need [expr {([llength $wn] - 1) * 2.24}]
+            if {$hi - $lo < $need - 1e-6} {
+                fail "$bname: wide straps {$wn} need [format %.2f $need] um of column for their levels, have [format %.2f [expr {$hi - $lo}]]"
+            }
+            # rail slot first, counted from the rail's side (VDD above, VSS below)
+            set wn [concat [lsearch -all -inline -exact $wn $rail] [lsearch -all -inline -not -exact $wn $rail]]
+            set up [expr {$rail eq "VDD"}]
+            set k 0
+            foreach n $wn {
+                set f [expr {$k / double([llength $wn] - 1)}]
+                dict set slot $n [snap [expr {$up ? $hi - $f * ($hi - $lo) : $lo + $f * ($hi - $lo)}]]
+                incr k
+            }
+        }
         foreach o [lsort -real -index 0 [lsort -real -index 1 [lsort -real -index 2 $order]]] {
             lassign $o w r sp n
-            strap $bname $n [dict get $nets $n] [expr {$w == 0}] [expr {$n eq $rail && !$power}]
+            strap $bname $n [dict get $nets $n] [expr {$w == 0}] [expr {$n eq $rail && !$power}] \
+                [expr {[dict exists $slot $n] ? [dict get $slot $n] : ""}]
         }
     }
 }
@@ -584,21 +613,29 @@ proc obuf::m2area {cs y net} {
         if {!$done} { fail "no room for a Metal2 area pad at $a $y ($net)" }
     }
 }
-proc obuf::strap {bname net cs wide ringtie} {
-    variable blk; variable unit; variable groups; variable WW
-    set b $blk($bname)
-    set tier [dict get $b tier]
-    set xs {}; set lo -1e9; set hi 1e9
+# the range of strap levels (centre lines) over columns cs: the strap's vias
+# stay on the generated Metal2 of every column
+proc obuf::strap_range {cs wide} {
+    variable unit
     # a wide (output device) strap is 2 um of Metal3 with 1.8 um of Via2 on each
     # column: 4 cuts a column, the column's current split above and below it
     set m [expr {$wide ? 0.95 : 0.145}]
+    set lo -1e9; set hi 1e9
     foreach c $cs {
-        lassign $c x inst
-        lappend xs $x
-        set u $unit($inst)
+        set u $unit([lindex $c 1])
         set lo [expr {max($lo, [dict get $u cy] - [dict get $u hc] + $m)}]
         set hi [expr {min($hi, [dict get $u cy] + [dict get $u hc] - $m)}]
     }
+    return [list $lo $hi]
+}
+# pref: a level to try first (a wide strap's slot)
+proc obuf::strap {bname net cs wide ringtie {pref ""}} {
+    variable blk; variable unit; variable groups; variable WW
+    set b $blk($bname)
+    set tier [dict get $b tier]
+    set xs {}
+    foreach c $cs { lappend xs [lindex $c 0] }
+    lassign [strap_range $cs $wide] lo hi
     set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
     set h [expr {$wide ? 1.0 : 0.19}]
     set hv [expr {$wide ? 0.9 : 0.1}]
@@ -617,6 +654,7 @@ proc obuf::strap {bname net cs wide ringtie} {
     set cc [expr {$net in $quiet ? 4.0 : 2.0}]
     set ys [lsort -real -decreasing -index 1 [lmap y $ys { list $y [clearance metal3 $net [expr {$xa - $h}] [expr {$y - $h}] [expr {$xb + $h}] [expr {$y + $h}] $cc] }]]
     set ys [lmap p $ys { lindex $p 0 }]
+    if {$pref ne ""} { set ys [linsert $ys 0 $pref] }
     foreach y $ys {
         set a [expr {$xa - $h}]; set z [expr {$xb + $h}]
         if {$ringtie} {
@@ -683,7 +721,7 @@ proc obuf::spine_try {net x grp wide ylo yhi {ty ""}} {
             if {$lay eq "metal3"} { lappend new3 $r }
         }
         if {$kind eq "bus"} {
-            set r [list [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]]
+            set r [landing $x $y $grp]
             lappend new3 $r
             if {![free metal3 $net {*}$r why]} { return 0 }
             if {![free via2 $net [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] why]} { return 0 }
@@ -700,6 +738,23 @@ proc obuf::spine_try {net x grp wide ylo yhi {ty ""}} {
     }
     return 1
 }
+# the Metal3 pad of a spine on a bus at x y: 0.38 square, grown to join a strap
+# of the spine's groups that would come closer than the Metal3 spacing (a
+# diode's gate bus beside its drain strap on short fingers: a notch otherwise)
+proc obuf::landing {x y grp} {
+    set r [list [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]]
+    foreach g $grp {
+        lassign $g bname n kind sy xa xb gw
+        if {$kind ne "strap"} continue
+        set he [expr {$gw ? 1.0 : 0.19}]
+        set s [list [expr {min($x, $xa) - $he}] [expr {$sy - $he}] [expr {max($x, $xb) + $he}] [expr {$sy + $he}]]
+        set d [dist $r $s]
+        if {$d > 1e-6 && $d < 0.21 && [lindex $s 0] <= [lindex $r 0] && [lindex $s 2] >= [lindex $r 2]} {
+            set r [list [lindex $r 0] [expr {min([lindex $r 1], [lindex $s 1])}] [lindex $r 2] [expr {max([lindex $r 3], [lindex $s 3])}]]
+        }
+    }
+    return $r
+}
 proc obuf::spine_commit {net x grp wide ylo yhi tier global} {
     variable WW; variable W3; variable spines
     set w [expr {$wide ? $WW : $W3}]; set h [expr {$w / 2.0}]
@@ -712,7 +767,7 @@ proc obuf::spine_commit {net x grp wide ylo yhi tier global} {
             rect $lay [expr {min($x, $xa) - $he}] [expr {$y - $hh}] [expr {max($x, $xb) + $he}] [expr {$y + $hh}] $net $gtier
         }
         if {$kind eq "bus"} {
-            pad metal3 $x $y $net 0.38 $gtier
+            rect metal3 {*}[landing $x $y $grp] $net $gtier
             pad via2 $x $y $net 0.2 $gtier
         }
         set hv [expr {$gw ? 0.6 : 0.1}]

@@ -15,6 +15,8 @@ CL out 0 20p
 set num_threads=1
 * uic: start from all nodes at 0 (without it the tran op is taken at the dc
 * value, i.e. already running, and start-up would not be tested)
+* time step: the supply current is read settled, long after a start-up of a
+* few us: 50 ns (ngspice's default maximum, tstep); ota2.tstep reruns it halved
 tran 50n 200u uic
 meas tran iavg avg i(vdd) from=150u to=200u
 meas tran iearly avg i(vdd) from=100u to=150u

@@ -3,7 +3,7 @@
 # PO_XMPO_0_3 (source, drain, source) is replaced by a one-finger unit of the kit
 # generator at the same place: its columns fall on the first two of the old unit
 # (source on the VDD strap, drain on the OUT strap) and its gate under the old
-# gate via, so XMPO stays connected with 110 um instead of 120 um. KLayout LVS
+# gate via, so XMPO stays connected with 76.5 um instead of 85 um (9 fingers of 10). KLayout LVS
 # must report a device parameter (W) mismatch with equal device counts. The new
 # unit keeps every generator setting of the old one but nf (the output devices
 # have their gate contacts on one row only: topc/botc).

@@ -20,13 +20,14 @@ make test                          # all tests: every block at every corner of s
 ```
 
 `make test` (`tests/run.tcl`) runs the block-independent tests once (`nokit`,
-`gate_cases`, `checker_cases`, `limit_cases`, and `brief` last) and, for every
+`gate_cases`, `checker_cases`, `limit_cases`, `tstep_cases`, and `brief` last) and, for every
 folder in `blocks/`, one test per make target the block has, in the flow's
 order: `<block>.lint`, `.size`, `.sim`, `.hand`, `.layout`, `.drc`, `.lvs`,
-`.pex`, `.postsim`, `.check`, `.xcheck`, then its planted faults
-(`<block>.fault_*`). `<block>.targets` fails when a block's `make help` lists a
-target no test runs, lacks one every block must have (lint, sim, check, xcheck,
-a fault; and drc, lvs, pex, postsim once it has a layout), or is missing from
+`.width`, `.pex`, `.postsim`, `.check`, `.xcheck`, `.tstep`,
+`.prepost`, then its planted faults (`<block>.fault_*`). `<block>.targets`
+fails when a block's `make help` lists a target no test runs, lacks one every
+block must have (lint, sim, check, xcheck, tstep, a fault; and drc, lvs, pex,
+postsim once it has a layout), or is missing from
 the root Makefile's `BLOCKS`. `tclsh tests/run.tcl 'ota2.*'` runs the tests
 whose names match. `JOBS=N` caps the ngspice runs at once for a block that
 takes it (default `nproc`).
@@ -56,13 +57,15 @@ mk/layout.mk        layout, drc, lvs, pex, png and the layout faults, for any bl
 spec/corners.tcl    the 17 PVT corners: tt 27 C 3.3 V; ss, ff, sf, fs each at -40 C and 125 C and at
                     3.0 V and 3.6 V (ss with res_wcs/cap_wcs, ff with res_bcs/cap_bcs, sf/fs typical)
 spec/meta.inc, meta.ctl  included by every bench: it reports the temperature, supply and kit sections it ran at
-spec/not-yet-met.txt the one list of binding rows not yet met
+spec/not-yet-met.txt the one list of rows not yet met, binding and stretch
+spec/frozen.tcl     rows added after a milestone note, at the limit each was first committed with
 scripts/            runbench.tcl (benches over corners, in parallel), check.tcl (spec checker),
                     xcheck.tcl (figures against their second method), limit_cases.tcl (writes the
                     limit cases from the tables), kitcorner.tcl, results.tcl, lint_netlist.tcl,
                     gds.tcl (a GDS stream reader) with gds_bbox.tcl (area) and metal_width.tcl
                     (current density on the drawn wiring), layout_check.tcl (finger order and guard
                     rings on the drawn geometry), prepost.tcl (before/after layout), fault_spec.tcl,
+                    tstep.tcl (transient figures with the time step halved),
                     runner_speed.tcl, and the layout-flow scripts
 blocks/<block>/     netlist/<block>.spice, bench/*.spice, spec.tcl, xcheck.tcl, Makefile, README.md,
                     layout/<block>.tcl once laid out; the hand analysis: obuf/size.tcl (sizing as
@@ -80,14 +83,15 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | spec rows (binding and stretch), worst of views and corners | `scripts/check.tcl` | `tests/cases/limits/<block>/spec.*`, written by `scripts/limit_cases.tcl` from `spec.tcl`; a test shows the committed cases equal what the script writes now |
 | cross-checks (each figure by a second method, within a stated tolerance) | `scripts/xcheck.tcl` | `tests/cases/limits/<block>/xcheck.*`, from `xcheck.tcl` the same way |
 | bench ran at its corner (temperature, supply, MOS/RES/CAP sections) | `scripts/check.tcl` with `spec/meta.*` | `tests/cases/check/` |
-| not-yet-met list (new miss, listed row now met, stretch or unknown row listed) | `scripts/check.tcl` | `tests/cases/check/` |
+| not-yet-met list (new miss binding or stretch, listed row now met, unknown row listed) | `scripts/check.tcl` | `tests/cases/check/` (`stretch_unlisted`, `stretch_listed_met` beside `stretch_listed`) |
+| a transient bench resolves what it measures: the ringing benches' step against 1/(20 f20) of every corner run, every transient figure rerun with its maximum step halved at tt and its worst corner, held within its cross-check tolerance | `scripts/tstep.tcl` | `tests/cases/tstep/` (a figure moved 0.999 and 1.001 of its tolerance up and down, a halved run with no figure, a 1 ns step at 0.999 and 1.001 of 1/(20 f20)); the test `<block>.tstep`; the landed obuf netlist, which the 2 ns ring bench passed, fails ring and gain margin (`fault_spec_landed`) |
 | DRC report (one violation, zero, cut short, not a report, missing) | `scripts/drc_report.tcl` | `tests/cases/drc/` |
 | LVS report (counts off by one, a side zero, empty layout, property warning, a W mismatch in the cross-reference, fingers combined as the deck combines them) | `scripts/lvs_report.tcl` | `tests/cases/lvs/` |
 | load-current wiring against the kit's current densities | `scripts/metal_width.tcl` | `make -C blocks/obuf width`: the drawn 1.2 um paths pass at 2.40 mA and fail at 2.41 mA; the fault `fault_width_neck` |
 | layout check: finger order, closed guard rings, taps per side | `scripts/layout_check.tcl` | `tests/cases/bias/` (a tap gap of 1.495 and 1.505 um, a 5 nm bridge and cut, a wrong implant), `make -C blocks/bias fault_lcheck_limits` |
 | netlist lint (V I E G F H B S W R C L, .model, .include, foreign or nested subcircuit) | `scripts/lint_netlist.tcl` | `tests/cases/lint/` |
 | spec rows held at every view and corner they name (a bench that did not run there is a hole, a miss) | `scripts/check.tcl` | `tests/cases/limits/<block>/spec.*.hole`, `tests/cases/check/hole` |
-| spec against the brief (figures, senses, one revision at most, a reason for every limit that is not the client's) and against the milestone-one note (the table fixed there); corner table (PVT, RES/CAP pairing) | `tests/brief.tcl` | `tests/cases/brief/` |
+| spec against the brief (figures, senses, one revision at most, a reason for every limit that is not the client's) and against the milestone-one note (the table fixed there) or, for a row added after it, `spec/frozen.tcl` (either direction fails); corner table (PVT, RES/CAP pairing) | `tests/brief.tcl` | `tests/cases/brief/` |
 | the committed obuf netlist is what `size.tcl` writes | `make -C blocks/obuf size` | the test `obuf.size` |
 | no kit | every kit step | `tests/nokit.tcl` |
 
@@ -95,7 +99,7 @@ Every gate has committed cases just inside and just past its limit, run by `make
 
 | block | what | status |
 |---|---|---|
-| [obuf](blocks/obuf/README.md) | 3.3 V rail-to-rail class-AB output buffer (complementary input with constant gm, floating class-AB output, cascoded Miller) | signed off: sized by `size.tcl`, 17 corners pre-layout, laid out whole, DRC clean, LVS match, C and R+C extraction re-simulated at five corners, seven planted faults caught |
+| [obuf](blocks/obuf/README.md) | 3.3 V rail-to-rail class-AB output buffer (complementary input with constant gm, floating class-AB output, cascoded Miller) | signed off: sized by `size.tcl`, 17 corners pre-layout, laid out whole, DRC clean, LVS match, C and R+C extraction re-simulated at five corners and where the gain margin is least; stable at every corner and load (gain margin 8.9 dB pre-layout, 7.35 dB post, every 0 dB crossing counted), transient benches resolved (time step held to the loop's -20 dB frequency and halved in a test); nine planted faults caught; stretch misses listed |
 | [ota2](blocks/ota2/README.md) | two-stage Miller OTA (obuf's former small form), limits from its hand analysis | signed off: 17 corners pre- and post-layout (C and R+C), DRC clean, LVS match (17 devices), layout and netlist faults caught |
 | [bias](blocks/bias/README.md) | rppd current reference and a fine-interdigitated common-centroid mirror bank, single and double guard ring | signed off: both layouts DRC clean and LVS match, a Magic Tcl layout check (finger order, closed rings, taps), gradient and Monte Carlo benches, three planted faults caught |
 
@@ -111,5 +115,6 @@ Every gate has committed cases just inside and just past its limit, run by `make
   78 runs, 351.6 s with 1 job and 197.3 s with 2 jobs on 2 cores
   (`taskset -c 0,1`): a speed-up of 1.78, 0.89 x jobs.
 - No GDS, waveforms or extraction output in git; `make` regenerates them.
-- A binding row that misses must stand in `spec/not-yet-met.txt`; a listed row
-  that is met on a complete run fails the check too.
+- A row that misses, binding or stretch, must stand in `spec/not-yet-met.txt`
+  (a stretch miss gates no sign-off but blocks a release); a listed row that is
+  met on a complete run fails the check too.

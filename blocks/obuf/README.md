@@ -7,9 +7,11 @@ input pair with constant-gm control, a folded-cascode summing stage, a floating
 class-AB output control and cascoded Miller compensation with cap_cmim, driving
 2 kOhm || 20 pF at 3.3 V. The netlist is written by `size.tcl` (sizing as code);
 the milestone-one note [milestone-1.md](milestone-1.md) fixed the spec table.
-Laid out whole (242 x 80 um), DRC clean, LVS match, extracted (C and R+C) and
-re-simulated at tt and the four extreme corners: every binding row is met
-before and after layout; the not-yet-met list holds no obuf row.
+Laid out whole (271 x 80 um), DRC clean, LVS match, extracted (C and R+C) and
+re-simulated at tt and the four extreme corners, and where the gain margin is
+least: every binding row is met before and after layout. The not-yet-met list
+holds obuf's stretch misses: gain_margin_10 (pre- and post-layout), thd_mc and
+noise.
 
 ## Pins
 
@@ -46,9 +48,9 @@ The block takes no bias input: its rppd beta multiplier is inside.
   that set the quiescent current of the common-source XMPO/XMNO to ~95 uA.
 - **Compensation.** Cascoded Miller: XCMA (OUT to fp2, the source of XMP10
   above A) and XCMB (OUT to fn2, above B), 1.37 pF each (30 x 30 um, the largest
-  cap the kit's generator draws); a damping RC at each
-  gate (XRDA/XCDA, XRDB/XCDB: 13 kOhm, 0.1 pF to OUT) for the local loop of
-  each output gate through its cascode, which rang at 1 mA of load without it.
+  cap the kit's generator draws); a damping branch at each gate (XRDA/XCDA,
+  XRDB/XCDB: 14.3 kOhm in series with 0.22 pF to OUT), sized in `size.tcl` for
+  the gate loops (see *Stability* below).
 - **Dummies.** The matched arrays of the layout end in dummy fingers; the
   netlist lists them (XDUM*, every terminal on the rail) so LVS sees them.
 
@@ -59,19 +61,19 @@ The block takes no bias input: its rppd beta multiplier is inside.
 | beta multiplier | XMB1, XMB2; XMB3, XMB4; XRB | 20/1 ng2, 80/1 ng8; 4/2; rppd 1/49 |
 | start-up | XMS1; XMS2; XMS3 | 0.5/50; 20/1 ng2; 1/2 |
 | sink reference | XMB5; XMB6 | 4/2; 24/3 ng4 |
-| cascode gates | XMNbcs, XMPbc, XRPC; XMPbcs, XMNbc, XRNC | 24/3, 34/1.5, rppd 0.5/88; 4/2, 11/2, rppd 0.5/95 |
-| class-AB stacks | XMNabs, XMPd1, XMPd2; XMPabs, XMNd1, XMNd2 | 12/3, 3.18/0.5, 1.5/1; 2/2, 0.85/0.5, 0.7/1 |
+| cascode gates | XMNbcs, XMPbc, XRPC; XMPbcs, XMNbc, XRNC | 24/3, 70/1 ng7, rppd 0.5/88; 4/2, 22.5/2 ng3, rppd 0.5/95 |
+| class-AB stacks | XMNabs, XMPd1, XMPd2; XMPabs, XMNd1, XMNd2 | 12/3, 2.25/0.5, 1.5/1; 2/2, 0.58/0.5, 0.8/1 |
 | switch reference | XMPrs; XMNr1, XMNr2 | 2/2; 5/1 |
-| PMOS tail, pair | XMP5; XMP1, XMP2 | 13/2 ng2; 240/1 ng24 |
+| PMOS tail, pair | XMP5; XMP1, XMP2 | 14/2 ng2; 240/1 ng24 |
 | current switch | XMP6; XMN6, XMN5 | 20/1 ng2; 8/2, 6.5/2 ng2 |
 | NMOS pair | XMN1, XMN2 | 120/1 ng12 |
-| top mirror, cascodes | XMP7, XMP8; XMP9, XMP10 | 36/1 ng4; 120/1.5 ng12 |
-| sinks, cascodes | XMN7, XMN8; XMN9, XMN10 | 84/3 ng14; 40/2 ng4 |
+| top mirror, cascodes | XMP7, XMP8; XMP9, XMP10 | 24/1 ng4; 240/1 ng24 |
+| sinks, cascodes | XMN7, XMN8; XMN9, XMN10 | 84/3 ng14; 80/2 ng8 |
 | floating source, class-AB control | XMP11, XMN11; XMP12, XMN12 | 4/1, 2/1 |
-| output | XMPO; XMNO | 120/0.5 ng12; 32/0.5 ng4 |
-| compensation | XCMA, XCMB; XRDA, XCDA, XRDB, XCDB | cmim 30x30; rppd 1/50, cmim 8x8 |
+| output | XMPO; XMNO | 85/0.5 ng10; 22/0.5 ng4 |
+| compensation | XCMA, XCMB; XRDA, XCDA, XRDB, XCDB | cmim 30x30; rppd 1/55, cmim 12x12 |
 | bias decoupling | XCDP, XCDN | cmim 10x10 |
-| dummies | XDUMN0p5, XDUMN1, XDUMN2, XDUMN3, XDUMP0p5, XDUMP1, XDUMP1p5 | a finger at each row end |
+| dummies | XDUMN0p5, XDUMN1, XDUMN2, XDUMN3, XDUMP0p5, XDUMP1 | a finger at each row end |
 
 ## Folder
 
@@ -84,7 +86,7 @@ milestone-1.md       the milestone-one note: the spec table fixed, with reasons
 layout/obuf.tcl      Magic layout script: reads w, l, ng and nets from the netlist, unit cells
                      measured and placed on pitches, rows and rings per device group, channel
                      tracks per net, generated pin labels
-bench/*.spice        ngspice benches (below)
+bench/*.spice        ngspice benches (below); bench/margins.ctl: the crossing search loop.spice includes
 spec.tcl             the spec table (data); xcheck.tcl: each figure and its second method (data)
 obuf.png             the layout (make png)
 Makefile             make help
@@ -99,10 +101,11 @@ make -C blocks/obuf layout     # Magic: runs/obuf/layout/obuf.{mag,gds}, area.tx
 make -C blocks/obuf drc        # kit KLayout DRC, full deck, --no_density only
 make -C blocks/obuf lvs        # kit KLayout LVS (device counts, parameters) and Netgen
 make -C blocks/obuf width      # the load current's wiring against the kit's current-density rules
-make -C blocks/obuf pex        # Magic extraction: obuf_c.spice, obuf_rc.spice (flat R+C)
-make -C blocks/obuf postsim    # every bench on both extracted views at the five post-layout corners
+make -C blocks/obuf pex        # Magic extraction: obuf_c.spice (C, flat, fingers merged), obuf_rc.spice (flat R+C)
+make -C blocks/obuf postsim    # the benches on both extracted views at the five post-layout corners and where the gain margin is least
 make -C blocks/obuf check      # spec table and the not-yet-met list: runs/obuf/report.md
 make -C blocks/obuf xcheck     # every figure against its second method: runs/obuf/xcheck.md
+make -C blocks/obuf tstep      # every transient figure with its maximum step halved; the ringing benches against f20: runs/obuf/tstep.md
 make -C blocks/obuf prepost    # before and after layout, side by side: runs/obuf/prepost.md
 make -C blocks/obuf faults     # the planted faults, each must be caught
 make -C blocks/obuf signoff CORNERS=tt
@@ -113,8 +116,9 @@ make -C blocks/obuf signoff CORNERS=tt
 | bench | measures | second method |
 |---|---|---|
 | op | Iq, unity gain at VDD/2 | iqtran: supply current late in a transient from 0 V |
-| loop | loop gain by double injection: DC gain, GBW, PM; the same at +-1 mA load (pm_load) | ol: open loop, the loop closed for DC only |
-| ring | late peak-to-peak after a kick at +-1 mA (local-loop stability) | loadstep's late window |
+| loop | loop gain by double injection with no load current and sourcing and sinking 1 mA: DC gain, GBW, PM and gain margin over every crossing (margins.ctl), closed-loop peaking, f20 (the highest frequency with the loop gain above -20 dB) | ol: open loop, the loop closed for DC only, its own crossing search |
+| ring | late peak-to-peak 1.5 us after a 2 mV kick at +-1 mA, 0.3 ns steps | step's late window (another kick, another window) |
+| step | overshoot of a 10 mV step at 0 and +-1 mA, 0.3 ns steps | stepfd: the step response built from the closed-loop AC response (sine integral), no time axis |
 | swing | headroom to each rail into 2 kOhm, open loop, 100 mV overdrive | swingcl: closed-loop gain of -10 driven past the rails |
 | thd | 1 kHz, 2.5 Vpp, unity gain, 2 kOhm || 20 pF, coherent DFT bins | thdfft: ngspice fft on 4 periods |
 | psrr, cmrr | 1 kHz, closed loop | ol: ratios of open-loop gains |
@@ -128,7 +132,16 @@ make -C blocks/obuf signoff CORNERS=tt
 
 Every bench includes `spec/meta.inc` and ends with `spec/meta.ctl` (the
 corner it ran at, held against the corner table by the checker). The
-tolerances and the worst disagreement seen are in `xcheck.tcl`.
+tolerances are in `xcheck.tcl`.
+
+Every transient bench states in a comment the fastest dynamics it must see and
+the maximum step that follows: 0.3 ns for ring and step (a twentieth of the
+period at loop.f20_mhz, at most 138 MHz at any corner), 2 ns for the load step
+(10 ns edges), 20 ns for the 1 us supply edge, 0.5 us for THD (its tenth
+harmonic). `make tstep` holds ring's and step's step against f20 of every
+corner run and reruns every transient figure with the maximum step halved, at
+tt and at the corner where the figure is worst: no figure may move by more than
+its cross-check tolerance (none moves by more than 0.2 % today).
 
 ## Hand analysis against simulation (tt)
 
@@ -136,57 +149,170 @@ tolerances and the worst disagreement seen are in `xcheck.tcl`.
 
 | quantity | hand | simulated |
 |---|---|---|
-| quiescent current | 172 uA | 167 uA |
-| DC loop gain | 87.3 dB | 95.8 dB |
-| GBW | 7.64 MHz | 8.55 MHz |
-| phase margin | 77.9 deg | 73.9 deg |
-| swing (hand at ss 125 C 3.0 V) | 58 mV | 40 mV at tt, 63 mV worst |
-| THD | -99 dB | -113 dB |
-| gm spread | 8.4 % | 8.5 % |
-| offset sigma | 1.80 mV | 1.52 mV |
-| noise at 1 kHz | 205 nV/rtHz | 123 nV/rtHz |
-| start-up | 0.14 us | 0.14 us |
-| THD under mismatch | -59.4 dB | -60.8 dB |
+| quiescent current | 173 uA | 166 uA |
+| DC loop gain | 87.4 dB | 95.8 dB |
+| GBW | 6.72 MHz | 8.36 MHz |
+| phase margin | 80.4 deg | 71.9 deg |
+| gain margin | 20.1 dB | 12.1 dB |
+| swing (hand at ss 125 C 3.0 V) | 81 mV | 57 mV at tt, 88 mV worst |
+| THD | -99 dB | -111 dB |
+| gm spread | 8.7 % | 9.1 % |
+| offset sigma | 1.76 mV | 1.29 mV |
+| noise at 1 kHz | 213 nV/rtHz | 122 nV/rtHz |
+| start-up | 0.15 us | 0.16 us |
+| THD under mismatch | -59.4 dB | -62.4 dB |
+
+The gain-margin hand figure takes the gate loops' resonance (97 MHz on the
+PMOS side at 1 mA) as a bare second-order peak over a first-order main loop;
+the simulation sees more phase below it (the cascode's own pole, the mirror
+doublet), so the hand figure is 8 dB high. It sizes the damping (the ratio that
+matters, the resonance over the crossover), the simulation holds the margin.
 
 ## Worst corner (schematic, 17 corners)
 
 | row | limit | worst | at | margin |
 |---|---|---|---|---|
-| iq | <= 250 uA | 230.6 uA | ff_125_3v0 | 19.4 uA (8 %) |
-| dc_gain | >= 80 dB | 82.3 dB | ff_125_3v6 | 2.3 dB |
-| gbw | >= 5 MHz | 5.88 MHz | ss_125_3v0 | 0.88 MHz (18 %) |
-| pm | >= 55 deg | 66.2 deg | ff_m40_3v6 | 11.2 deg |
-| swing | <= 150 mV | 63.3 mV | ss_125_3v6 | 86.7 mV (58 %) |
-| thd | <= -66 dB | -98.0 dB | ff_125_3v6 | 32 dB |
-| ring (ours) | <= 1 mV | 1.3e-7 mV | sf_m40_3v0 | stable |
-| pm_load (stretch) | >= 45 deg | 71.3 deg | ff_125_3v6 | |
-| vos_sigma (stretch, tt) | <= 2 mV | 1.52 mV | tt | |
-| thd_mc (stretch, tt) | <= -66 dB | -60.8 dB | tt | miss |
-| gm_spread (stretch) | <= 15 % | 11.5 % | ff_m40_3v6 | |
-| psrr, cmrr (stretch) | >= 60 dB | 82.2, 81.7 dB | ss_125_3v0, sf_125_3v6 | |
-| noise (stretch) | <= 200 nV/rtHz | 221 | fs_125_3v6 | miss |
-| load_droop, load_settle (stretch) | <= 700 mV, 1 us | 171 mV, 0.17 us | ss_125_3v0, ss_m40_3v0 | |
-| line_dev (stretch) | <= 10 mV | 3.76 mV | ss_125_3v0 | |
-| startup (stretch) | <= 10 us | 0.33 us | ss_m40_3v0 | |
+| iq | <= 250 uA | 224.3 uA | ff_125_3v0 | 25.7 uA (10 %) |
+| dc_gain | >= 80 dB | 82.6 dB | ff_125_3v6 | 2.6 dB |
+| gbw | >= 5 MHz | 5.64 MHz | ss_125_3v0 | 0.64 MHz (13 %) |
+| pm | >= 55 deg | 65.8 deg | ff_m40_3v6 | 10.8 deg |
+| swing | <= 150 mV | 88.3 mV | ss_125_3v6 | 61.7 mV (41 %) |
+| thd | <= -66 dB | -97.9 dB | ff_125_3v6 | 32 dB |
+| ring (ours) | <= 1 mV | 4e-5 mV | ss_125_3v6 | stable |
+| gain_margin (ours) | >= 6 dB | 8.89 dB | ff_m40_3v0, sinking 1 mA | 2.9 dB |
+| gain_margin_10 (stretch) | >= 10 dB | 8.89 dB | ff_m40_3v0 | miss |
+| pm_load (stretch) | >= 45 deg | 73.8 deg | ff_125_3v6 | |
+| peaking (stretch) | <= 1 dB | 0.00 dB | | |
+| overshoot (stretch) | <= 15 % | 1.7 % | ss_m40_3v0 | |
+| vos_sigma (stretch, tt) | <= 2 mV | 1.29 mV | tt | |
+| thd_mc (stretch, tt) | <= -66 dB | -62.4 dB | tt | miss |
+| gm_spread (stretch) | <= 15 % | 12.2 % | ff_m40_3v6 | |
+| psrr, cmrr (stretch) | >= 60 dB | 82.1, 80.0 dB | ss_125_3v0, sf_125_3v6 | |
+| noise (stretch) | <= 200 nV/rtHz | 225.5 | fs_125_3v6 | miss |
+| load_droop, load_settle (stretch) | <= 700 mV, 1 us | 181 mV, 0.27 us | ss_125_3v0, ss_m40_3v0 | |
+| line_dev (stretch) | <= 10 mV | 3.84 mV | ss_125_3v0 | |
+| startup (stretch) | <= 10 us | 0.36 us | ss_m40_3v0 | |
 
 The full table by corner is `runs/obuf/report.md` after `make check`. The
-stretch misses: thd_mc (the pairs would need 3.3 times their gate area, see
-the note) and noise at the hot 3.6 V corners (flicker of the NMOS pair, sinks
-and mirror; the devices would need ~4.5 times their area for 100 nV/rtHz).
+stretch misses: gain_margin_10 (below), thd_mc (the pairs would need 3.3 times
+their gate area, see the note) and noise at the hot 3.6 V corners (flicker of
+the NMOS pair, sinks and mirror; the devices would need ~4.5 times their area
+for 100 nV/rtHz).
+
+## Stability: gain and phase margin by corner and load (issue 11)
+
+The landed buffer oscillated at ff_m40_3v0 while sinking 1 mA (187 mV p-p at
+68 MHz): the ring bench's 2 ns step had damped it away, and phase margin alone
+(66 deg worst, at the first crossing) did not show it.
+
+**What rang.** Each cascoded Miller cap closes a local loop at its output gate:
+OUT, Cc, the cascode's source, the cascode, the gate, the output device, OUT.
+The cascode's source is 1/gm_c in series with Cc, so above gm_c/Cc (16 MHz for
+the NMOS side at ff_m40_3v0: gm_c 0.14 mS, Cc 1.37 pF) that branch is a
+conductance, not a capacitor. The gate (C_G) and OUT (C_L) are then two
+integrators in one loop: a resonance at w0^2 = gm_o (gm_c + 1/Rd) / (C_G C_L)
+that only the damping branch can damp, by 2 zeta w0 = 1/(Rd C_G) when its Cd
+is a short at w0. The landed branch had the right Rd (13 kOhm) but a 0.1 pF Cd:
+5 kOhm at 68 MHz, so it hardly damped. Sinking 1 mA raises the NMOS output's
+gm_o tenfold (w0 up, zeta down); cold and fast it is largest; and at 3.0 V the
+input common mode (VDD/2 = 1.5 V) sits below the pairs' hand-over, so the PMOS
+pair takes the whole tail out of the NMOS sinks and the NMOS cascode is left
+with 7.7 uA (gm_c 0.14 mS) where at 3.6 V it carries 15 uA (0.21 mS): its
+branch turns resistive lowest at the cold low-supply corners. In the main loop
+this shows as a bump that lifts the loop gain over 0 dB again near 70 MHz:
+three 0 dB crossings, the last at -191 deg.
+
+**The fix, in size.tcl.** The damping branch is sized by hand for the gate
+loops at the load step's current (1 mA): Rd from zeta = 0.35 on the side with
+the larger gate capacitance (the PMOS output; C_G from the kit's Cgg of the
+output device, x1.25 for the cascode drain, the class-AB pair and the
+resistor body), solving 4 zeta^2 C_G gm_o (gm_c Rd^2 + Rd) = C_L: 14.3 kOhm;
+Cd from Rd = 2 |Z(Cd)| at the lower resonance (97 MHz): 0.22 pF (12 x 12 um).
+Cd counts as Miller capacitance, so the GBW target takes Cc + Cd. Three more
+changes give the gate loops room: the output devices at 2x the swing width, not
+2.75x (less gate capacitance: the resonance rises), the PMOS cascodes at
+L = 1 um and both cascodes twice as wide (more gm_c and less of their own
+capacitance for the current, and the DC gain back), and the tail at 3.4 Ib (GBW
+back at the slow corner). Heavier damping was tried and rejected: a smaller
+Rd ties each gate to OUT by a resistor and pulls the main loop's output pole at
+quiescent current down towards gm_o/C_L (~10 MHz), costing phase margin at the
+fast cold corners; zeta is set no higher than the load step needs.
+
+**Margins.** Gain margin and the worst phase margin over every crossing, by the
+loop probe (`loop.spice`, margins.ctl; `ol.spice` agrees within 0.4 dB and
+0.5 deg). The gain margin counts a loop gain back above 0 dB after the crossover
+as no margin (an unstable gate loop inside the main loop shows as such a bump,
+its phase passing 0 deg, not -180 deg).
+
+Before (the landed netlist, tests/cases/obuf/obuf_landed.spice, with today's benches):
+
+| corner | PM no load | PM source 1 mA | PM sink 1 mA | GM no load | GM source | GM sink |
+|---|---|---|---|---|---|---|
+| tt | 73.9 | 81.8 | 78.5 | 9.9 | 8.0 | 3.7 |
+| ss_m40_3v0 | 76.5 | 81.2 | 81.8 | 12.8 | 13.3 | 2.5 |
+| ss_m40_3v6 | 75.3 | 83.7 | 79.6 | 10.0 | 9.3 | 3.5 |
+| ss_125_3v0 | 77.1 | 81.2 | 80.9 | 13.6 | 13.1 | 4.9 |
+| ss_125_3v6 | 75.2 | 84.6 | 77.7 | 10.0 | 8.5 | 10.4 |
+| ff_m40_3v0 | 72.2 | 79.1 | -11.3 | 9.2 | 6.7 | -2.4 |
+| ff_m40_3v6 | 66.2 | 85.0 | 75.3 | 6.0 | 4.0 | 11.8 |
+| ff_125_3v0 | 71.1 | 80.0 | 76.2 | 8.7 | 6.0 | 4.7 |
+| ff_125_3v6 | 69.3 | 84.2 | 71.3 | 7.7 | 5.1 | 12.8 |
+| sf_m40_3v0 | 74.7 | 80.0 | 12.1 | 11.1 | 9.8 | -0.8 |
+| sf_m40_3v6 | 71.9 | 83.6 | 77.8 | 7.6 | 6.1 | 3.3 |
+| sf_125_3v0 | 75.2 | 80.1 | 79.7 | 11.8 | 9.9 | 3.8 |
+| sf_125_3v6 | 72.7 | 84.0 | 75.7 | 8.7 | 6.6 | 10.8 |
+| fs_m40_3v0 | 75.1 | 80.5 | 11.7 | 11.3 | 9.9 | -0.7 |
+| fs_m40_3v6 | 70.7 | 86.3 | 77.0 | 7.0 | 5.7 | 9.2 |
+| fs_125_3v0 | 74.3 | 81.4 | 78.2 | 10.6 | 8.5 | 5.3 |
+| fs_125_3v6 | 72.8 | 85.2 | 76.3 | 8.7 | 6.7 | 14.8 |
+
+After (schematic):
+
+| corner | PM no load | PM source 1 mA | PM sink 1 mA | GM no load | GM source | GM sink |
+|---|---|---|---|---|---|---|
+| tt | 71.9 | 81.2 | 78.3 | 12.3 | 12.1 | 12.6 |
+| ss_m40_3v0 | 75.0 | 80.0 | 82.7 | 15.2 | 17.1 | 11.0 |
+| ss_m40_3v6 | 73.7 | 83.4 | 79.8 | 12.9 | 13.4 | 11.7 |
+| ss_125_3v0 | 75.5 | 80.3 | 81.0 | 15.8 | 16.8 | 13.7 |
+| ss_125_3v6 | 74.6 | 86.4 | 77.6 | 13.4 | 12.9 | 18.0 |
+| ff_m40_3v0 | 68.3 | 75.3 | 79.4 | 11.1 | 10.4 | 8.9 |
+| ff_m40_3v6 | 65.8 | 87.1 | 74.8 | 10.1 | 8.9 | 15.1 |
+| ff_125_3v0 | 68.4 | 78.8 | 75.4 | 10.9 | 9.9 | 13.8 |
+| ff_125_3v6 | 69.0 | 86.0 | 73.8 | 11.4 | 9.9 | 15.1 |
+| sf_m40_3v0 | 71.9 | 77.5 | 81.2 | 13.1 | 13.4 | 10.0 |
+| sf_m40_3v6 | 69.8 | 83.0 | 77.5 | 10.8 | 10.6 | 12.0 |
+| sf_125_3v0 | 72.8 | 78.6 | 79.2 | 13.6 | 13.5 | 13.1 |
+| sf_125_3v6 | 71.9 | 85.6 | 75.8 | 12.1 | 11.2 | 17.8 |
+| fs_m40_3v0 | 72.6 | 78.2 | 81.6 | 13.4 | 13.8 | 9.8 |
+| fs_m40_3v6 | 69.9 | 88.3 | 76.7 | 11.1 | 10.5 | 16.5 |
+| fs_125_3v0 | 72.3 | 80.8 | 77.8 | 12.8 | 12.3 | 14.3 |
+| fs_125_3v6 | 72.4 | 87.5 | 76.1 | 12.6 | 11.5 | 17.8 |
+
+Every gain margin is at least 8.9 dB (binding: 6 dB); 10 dB (stretch) is missed
+at the cold fast corners (8.9 dB at ff_m40_3v0 sinking, 8.9 dB at ff_m40_3v6
+sourcing; post-layout 7.35 dB at ff_m40_3v6 on R+C). Reaching 10 dB wants the
+cascoded branch capacitive up to the gate loops' resonance, gm_c ~ 2 pi 100 MHz
+x Cc ~ 0.9 mS: five times the cascode current, which the 250 uA Iq does not
+have (224 uA today at ff_125_3v0), or a smaller Cc with a smaller gm_in, which
+the 80 dB DC gain (2.6 dB of margin at ff_125_3v6) does not allow. The row
+stands in the not-yet-met list. Client rows after the change, worst corner
+(before): Iq 224.3 uA (230.6), GBW 5.64 MHz (5.88), PM 65.8 deg (66.2), DC gain
+82.6 dB (82.3), swing 88.3 mV (63.3), THD -97.9 dB (-98.0).
 
 ### After milestone one
 
-The table is fixed at the note; the circuit moved on within it. The layout's
-wiring cost 5 deg of phase margin at ff, -40 C, 3.6 V, and the cascoded caps
-cannot grow past the kit's 30 x 30 um, so the PMOS tail went from 3.5 to 3.2 Ib
-(gm_in and GBW 8 % lower): post-layout PM 60.9 deg and GBW 5.79 MHz at their
-worst corners. The startup benches got a 10 GOhm shunt to ground on every node
-and tighter tolerances: the bias loop's snap near VDD = 0.7 V stopped the
-solver at some corners.
+The table is fixed at the note (and rows added later at the limits they were
+first committed with, spec/frozen.tcl); the circuit moved on within it. The
+layout's wiring cost 5 deg of phase margin at ff, -40 C, 3.6 V, and the
+cascoded caps cannot grow past the kit's 30 x 30 um, so the PMOS tail went from
+3.5 to 3.2 Ib; issue 11 (the gate loops, above) resized the compensation, the
+output devices and the cascodes and set the tail to 3.4 Ib. The startup benches
+got a 10 GOhm shunt to ground on every node and tighter tolerances: the bias
+loop's snap near VDD = 0.7 V stopped the solver at some corners.
 
 ## Layout
 
-One cell, 242.1 x 80.3 um = 19456 um^2 (hand estimate 20240 um^2: 4 x the
+One cell, 271.1 x 79.6 um = 21571 um^2 (hand estimate 21950 um^2: 4 x the
 devices' W L; Magic's box and the GDS stream agree within 0.5 %). From top to
 bottom: the VDD rail (Metal5), the PMOS tier (bias, the PMOS input pair, the
 summing mirror and cascode rows, the class-AB control, XMPO), a channel of
@@ -212,41 +338,54 @@ caps on a 10 um Metal5 OUT bar.
 | sign-off | result |
 |---|---|
 | KLayout DRC, full deck, --no_density | 0 errors |
-| KLayout LVS | match, 62/62 devices (the deck's merged count), no warnings, no parameter mismatch |
+| KLayout LVS | match, 61/61 devices (the deck's merged count), no warnings, no parameter mismatch |
 | Netgen | circuits match uniquely, no property errors |
 | metal width at 2.2 mA | pass |
 
 ## Before and after layout
 
-Every bench on both extracted views (C only, and R+C flattened) at tt and the
-four extreme corners; `runs/obuf/prepost.md` has every figure and its shift.
-The binding rows (iq, dc_gain, gbw, pm, swing, thd as `*_pex`):
+View c is the C-only extraction, flat, each device's fingers merged into one
+instance (63 instances simulate as fast as the schematic; the hierarchical C
+view with 241 finger instances gave the same loop figures at tt within 0.1 %
+GBW, 0.2 deg and 0.1 dB); view rc is the R+C extraction, flat, every finger
+apart (~8x slower than the schematic, so it runs the benches of the rows it is
+held at). Both at tt and the four extreme corners, and the stability benches
+where the gain margin is least (ff_m40_3v0, ff_m40_3v6, tt);
+`runs/obuf/prepost.md` has every figure and its shift. The binding rows:
 
 | corner | Iq uA sch/c/rc | DC gain dB | GBW MHz | PM deg | swing mV | THD dB |
 |---|---|---|---|---|---|---|
-| tt | 167.4 / 167.4 / 167.7 | 95.8 / 95.8 / 96.0 | 8.55 / 8.58 / 8.58 | 73.9 / 70.9 / 70.4 | 40.1 / 40.1 / 52.7 | -112.8 / -112.4 / -111.4 |
-| ss_125_3v0 | 197.2 / 197.2 / 197.7 | 95.7 / 95.7 / 95.9 | 5.88 / 5.81 / 5.79 | 77.1 / 75.1 / 74.7 | 57.6 / 57.6 / 68.0 | -109.5 / -109.0 / -107.9 |
-| ff_m40_3v6 | 139.9 / 139.9 / 140.0 | 94.7 / 94.8 / 94.9 | 12.5 / 12.5 / 12.6 | 66.2 / 61.6 / 60.9 | 30.8 / 30.8 / 45.3 | -110.6 / -110.3 / -109.3 |
-| sf_125_3v6 | 201.8 / 201.7 / 202.1 | 88.9 / 88.9 / 89.1 | 8.39 / 8.40 / 8.42 | 72.7 / 69.9 / 69.4 | 59.4 / 59.4 / 73.4 | -103.9 / -103.7 / -102.9 |
-| fs_125_3v6 | 193.7 / 193.7 / 193.9 | 85.7 / 85.8 / 85.9 | 8.04 / 8.01 / 8.03 | 72.8 / 70.2 / 69.8 | 56.0 / 56.0 / 70.1 | -101.6 / -101.4 / -100.7 |
+| tt | 166.0 / 166.0 / 166.3 | 95.8 / 95.9 / 96.0 | 8.36 / 8.28 / 8.27 | 71.9 / 67.6 / 67.2 | 57.5 / 57.5 / 71.9 | -111.4 / -111.0 / -109.8 |
+| ss_125_3v0 | 191.4 / 191.4 / 191.8 | 95.6 / 95.6 / 95.8 | 5.64 / 5.53 / 5.50 | 75.5 / 72.3 / 72.1 | 81.5 / 81.5 / 94.0 | -105.6 / -105.3 / -104.2 |
+| ff_m40_3v6 | 143.0 / 143.0 / 143.2 | 92.1 / 92.2 / 92.2 | 11.6 / 11.4 / 11.4 | 65.8 / 61.4 / 61.0 | 44.7 / 44.7 / 60.7 | -108.6 / -108.3 / -107.4 |
+| sf_125_3v6 | 199.3 / 199.3 / 199.6 | 88.1 / 88.2 / 88.3 | 8.12 / 8.02 / 8.03 | 71.9 / 68.3 / 67.9 | 86.0 / 86.0 / 101.2 | -102.0 / -101.8 / -101.1 |
+| fs_125_3v6 | 192.2 / 192.2 / 192.4 | 84.5 / 84.5 / 84.6 | 7.66 / 7.55 / 7.56 | 72.4 / 69.2 / 68.9 | 81.1 / 81.1 / 96.5 | -100.0 / -99.9 / -99.1 |
 
-Wiring costs 3 to 5 deg of phase margin (most of it on the output gates A and
-B); the output path's resistance adds 10 to 15 mV of swing headroom in R+C.
-The post-layout offset Monte Carlo at tt (50 draws, seed 12): 1.21 mV (c),
-1.18 mV (rc) against 1.52 mV before (the extracted views order the devices,
-and so the draws, differently). gmcm reads the input devices' gm by name and
-does not run on the extracted views (the layout splits them into finger units).
+| corner | gain margin dB sch/c/rc | PM at +-1 mA deg | ring mV |
+|---|---|---|---|
+| tt | 12.1 / 9.62 / 9.57 | 78.3 / 75.3 / 75.0 | 1.2e-5 / 2.8e-5 / 2.8e-5 |
+| ff_m40_3v0 | 8.89 / 8.23 / 8.18 | 75.3 / 69.6 / 69.0 | 2.5e-6 / 6.4e-6 / 5.7e-6 |
+| ff_m40_3v6 | 8.92 / 7.37 / 7.35 | 74.8 / 71.1 / 70.4 | 2.2e-6 / 6.1e-6 / 6.4e-6 |
+
+Wiring costs 3 to 5 deg of phase margin and 1 to 2.5 dB of gain margin (most
+of it on the output gates A and B); the output path's resistance adds 12 to
+16 mV of swing headroom in R+C. The post-layout offset Monte Carlo at tt (50
+draws, seed 12, view c): 1.40 mV against 1.29 mV before (the extracted view
+orders the devices, and so the draws, differently). gmcm reads the input
+devices' gm by name and does not run on the extracted views.
 
 ## Planted faults
 
 | fault | change (scripted, in a run folder) | caught by |
 |---|---|---|
-| fault_spec_wpo | XMPO width / 4 in the netlist | spec check: swing misses, high side (206 mV at ss_125_3v0) |
+| fault_spec_wpo | XMPO width / 4 in the netlist | spec check: swing misses, high side (278 mV at ss_125_3v0) |
+| fault_spec_ring | the damping cap XCDB of the NMOS output gate removed | spec check: ring (519 mV at ff_m40_3v0, 600 mV at ss_m40_3v0) and gain_margin (-5.4 and -2.1 dB) miss |
+| fault_spec_landed | the netlist landed before issue 11 (tests/cases/obuf/obuf_landed.spice) | spec check: ring (186 mV) and gain_margin (-2.4 dB) miss at ff_m40_3v0 |
 | fault_drc_spacing | a Metal3 piece 0.15 um from the INP track | KLayout DRC: M3.b |
 | fault_lvs_miller_open | XCMA's TopMetal1 tab cut | KLayout LVS mismatch, counts equal |
-| fault_pex_miller_open | the same cut, extracted, loop bench at tt | spec check: pm_pex misses (PM -3.6 deg) |
+| fault_pex_miller_open | the same cut, extracted, loop bench at tt | spec check: pm_pex misses (PM 36.9 deg) |
 | fault_lvs_short | OUT shorted to vbpab (gates of XMP11/XMP12) | KLayout LVS mismatch, counts equal |
-| fault_lvs_finger_drop | one XMPO finger dropped (110 um of 120) | KLayout LVS: a W mismatch (lvsdb status W), counts equal |
+| fault_lvs_finger_drop | one XMPO finger dropped (76.5 um of 85) | KLayout LVS: a W mismatch (lvsdb status W), counts equal |
 | fault_width_neck | the OUT track necked to 0.4 um | metal_width: narrow OUT Metal3 at the neck |
 
 ## Runner speed
