@@ -18,6 +18,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. spec corners.tcl]
+source [file join $here jobs.tcl]
 
 array set opt {-jobs 0 -view sch -also "" -also_corners "" -bench_netlist ""}
 foreach {k v} $argv { set opt($k) $v }
@@ -79,13 +80,10 @@ dict for {corner benches} $percorner {
     }
 }
 
-set running 0
 set failed 0
-proc finish {chan dir bench corner} {
-    global running failed badpatterns
-    fconfigure $chan -blocking 1
-    catch {close $chan}
-    incr running -1
+proc finish {item rc} {
+    global failed badpatterns
+    lassign $item dir bench corner
     set log [read_file $dir/$bench.log]
     set why ""
     foreach {pat text} $badpatterns {
@@ -103,33 +101,11 @@ proc finish {chan dir bench corner} {
         puts "runbench: FAILED $corner/$bench: $why (see $dir/$bench.log)"
     }
     close $f
-    launch
-}
-proc launch {} {
-    global queue running jobs
-    while {$running < $jobs && [llength $queue]} {
-        lassign [lindex $queue 0] dir bench corner
-        set queue [lrange $queue 1 end]
-        # The shell keeps the pipe open until ngspice has exited and then says
-        # so: EOF on the pipe means "this run is done". (With `exec ngspice > log`
-        # the pipe closed at once, and the blocking close in finish then waited
-        # on the oldest run while the other slots sat idle.)
-        set chan [open "|sh -c {cd $dir && ngspice -b $bench.spice > $bench.log 2>&1; echo exit \$?}" r]
-        fconfigure $chan -blocking 0
-        fileevent $chan readable [list drain $chan $dir $bench $corner]
-        incr running
-    }
-    if {$running == 0 && [llength $queue] == 0} { set ::done 1 }
-}
-proc drain {chan dir bench corner} {
-    read $chan
-    if {[eof $chan]} { finish $chan $dir $bench $corner }
 }
 
 set n [llength $queue]
 puts "runbench: $opt(-cell) view $opt(-view): $n runs ($opt(-corners) x $opt(-benches)[expr {[llength $opt(-also_corners)] ? "; $opt(-also_corners) x $opt(-also)" : ""}]), $jobs at once"
-launch
-if {$n > 0} { vwait ::done }
+jobs::run $queue $jobs finish
 
 # One merged results file per view and corner: what the checker reads.
 dict for {corner benches} $percorner {

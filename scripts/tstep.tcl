@@ -18,6 +18,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. spec corners.tcl]
 source [file join $here results.tcl]
+source [file join $here jobs.tcl]
 array set opt {-view sch -jobs 0 -f20 "" -f20src loop.f20_mhz -report "" -rerun ""}
 foreach {k v} $argv { set opt($k) $v }
 foreach k {-block -cell -run} { if {![info exists opt($k)]} { puts stderr "tstep: missing $k"; exit 2 } }
@@ -170,27 +171,9 @@ if {$opt(-rerun) eq ""} { dict for {b cs} $todo {
         lappend queue [list $to $b $c]
     }
 } }
-set running 0
-proc launch {} {
-    global queue running jobs
-    while {$running < $jobs && [llength $queue]} {
-        lassign [lindex $queue 0] dir b c
-        set queue [lrange $queue 1 end]
-        set ch [open "|sh -c {cd $dir && ngspice -b $b.spice > $b.log 2>&1; echo exit \$?}" r]
-        fconfigure $ch -blocking 0
-        fileevent $ch readable [list drain $ch]
-        incr running
-    }
-    if {$running == 0 && ![llength $queue]} { set ::done 1 }
-}
-proc drain {ch} {
-    read $ch
-    if {[eof $ch]} { fconfigure $ch -blocking 1; catch {close $ch}; incr ::running -1; launch }
-}
 set n [llength $queue]
 puts "tstep: $opt(-cell): $n reruns with the maximum step halved ([join [lmap {b cs} $todo {string cat $b " (" [join $cs {, }] ")"}] {; }]), $jobs at once"
-launch
-if {$n} { vwait ::done }
+jobs::run $queue $jobs
 
 # 4. each figure, before and after
 lappend out "| figure | corner | step as run | halved | moved | tolerance | verdict |"
