@@ -79,6 +79,14 @@ dict for {corner benches} $percorner {
         lappend queue [list $dir $bench $corner]
     }
 }
+# the runs in bench order (lsort is stable: corners keep theirs): the -also
+# benches (the Monte Carlo: one long run each) first, then -benches as given (a
+# block names its slow ones first), so the long runs start early and do not
+# finish alone while the other slots sit idle
+set order [concat $opt(-also) $opt(-benches)]
+set queue [lsort -command {apply {{a b} {
+    expr {[lsearch $::order [lindex $a 1]] - [lsearch $::order [lindex $b 1]]}
+}}} $queue]
 
 set failed 0
 proc finish {item rc} {

@@ -171,6 +171,20 @@ if {$opt(-rerun) eq ""} { dict for {b cs} $todo {
         lappend queue [list $to $b $c]
     }
 } }
+# the long reruns first: a bench that ran at one corner only (the Monte Carlo,
+# one run of many draws), then by time points (tstop / maximum step, summed)
+proc cost {item} {
+    global res tbenches
+    lassign $item dir b c
+    set ncorners 0
+    dict for {cc d} $res { if {[dict exists $d $b.status]} { incr ncorners } }
+    set pts 0
+    foreach line [split [slurp $dir/$b.spice] \n] {
+        if {[regexp -nocase {^\s*tran\s+\S+\s+(\S+)} $line -> tstop]} { set pts [expr {$pts + [spnum $tstop] / [tran_max $line]}] }
+    }
+    return [expr {($ncorners == 1 ? 1e9 : 0) + $pts}]
+}
+set queue [lsort -decreasing -command {apply {{a b} { expr {[cost $a] < [cost $b] ? -1 : [cost $a] > [cost $b]} }}} $queue]
 set n [llength $queue]
 puts "tstep: $opt(-cell): $n reruns with the maximum step halved ([join [lmap {b cs} $todo {string cat $b " (" [join $cs {, }] ")"}] {; }]), $jobs at once"
 jobs::run $queue $jobs

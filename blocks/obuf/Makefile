@@ -4,9 +4,10 @@ include ../../mk/env.mk
 BLOCK   := $(CURDIR)
 RUN     := $(RUNS)/$(CELL)
 CORNERS ?= $(ALLCORNERS)
-# benches at every corner, and their second methods (xcheck.tcl pairs them)
-BENCHES ?= op loop ring step swing thd psrr cmrr noise gmcm loadstep linestep startup
-XBENCHES ?= ol iqtran swingcl thdfft pelgrom noisesum gmcm_fd loadstep_ss loadstep_tr linestep_ss startup_iq stepfd
+# benches at every corner, and their second methods (xcheck.tcl pairs them);
+# the slow ones first (runbench starts the runs in this order)
+BENCHES ?= ring step thd loadstep loop op swing psrr cmrr noise gmcm linestep startup
+XBENCHES ?= stepfd thdfft ol loadstep_ss loadstep_tr linestep_ss startup_iq noisesum iqtran swingcl pelgrom gmcm_fd
 # local-mismatch Monte Carlo (fixed seeds, 50 draws) at tt only
 MCBENCHES ?= mc thdmc thdqs
 MCCORNERS := $(filter tt,$(CORNERS))
@@ -17,7 +18,7 @@ MCCORNERS := $(filter tt,$(CORNERS))
 # same corners; it simulates ~8x slower than the schematic, so it runs what its
 # rows read.
 PEXBENCHES := $(filter-out gmcm,$(BENCHES))
-RCBENCHES  := op loop swing thd
+RCBENCHES  := thd loop swing op
 PEXCORNERS := $(filter $(shell echo 'source $(CURDIR)/spec.tcl; puts $$pexcorners' | $(TCLSH)),$(CORNERS))
 # the stability rows post-layout, where the pre-layout gain margin is least
 # (spec.tcl's gmcorners): on c the stability benches, on rc ring (and loop where

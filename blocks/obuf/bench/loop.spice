@@ -8,8 +8,9 @@
 * take the worst 0 dB crossing (a resonance can lift the gain over 0 dB again),
 * gain margin at every -180 deg crossing, closed-loop peaking, and f20, the
 * highest frequency with the loop gain above -20 dB (the transient benches'
-* time step is set from it). 50 points a decade to 2 GHz: 4.7 % steps at the
-* 60 to 150 MHz where the gate loops resonate.
+* time step is set from it). 30 points a decade to 2 GHz: 8 % steps at the
+* 60 to 150 MHz where the gate loops resonate (50 a decade moved no margin by
+* more than 0.02 deg or 0.01 dB).
 .include corner.inc
 .include dut.inc
 .include meta.inc
@@ -30,14 +31,18 @@ foreach il 0 1m -1m
   alter @il[dc] = $il
   alter @vp[acmag] = 1
   alter @ip[acmag] = 0
-  ac dec 50 1 2g
+  ac dec 30 1 2g
   alter @vp[acmag] = 0
   alter @ip[acmag] = 1
-  ac dec 50 1 2g
+  ac dec 30 1 2g
 end
 alter @il[dc] = 0
 * voltage and current loop gains, then T = (Tv*Ti - 1)/(Tv + Ti + 2)
+* results.txt: every 0 dB crossing first (margins.ctl: xing_<load><n> MHz phase
+* margin), then the figures
+echo "" > results.txt
 setplot ac1
+set mtag = 0
 let t = (-ac1.v(out)/ac1.v(fb)*ac2.i(vp)/(1 - ac2.i(vp)) - 1)/(-ac1.v(out)/ac1.v(fb) + ac2.i(vp)/(1 - ac2.i(vp)) + 2)
 let tdb = db(t)
 meas ac dc_gain_db find tdb at=1
@@ -50,6 +55,7 @@ let gm0_db = m_gm
 let peak0_db = m_peak
 let f20 = m_f20
 setplot ac3
+set mtag = s
 let t = (-ac3.v(out)/ac3.v(fb)*ac4.i(vp)/(1 - ac4.i(vp)) - 1)/(-ac3.v(out)/ac3.v(fb) + ac4.i(vp)/(1 - ac4.i(vp)) + 2)
 let tdb = db(t)
 meas ac ugfs when tdb=0 fall=1
@@ -61,6 +67,7 @@ let gms_db = m_gm
 let peaks_db = m_peak
 let f20 = max(ac1.f20, m_f20)
 setplot ac5
+set mtag = k
 let t = (-ac5.v(out)/ac5.v(fb)*ac6.i(vp)/(1 - ac6.i(vp)) - 1)/(-ac5.v(out)/ac5.v(fb) + ac6.i(vp)/(1 - ac6.i(vp)) + 2)
 let tdb = db(t)
 meas ac ugfk when tdb=0 fall=1
@@ -74,7 +81,7 @@ let f20_mhz = max(ac3.f20, m_f20)/1e6
 let pm_load = min(ac3.pm_src, pm_snk)
 let gm_db = min(ac1.gm0_db, min(ac3.gms_db, gmk_db))
 let peak_db = max(ac1.peak0_db, max(ac3.peaks_db, peakk_db))
-echo "dc_gain_db $&ac1.dc_gain_db" > results.txt
+echo "dc_gain_db $&ac1.dc_gain_db" >> results.txt
 echo "gbw_mhz $&ac1.gbw_mhz" >> results.txt
 echo "pm_deg $&ac1.pm_deg" >> results.txt
 echo "nx0 $&ac1.nx0" >> results.txt

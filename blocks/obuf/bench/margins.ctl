@@ -5,7 +5,10 @@
 *   m_pm    the worst phase margin over every 0 dB crossing (falling and
 *           rising): a resonance that lifts the gain back over 0 dB adds
 *           crossings, and the worst one decides stability, not the first
-*   m_nx    the number of 0 dB crossings
+*   m_nx    the number of 0 dB crossings; each one is also written to
+*           results.txt as "xing_<tag><n> <MHz> <phase margin>", the tag from
+*           the variable mtag the including deck sets (0: no load, s: sourcing,
+*           k: sinking 1 mA)
 *   m_gm    the gain margin: the least of -|t| (dB) over every crossing of
 *           the phase through an odd multiple of -180 deg and over every point
 *           where |t| is back above 0 dB after the first falling crossing (a
@@ -34,8 +37,13 @@ while m_i < m_n
   let m_d1 = m_db[m_i]
   let m_p0 = m_ph[m_i-1]
   let m_p1 = m_ph[m_i]
+  * f20: the last point above -20 dB, or where the gain falls through it
   if m_d1 > -20
     let m_f20 = m_f[m_i]
+  else
+    if m_d0 > -20
+      let m_f20 = m_f[m_i-1] + (m_d0 + 20)/(m_d0 - m_d1)*(m_f[m_i] - m_f[m_i-1])
+    end
   end
   let m_c = (m_d0 gt 0) - (m_d1 gt 0)
   if m_c ne 0
@@ -44,6 +52,8 @@ while m_i < m_n
     let m_q = m_p + 180 - 360*floor((m_p + 180)/360 + 0.5)
     let m_pm = min(m_pm, m_q)
     let m_nx = m_nx + 1
+    let m_xf = (m_f[m_i-1] + m_x*(m_f[m_i] - m_f[m_i-1]))/1e6
+    echo "xing_$mtag$&m_nx $&m_xf $&m_q" >> results.txt
     if m_c > 0
       let m_fell = 1
     end

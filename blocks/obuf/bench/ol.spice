@@ -26,7 +26,7 @@ set num_threads=1
 * 1) to 3) differential, AC on INN only, at IL = 0, +1 mA (sourced), -1 mA (sunk)
 foreach il 0 1m -1m
   alter @il[dc] = $il
-  ac dec 50 1 2g
+  ac dec 30 1 2g
 end
 alter @il[dc] = 0
 * 4) the same at 1 kHz only, 5) AC on VDD, 6) same AC on both inputs

@@ -26,7 +26,7 @@ set num_threads=1
 * the peaking on a log sweep (fine below the crossover too), the step on a linear one
 foreach il 0 1m -1m
   alter @il[dc] = $il
-  ac dec 50 1 2g
+  ac dec 30 1 2g
   let hdb = db(v(out)/v(inp))
   let pk = vecmax(hdb) - hdb[0]
   ac lin 5000 50k 250meg
