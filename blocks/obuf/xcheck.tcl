@@ -71,7 +71,7 @@ set pairs {
     {load_droop_lin loadstep.load_droop_lin_mv loadstep_ss.load_droop_on_mv rel 0.02
      "not a spec figure: the on edge of a 10 uA step x 100 in loadstep's deck vs the same from Re Zout at 0 mA; holds the two methods' linear machinery to each other; seen worst 0.6 % (sf_m40_3v0)"}
     {load_settle loadstep.load_settle_us loadstep_tr.load_settle_us rel 0.15
-     "one 22 us transient, 20 ns steps, final = late average, meas fall=last, vs each edge alone from its own op, 2 ns steps, final = DC op, last sample outside 1 mV by a vector scan; seen worst 11 % (ff_125_3v6) where the loop is stable; the linear estimate (loadstep_ss) misses by up to 70 % and is not used; the on edge settles 2.5x slower than the off edge at tt (1.09..2.6x at the other stable corners), so the wrong edge is caught except at ss_125_3v0 (9 % apart)"}
+     "one 9 us transient with both edges, final = late average, meas fall=last, vs each edge alone from its own op, final = DC op, last sample outside 1 mV by a vector scan; seen worst 11 % (ff_125_3v6) where the loop is stable; the linear estimate (loadstep_ss) misses by up to 70 % and is not used; the on edge settles 2.5x slower than the off edge at tt (1.09..2.6x at the other stable corners), so the wrong edge is caught except at ss_125_3v0 (9 % apart)"}
     {line_dev  linestep.line_dev_mv  linestep_ss.line_dev_mv rel 0.10
      "0.3 V supply edges in 1 us, transient, vs the same edges built from Re(VDD-to-OUT) (AC) at the supply before each edge; seen worst 0.5 % (ss_m40_3v0; an earlier netlist read 14 % there, where the 0.3 V edge drove the output stage past small signal); a factor 2 is 50/100 %"}
     {startup   startup.startup_us    startup_iq.startup_us   abs 0.25

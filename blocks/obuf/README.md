@@ -116,7 +116,7 @@ make -C blocks/obuf signoff CORNERS=tt
 | bench | measures | second method |
 |---|---|---|
 | op | Iq, unity gain at VDD/2 | iqtran: supply current late in a transient from 0 V |
-| loop | loop gain by double injection with no load current and sourcing and sinking 1 mA: DC gain, GBW, PM and gain margin over every crossing (margins.ctl), closed-loop peaking, f20 (the highest frequency with the loop gain above -20 dB) | ol: open loop, the loop closed for DC only, its own crossing search |
+| loop | loop gain by double injection with no load current and sourcing and sinking 1 mA: DC gain, GBW, PM and gain margin over every crossing (margins.ctl; each 0 dB crossing listed, xing_*), closed-loop peaking, f20 (the highest frequency with the loop gain above -20 dB) | ol: open loop, the loop closed for DC only, its own crossing search |
 | ring | late peak-to-peak 1.5 us after a 2 mV kick at +-1 mA, 0.3 ns steps | step's late window (another kick, another window) |
 | step | overshoot of a 10 mV step at 0 and +-1 mA, 0.3 ns steps | stepfd: the step response built from the closed-loop AC response (sine integral), no time axis |
 | swing | headroom to each rail into 2 kOhm, open loop, 100 mV overdrive | swingcl: closed-loop gain of -10 driven past the rails |
@@ -136,7 +136,7 @@ tolerances are in `xcheck.tcl`.
 
 Every transient bench states in a comment the fastest dynamics it must see and
 the maximum step that follows: 0.3 ns for ring and step (a twentieth of the
-period at loop.f20_mhz, at most 138 MHz at any corner), 2 ns for the load step
+period at loop.f20_mhz, at most ~143 MHz at any corner), 2 ns for the load step
 (10 ns edges), 20 ns for the 1 us supply edge, 0.5 us for THD (its tenth
 harmonic). `make tstep` holds ring's and step's step against f20 of every
 corner run and reruns every transient figure with the maximum step halved, at
