@@ -4,7 +4,7 @@ include mk/env.mk
 BLOCKS := obuf ota2 bias
 
 .DEFAULT_GOAL := help
-.PHONY: help signoff test runner-speed clean
+.PHONY: help signoff test release runner-speed clean
 
 help: ## list the targets (each block has its own: make -C blocks/<block> help)
 	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-13s %s\n", $$1, $$2}'
@@ -18,6 +18,9 @@ signoff: ## main job: every block's signoff at the typical corner (sim, DRC, LVS
 
 test: ## all tests: every block's steps at every corner, pre- and post-layout; DRC, LVS, planted faults, spec check
 	$(TCLSH) tests/run.tcl
+
+release: ## cut a release only while spec/not-yet-met.txt holds nothing but rows shown out of reach; refuses, naming the rest
+	$(TCLSH) scripts/release.tcl -notmet spec/not-yet-met.txt
 
 runner-speed: ## benchmark (not a test): the same bench runs with 1 job and with nproc jobs, wall times
 	$(need_kit)

@@ -59,11 +59,11 @@ png: $(GDS) ## picture of the layout (needs ImageMagick's convert): $(BLOCK)/CEL
 	cp $(LAY)/$(CELL).png $(BLOCK)/$(CELL).png
 
 # run_drc.py exits 1 on violations and on its own failures alike: the report decides.
-drc: $(GDS) ## KLayout DRC, full kit deck (density excluded only): runs/CELL/drc/drc.txt, fails on errors
+drc: $(GDS) ## KLayout DRC, full kit deck with its antenna rules (density excluded only): runs/CELL/drc/drc.txt, fails on errors
 	$(need_kit)
 	rm -rf $(RUN)/drc && mkdir -p $(RUN)/drc
 	-$(PYTHON_EXE) $(RUN_DRC) --path=$(GDS) --topcell=$(CELL) --run_dir=$(RUN)/drc \
-	  --no_density --density_thr=$(LAYOUT_JOBS) > $(RUN)/drc/run_drc.log 2>&1
+	  --no_density --antenna --density_thr=$(LAYOUT_JOBS) > $(RUN)/drc/run_drc.log 2>&1
 	$(TCLSH) $(S)/drc_report.tcl $(RUN)/drc $(RUN)/drc/drc.txt
 
 # run_lvs.py exits 0 on a mismatch: lvs_report.tcl judges the logs and counts devices.
@@ -117,7 +117,7 @@ define fault_drc
 	$(call fault_layout,$(1))
 	mkdir -p $(FDIR)/drc
 	-$(PYTHON_EXE) $(RUN_DRC) --path=$(FDIR)/layout/$(CELL).gds --topcell=$(CELL) \
-	  --run_dir=$(FDIR)/drc --no_density --density_thr=$(LAYOUT_JOBS) > $(FDIR)/drc/run_drc.log 2>&1
+	  --run_dir=$(FDIR)/drc --no_density --antenna --density_thr=$(LAYOUT_JOBS) > $(FDIR)/drc/run_drc.log 2>&1
 	-$(TCLSH) $(S)/drc_report.tcl $(FDIR)/drc $(FDIR)/drc/drc.txt > /dev/null
 	$(TCLSH) $(S)/fault_verdict.tcl $(1) drc $(FDIR)/drc/drc.txt $(FDIR)/layout/expect.txt
 endef

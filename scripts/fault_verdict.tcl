@@ -1,42 +1,54 @@
 #!/usr/bin/env tclsh
 # fault_verdict.tcl NAME drc|lvs|width|lcheck|spec REPORT EXPECT
-# Says whether the named check caught a planted fault and exits 0 only then:
-#   drc:   REPORT (drc.txt) lists a rule whose name starts with the expected one
-#   lvs:   REPORT (lvs.txt) says lvs_match 0 while both sides still have devices
-#          (counts equal: the fault is caught by the comparison, not by a lost
-#          device); expected "parameter": a device parameter mismatch too
+# Says whether the named check caught a planted fault: exit 0 "caught" only
+# when the check ran to its end on the faulty copy and reported the planted
+# miss; exit 1 "NOT caught" when it ran to its end and did not; exit 2 "ERROR"
+# when it did not run to its end (no report, a report cut short, a crashed
+# tool, a bench that gave no figure): a crash is an error of the fault test,
+# never a catch.
+#   drc:   REPORT (drc.txt, written by drc_report.tcl only from whole report
+#          databases) lists a rule whose name starts with the expected one
+#   lvs:   REPORT (lvs.txt) says the deck reached its verdict (lvs_compared 1)
+#          and that it is a mismatch (lvs_match 0) while both sides still have
+#          devices, equal in number (the fault is caught by the comparison, not
+#          by a lost device); expected "parameter": a device parameter mismatch too
 #   width: REPORT (metal_width.tcl's) fails (metal_width_pass 0) on a narrow or
 #          few_cuts line holding the expected text
 #   lcheck: REPORT (layout_check.tcl's) has problems, one line holding the expected text
 #   spec:  REPORT (check.tcl -verdicts) gives the expected <cell>.<row> "miss"
+#          with a number as its worst value (FAILED, CORNER or nothing: an error)
 # EXPECT is a file holding the expected text (the fault script wrote it), or for
-# spec the row itself. Prints "fault NAME: caught (...)" or "fault NAME: NOT caught (...)".
+# spec the row itself.
 lassign $argv name kind report expfile
 proc slurp {fn} { set f [open $fn r]; set t [read $f]; close $f; return $t }
+proc error_out {why} { puts "fault $::name: ERROR, not a catch ($why)"; exit 2 }
 set exp [expr {$kind eq "spec" ? $expfile : [string trim [slurp $expfile]]}]
-if {![file exists $report]} { puts "fault $name: NOT caught (no report $report)"; exit 1 }
+if {![file exists $report]} { error_out "no report $report: the check did not run to its end" }
 set rep [slurp $report]
 set caught 0; set why ""
 switch -- $kind {
     drc {
+        if {![regexp -line {^drc_errors (\d+)$} $rep]} { error_out "$report holds no drc_errors count" }
         foreach {-> rule n} [regexp -all -inline -line {^rule (\S+) (\d+)} $rep] {
             if {[string match "$exp*" $rule] && $n > 0} { set caught 1; append why [expr {$why eq "" ? "" : ", "}] "$rule x$n" }
         }
         if {!$caught} { set why "no $exp in [lindex [split $rep \n] 0]" }
     }
     lvs {
-        regexp -line {^lvs_match (\d)} $rep -> m
-        regexp -line {^devices_layout (\d+)} $rep -> nl
-        regexp -line {^devices_schematic (\d+)} $rep -> ns
+        foreach k {lvs_match lvs_compared devices_layout devices_schematic} {
+            if {![regexp -line "^$k (\\d+)" $rep -> v]} { error_out "$report holds no $k" }
+            set $k $v
+        }
+        if {!$lvs_compared} { error_out "the LVS deck did not reach its verdict (a crash or a log cut short)" }
         set np 0
         regexp -line {^lvs_param_mismatch (\d+)} $rep -> np
-        set caught [expr {$m == 0 && $nl > 0 && $nl == $ns}]
-        set why "lvs_match $m, devices $nl/$ns, parameter mismatches $np"
+        set caught [expr {$lvs_match == 0 && $devices_layout > 0 && $devices_layout == $devices_schematic}]
+        set why "lvs_match $lvs_match, devices $devices_layout/$devices_schematic, parameter mismatches $np"
         if {$exp eq "parameter" && $np == 0} { set caught 0 }
     }
     width {
-        set caught 0
-        if {[regexp -line {^metal_width_pass 0} $rep]} {
+        if {![regexp -line {^metal_width_pass ([01])} $rep -> pass]} { error_out "$report holds no metal_width_pass" }
+        if {!$pass} {
             foreach l [split $rep \n] {
                 set l [string trim $l]
                 if {[regexp {^(narrow|few_cuts) } $l] && [string first $exp $l] >= 0} { set caught 1; set why $l; break }
@@ -46,19 +58,21 @@ switch -- $kind {
     }
     lcheck {
         # the layout check (scripts/layout_check.tcl) found problems, one naming the expected text
-        set caught 0
-        if {[regexp -line {^lcheck_problems ([1-9]\d*)} $rep]} {
+        if {![regexp -line {^lcheck_problems (\d+)} $rep -> np]} { error_out "$report holds no lcheck_problems count" }
+        if {$np > 0} {
             foreach l [split $rep \n] {
                 if {[string match "problem: *" $l] && [string first $exp $l] >= 0} { set caught 1; set why [string range $l 9 end]; break }
             }
         }
-        if {!$caught} { set why "no problem line naming '$exp' in [lindex [regexp -inline -line {^lcheck_problems.*$} $rep] 0]" }
+        if {!$caught} { set why "no problem line naming '$exp' in lcheck_problems $np" }
     }
     spec {
-        set v none
-        foreach l [split $rep \n] { if {[lindex $l 0] eq $exp} { set v [lindex $l 1] } }
+        set v none; set w ""
+        foreach l [split $rep \n] { if {[lindex $l 0] eq $exp} { set v [lindex $l 1]; set w [lindex $l 2] } }
+        if {$v eq "none"} { error_out "no verdict for $exp" }
+        if {$v eq "miss" && ![string is double -strict $w]} { error_out "$exp misses on '$w', not on a figure: a bench failed" }
         set caught [expr {$v eq "miss"}]
-        set why "$exp $v"
+        set why "$exp $v $w"
     }
     default { puts stderr "fault_verdict: kind drc|lvs|width|lcheck|spec"; exit 2 }
 }

@@ -2,6 +2,8 @@
 # lvs_report.tcl RUNDIR CELL CDL OUT [NETGEN_REPORT]
 # Judges a KLayout LVS run (run_lvs.py exits 0 even on a mismatch) and writes OUT:
 #   lvs_match 1|0          the deck's log says "Congratulations! Netlists match"
+#   lvs_compared 1|0       the deck reached its verdict: the log says the netlists
+#                          match or do not (a crash or a cut-short log says neither)
 #   lvs_warnings N         warning lines in the deck's logs (property/parameter ones included)
 #   devices_layout N       element lines in the extracted layout netlist
 #   devices_schematic N    devices in the CDL as the deck compares them (parallel
@@ -121,7 +123,8 @@ if {[llength $db] == 1} {
     }
 }
 set ok [expr {$match && $warn == 0 && $nl > 0 && $nl == $ns && $np == 0}]
-set lines [list "lvs_match $match" "lvs_warnings $warn" "devices_layout $nl" "devices_schematic $ns" "lvs_param_mismatch $np"]
+set compared [expr {[string match {*Netlists match*} $logs] || [string match -nocase {*netlists don't match*} $logs]}]
+set lines [list "lvs_match $match" "lvs_compared $compared" "lvs_warnings $warn" "devices_layout $nl" "devices_schematic $ns" "lvs_param_mismatch $np"]
 # the schematic's element lines before combination (fingers drawn as devices of their own)
 if {$nsl != $ns} { lappend lines "devices_schematic_lines $nsl" }
 if {$ngrep ne ""} {

@@ -97,6 +97,8 @@ proc finish {item rc} {
     foreach {pat text} $badpatterns {
         if {[string first $pat $log] >= 0} { set why $text; break }
     }
+    # ngspice's own verdict counts too: a run that exits non-zero failed
+    if {$why eq "" && $rc != 0} { set why "ngspice exit $rc" }
     set res ""
     if {[file exists $dir/results.txt]} { set res [read_file $dir/results.txt] }
     if {$why eq "" && [string trim $res] eq ""} { set why "no result lines" }

@@ -1,19 +1,19 @@
-# brief.tcl: the spec table and the corner table held against the client's brief,
-# against the milestone-one note and against what the benches actually ran at.
+# brief.tcl: every block's spec table and the corner table held against the
+# client's brief, against the frozen limits and against what the benches
+# actually ran at. A limit never changes.
 #  - tests/fixtures/brief/statement-of-work.md is the brief (a copy; when the
 #    shared original sits beside the clone it must be the same text);
 #  - brief: each binding figure of the brief's amplifier requirement is a binding
 #    row of blocks/obuf/spec.tcl with the brief's figure in its client column and
 #    the brief's sense (at least = min; no more than, within, no worse than = max);
-#  - revision: every limit is within the one allowed revision of its client
-#    figure (or, for our own rows, of the limit before the note): a factor of 2,
-#    6 dB for dB rows, 10 degrees for phase margin;
+#  - client: a row with a client figure holds exactly that figure;
+#  - freeze: every row of every block holds exactly the limit it was first
+#    committed with (spec/frozen.tcl), whichever direction it would move;
 #  - reason: a limit that is not the client's figure (or has none) carries a
 #    reason in the row's opts;
-#  - freeze: every limit equals the "limit" column of the milestone-one note,
-#    (blocks/obuf/milestone-1.md), or for a row added after it the limit it was
-#    first committed with (spec/frozen.tcl); every row is in one of them: the table is
-#    fixed after milestone one;
+#  - note: the milestone-one note (blocks/obuf/milestone-1.md) only confirms,
+#    sets or tightens, at the frozen limits;
+#  - stretch: the stretch rows the brief names exist;
 #  - spec/corners.tcl: every section exists in the kit's cornerMOShv/RES/CAP
 #    libraries; tt is the typical sections at 27 C and 3.3 V; every skewed MOS
 #    corner (ss, ff, sf, fs) is there at both ends of the temperature range and
@@ -24,7 +24,8 @@
 #    run (read from its own result lines; temperature, supply and sections are
 #    held per bench by scripts/check.tcl).
 # Cases in tests/cases/brief/*.case change one field of one spec row and say
-# whether one kind of check (brief, revision, reason, freeze) must then fail.
+# whether one kind of check (brief, client, reason, freeze, note, stretch) must
+# then fail.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source scripts/kitcorner.tcl
@@ -55,82 +56,87 @@ set figures {
 set sense {{at least} min {no more than} max within max {no worse than} max}
 set count_words {one 1 two 2 three 3 four 4 five 5 six 6 seven 7 eight 8}
 
-# the allowed revision of a limit from its client figure
-proc revision_ok {unit limit client} {
-    if {$unit eq "dB"}  { return [expr {abs($limit - $client) <= 6.0 + 1e-9}] }
-    if {$unit eq "deg"} { return [expr {abs($limit - $client) <= 10.0 + 1e-9}] }
-    if {$client == 0}   { return [expr {$limit == 0}] }
-    set r [expr {double($limit) / $client}]
-    return [expr {$r >= 0.5 - 1e-12 && $r <= 2.0 + 1e-12}]
-}
-
-# the milestone-one note's table: row -> {before limit}
-proc note_limits {file} {
+# the milestone-one note's table: row -> {before limit decision}
+proc note_rows {file} {
     set d [dict create]
     if {![file exists $file]} { return $d }
     foreach line [split [slurp $file] \n] {
         set cols [lmap c [split [string trim $line |] |] {string trim $c}]
         if {[llength $cols] != 10 || [lindex $cols 0] in {row ---}} continue
-        dict set d [lindex $cols 0] [list [lindex $cols 3] [lindex [lindex $cols 4] 0]]
+        dict set d [lindex $cols 0] [list [lindex $cols 3] [lindex [lindex $cols 4] 0] [lindex $cols 9]]
     }
     return $d
 }
 set note_file blocks/obuf/milestone-1.md
-set note [note_limits $note_file]
-# rows added after the note, at the limit each was first committed with: <cell>.<row> -> {limit unit}
+set note [note_rows $note_file]
+# every row of every block at the limit it was first committed with: <cell>.<row> -> {limit unit}
 source spec/frozen.tcl
 set frozen [dict create {*}[concat {*}[lmap {n l u i} $frozen {list $n [list $l $u]}]]]
-
-# problems as {kind text}
-proc hold_spec {rows} {
-    global brief figures sense count_words note note_file frozen
+# the stretch rows the brief names (requirements 2 and 3): <cell>.<row>
+set brief_stretch {obuf.vos_sigma obuf.gm_spread obuf.psrr obuf.cmrr obuf.noise obuf.area bias.mc_sigma}
+# A limit never changes. Problems as {kind text}:
+#   brief:  obuf's six binding figures of the brief, their senses and classes
+#   client: a row with a client figure holds exactly that figure
+#   freeze: every row holds exactly the limit (and unit) spec/frozen.tcl gives
+#           it, in either direction; every frozen row is still a row
+#   reason: a limit that is not the client's figure (or has none) says why
+#   note:   the milestone-one note only confirms, sets or tightens, at the
+#           frozen limits
+#   stretch: the stretch rows the brief names exist as stretch rows
+proc hold_spec {block rows} {
+    global brief figures sense count_words note note_file frozen brief_stretch
     set out {}
-    if {![regexp -nocase {(\w+) binding rows:([^\n]*)} $brief -> nword text]} {
-        return [list [list brief "the brief's binding rows sentence was not found"]]
+    if {$block eq "obuf"} {
+        if {![regexp -nocase {(\w+) binding rows:([^\n]*)} $brief -> nword text]} {
+            return [list [list brief "the brief's binding rows sentence was not found"]]
+        }
+        set nbrief [dict get $count_words [string tolower $nword]]
+        if {$nbrief != [dict size $figures]} { lappend out [list brief "the brief names $nbrief binding rows, this test knows [dict size $figures]"] }
+        dict for {id re} $figures {
+            if {![regexp $re $text -> words fig]} { lappend out [list brief "$id: not found in the brief as '$re'"]; continue }
+            set row [lsearch -inline -index 0 $rows $id]
+            if {$row eq ""} { lappend out [list brief "$id: the brief's $fig has no row in the spec"]; continue }
+            lassign $row - class source cmp limit client unit
+            if {$class ne "binding"} { lappend out [list brief "$id: a binding figure of the brief is a $class row"] }
+            if {![string is double -strict $client] || $client != $fig} { lappend out [list brief "$id: client column '$client', the brief says $fig"] }
+            if {$cmp ne [dict get $sense $words]} { lappend out [list brief "$id: sense $cmp, the brief says '$words' ([dict get $sense $words])"] }
+        }
+        if {![dict size $note]} { lappend out [list note "no milestone-one note table in $note_file"] }
+        dict for {id v} $note {
+            lassign $v before nlimit decision
+            if {![dict exists $frozen obuf.$id] || $nlimit != [lindex [dict get $frozen obuf.$id] 0]} {
+                lappend out [list note "$id: the note's limit $nlimit is not the frozen one"]
+            }
+            if {![regexp {^(confirm|set|tighten)} $decision]} { lappend out [list note "$id: the note says '$decision': a note may only confirm, set or tighten"] }
+        }
     }
-    set nbrief [dict get $count_words [string tolower $nword]]
-    if {$nbrief != [dict size $figures]} { lappend out [list brief "the brief names $nbrief binding rows, this test knows [dict size $figures]"] }
-    dict for {id re} $figures {
-        if {![regexp $re $text -> words fig]} { lappend out [list brief "$id: not found in the brief as '$re'"]; continue }
+    foreach s $brief_stretch {
+        lassign [split $s .] b id
+        if {$b ne $block} continue
         set row [lsearch -inline -index 0 $rows $id]
-        if {$row eq ""} { lappend out [list brief "$id: the brief's $fig has no row in the spec"]; continue }
-        lassign $row - class source cmp limit client unit
-        if {$class ne "binding"} { lappend out [list brief "$id: a binding figure of the brief is a $class row"] }
-        if {![string is double -strict $client] || $client != $fig} { lappend out [list brief "$id: client column '$client', the brief says $fig"] }
-        if {$cmp ne [dict get $sense $words]} { lappend out [list brief "$id: sense $cmp, the brief says '$words' ([dict get $sense $words])"] }
+        if {$row eq "" || [lindex $row 1] ne "stretch"} { lappend out [list stretch "$s: a stretch row the brief names is [expr {$row eq {} ? {missing} : {not a stretch row}}]"] }
     }
-    if {![dict size $note]} { lappend out [list freeze "no milestone-one note table in $note_file"] }
     foreach row $rows {
         lassign $row id class source cmp limit client unit cond opts
-        if {$client ne "-" && ![revision_ok $unit $limit $client]} {
-            lappend out [list revision "$id: limit $limit is more than one allowed revision from the client's $client $unit"]
+        if {$client ne "-" && (![string is double -strict $client] || $limit != $client)} {
+            lappend out [list client "$id: limit $limit, the client's figure is $client: a client row holds it exactly"]
         }
         set reason [expr {[dict exists $opts reason] ? [string trim [dict get $opts reason]] : ""}]
         if {($client eq "-" || $limit != $client) && $reason eq ""} {
             lappend out [list reason "$id: limit $limit $unit is not the client's figure ($client) and gives no reason"]
         }
-        if {![dict exists $note $id]} {
-            # a row added after the note: held to the limit it was first committed with
-            if {[dict exists $frozen obuf.$id]} {
-                lassign [dict get $frozen obuf.$id] flimit funit
-                if {$flimit != $limit || $funit ne $unit} {
-                    lappend out [list freeze "$id: limit $limit $unit, first committed (spec/frozen.tcl) at $flimit $funit"]
-                }
-            } elseif {[dict size $note]} {
-                lappend out [list freeze "$id: not in the milestone-one note (the table was fixed there) nor in spec/frozen.tcl"]
-            }
+        if {![dict exists $frozen $block.$id]} {
+            lappend out [list freeze "$block.$id: not in spec/frozen.tcl (a new row enters it at the limit it is first committed with)"]
             continue
         }
-        lassign [dict get $note $id] before nlimit
-        if {![string is double -strict $nlimit] || $nlimit != $limit} {
-            lappend out [list freeze "$id: limit $limit, the milestone-one note fixed it at $nlimit"]
-        }
-        if {$client eq "-" && [string is double -strict $before] && ![revision_ok $unit $limit $before]} {
-            lappend out [list revision "$id: limit $limit is more than one allowed revision from $before before the note"]
+        lassign [dict get $frozen $block.$id] flimit funit
+        if {$flimit != $limit || $funit ne $unit} {
+            lappend out [list freeze "$block.$id: limit $limit $unit, first committed (spec/frozen.tcl) at $flimit $funit"]
         }
     }
-    dict for {id -} $note {
-        if {[lsearch -index 0 $rows $id] < 0} { lappend out [list freeze "$id: in the milestone-one note but no longer a row"] }
+    dict for {k -} $frozen {
+        lassign [split $k .] b id
+        if {$b eq $block && [lsearch -index 0 $rows $id] < 0} { lappend out [list freeze "$k: in spec/frozen.tcl but no longer a row"] }
     }
     return $out
 }
@@ -142,8 +148,14 @@ proc specrows {file} {
     interp delete $i
     return $r
 }
-set rows [specrows blocks/obuf/spec.tcl]
-foreach p [hold_spec $rows] { lappend problems "[lindex $p 0]: [lindex $p 1]" }
+set nrows 0
+foreach specfile [lsort [glob blocks/*/spec.tcl]] {
+    set b [file tail [file dirname $specfile]]
+    set blockrows($b) [specrows $specfile]
+    incr nrows [llength $blockrows($b)]
+    foreach p [hold_spec $b $blockrows($b)] { lappend problems "[lindex $p 0]: [lindex $p 1]" }
+}
+set rows $blockrows(obuf)
 
 # corners
 set lo [expr {3.3 * 0.9 - 1e-9}]; set hi [expr {3.3 * 1.1 + 1e-9}]
@@ -218,11 +230,15 @@ foreach fn $runs {
 }
 if {$nthd == 0} { lappend problems "no run of the THD bench in runs/obuf/sim" }
 
-# cases: one field of one row changed; one kind of the spec check above must
-# then say so (fail) or stay quiet (pass)
+# cases: one field of one row of a block (obuf unless the case says
+# "block <name>") changed; one kind of the spec check above must then say so
+# (fail) or stay quiet (pass)
 set ncase 0
+set note0 $note
 foreach case [lsort [glob -nocomplain tests/cases/brief/*.case]] {
-    set r $rows
+    set cb obuf
+    foreach l [split [slurp $case] \n] { if {[lindex $l 0] eq "block"} { set cb [lindex $l 1] } }
+    set r $blockrows($cb)
     set want ""; set kind ""
     foreach l [split [slurp $case] \n] {
         switch -- [lindex $l 0] {
@@ -239,14 +255,22 @@ foreach case [lsort [glob -nocomplain tests/cases/brief/*.case]] {
                 }
             }
             expect { lassign [lrange $l 1 2] want kind }
+            note {
+                # a field of the milestone note's row: limit or decision
+                lassign $l - id field value
+                set nv [dict get $note $id]
+                lset nv [expr {$field eq "limit" ? 1 : 2}] $value
+                dict set note $id $nv
+            }
         }
     }
-    set found [lsearch -all -inline -index 0 [hold_spec $r] $kind]
+    set found [lsearch -all -inline -index 0 [hold_spec $cb $r] $kind]
+    set note $note0
     set got [expr {[llength $found] ? "fail" : "pass"}]
     incr ncase
     if {$got ne $want} { lappend problems "case [file tail $case]: the $kind check says $got, the case wants $want" }
 }
 
 foreach p $problems { puts "brief FAIL: $p" }
-puts "brief: [dict size $figures] binding figures, [llength $rows] rows, [dict size $corners] corners, [llength $runs] runs, $ncase cases: [expr {[llength $problems] ? {FAIL} : {PASS}}]"
+puts "brief: [dict size $figures] binding figures, $nrows rows of [array size blockrows] blocks, [dict size $corners] corners, [llength $runs] runs, $ncase cases: [expr {[llength $problems] ? {FAIL} : {PASS}}]"
 exit [expr {[llength $problems] ? 1 : 0}]

@@ -2,14 +2,14 @@
 # says "nokit" and fails; none passes silently. The steps are every target of
 # every block's `make help` (blocks/*/Makefile: obuf, ota2, ...), the top-level
 # signoff and runner-speed, and the test scripts that read the kit.
-# help and clean are housekeeping. lint and hand are kit-free where a block has
-# them (they read the netlist and, for hand, results if there are any): they may
-# pass, but a failure must still say nokit.
+# help and clean are housekeeping. lint is kit-free (it reads the netlist): it may
+# pass, but a failure must still say nokit. hand holds the hand analysis to the
+# typical simulation, so it needs the kit like every other step.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set tclsh [info nameofexecutable]
 set nowhere /nonexistent/pdk
-set kitfree {lint hand}
+set kitfree {lint}
 set steps {}
 set nblocks 0
 foreach mk [lsort [glob blocks/*/Makefile]] {

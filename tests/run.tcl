@@ -27,16 +27,18 @@ set tclsh [info nameofexecutable]
 # wrote: hand reads the typical sim, drc/lvs/pex the layout, postsim the
 # extraction, check and xcheck every result), then its planted faults (fault_*,
 # in make help's order). Expected text in the output, where exit 0 is not enough.
-set order {lint size sim hand layout drc lvs width pex postsim check xcheck tstep prepost}
-set expect_text {hand predicted check {check PASS} xcheck {xcheck PASS} tstep {tstep PASS}}
+set order {lint size sim hand layout drc lvs width pex postsim check xcheck tstep}
+set expect_text {hand {hand PASS} check {check PASS} xcheck {xcheck PASS} tstep {tstep PASS}}
 # targets that are not tests: aggregates of the tests above, the picture
 # (needs ImageMagick, which no test needs), housekeeping
-set not_tests {help clean faults signoff png}
+# prepost is a report (before and after layout, side by side) with no verdict:
+# written at the end for the log, never counted as a test
+set not_tests {help clean faults signoff png prepost}
 # every block has these; a block with a layout also has the physical ones
 set must_all {lint sim check xcheck tstep}
 set must_layout {layout drc lvs pex postsim}
 # tests that need no kit (the others fail with "nokit" when it is missing)
-set kitfree_pat {nokit gate_cases *.targets *.lint}
+set kitfree_pat {nokit gate_cases hand_cases list *.targets *.lint}
 
 set blocks [lmap mk [lsort [glob blocks/*/Makefile]] {file tail [file dirname $mk]}]
 
@@ -71,6 +73,9 @@ set tests [list \
     checker_cases "$tclsh tests/check_cases.tcl" "" \
     limit_cases   "$tclsh tests/limit_cases.tcl" "" \
     tstep_cases   "$tclsh tests/tstep_cases.tcl" "" \
+    hand_cases    "$tclsh tests/hand_cases.tcl" "" \
+    fault_cases   "$tclsh tests/fault_cases.tcl" "" \
+    list          "$tclsh tests/list.tcl" "" \
 ]
 foreach b $blocks {
     set help($b) {}
@@ -143,7 +148,7 @@ foreach {name cmd expect} $tests {
     }
     # the fault lines and sign-off summaries are worth reading in the CI log
     foreach line [split $out \n] {
-        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|tstep cases:|tstep (PASS|FAIL)|brief:|xcheck:|gds_bbox:|lint:|targets:|metal_width_pass|size:)} $line]} {
+        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|tstep cases:|tstep (PASS|FAIL)|hand cases:|hand (PASS|FAIL)|fault cases:|list:|not applicable:|release|brief:|xcheck:|gds_bbox:|lint:|targets:|metal_width_pass|size:)} $line]} {
             puts "    $line"
         }
     }
@@ -156,6 +161,7 @@ foreach b $ran_blocks {
     foreach {report what} [list runs/$b/report.md "spec table" runs/$b/xcheck.md "cross-check table" runs/$b/tstep.md "time-step table" runs/$b/prepost.md "before/after layout table"] {
         # a block without the step (no prepost: no layout yet) has nothing to show
         if {[file tail $report] eq "prepost.md" && "prepost" ni $::help($b)} continue
+        if {[file tail $report] eq "prepost.md"} { catch {exec make -s --no-print-directory -C blocks/$b prepost > /dev/null 2>@1} }
         if {[file exists $report] && [file mtime $report] >= $t0} {
             set f [open $report]; puts "\n[read $f]"; close $f
         } else {
@@ -166,11 +172,25 @@ foreach b $ran_blocks {
 set f [open [file join $root spec not-yet-met.txt]]
 puts "Committed not-yet-met list (spec/not-yet-met.txt):"
 set nrows 0
+set ingroup -1
 foreach line [split [read $f] \n] {
-    if {[string trim $line] ne "" && [string index $line 0] ne "#"} { puts "  $line"; incr nrows }
+    # group headers "# == <group> ==", then the entries of the group; an
+    # empty group says so
+    if {[regexp {^#\s*==\s*(.*?)\s*==} $line -> group]} {
+        if {$ingroup == 0} { puts "    (none)" }
+        puts "  -- $group --"; set ingroup 0; continue
+    }
+    if {[string trim $line] ne "" && [string index $line 0] ne "#"} { puts "    $line"; incr nrows; incr ingroup }
 }
-if {!$nrows} { puts "  (empty: every binding row is met)" }
+if {$ingroup == 0} { puts "    (none)" }
+if {!$nrows} { puts "  (empty: every row of every block is met and every part of the brief is built)" }
 close $f
+# the brief's items that do not apply, with their reason (spec/brief.tcl)
+source [file join $root spec brief.tcl]
+foreach it $brief_items {
+    set na [lsearch -inline -index 0 [lindex $it 3] na]
+    if {$na ne ""} { puts "  not applicable: [lindex $it 0]: [lindex $it 2]: [lindex $na 1]" }
+}
 puts "tests took [expr {[clock seconds] - $t0}] s"
 if {[llength $failures]} { puts "failed: [join $failures {, }]" }
 puts "$passed passed, $failed failed"

@@ -34,7 +34,8 @@ sim: ## pre-layout benches and their second methods at CORNERS (default: every c
 	  -also "$(MCBENCHES)" -also_corners "$(MCCORNERS)" \
 	  -bench_netlist "grad $(GRAD_SCH) gradlin $(GRAD_SCH)" -out $(RUN)/sim
 
-hand: ## hand analysis from the netlist sizes, beside the typical simulation: the limits' basis
+hand: ## hand analysis from the netlist sizes (the limits' basis), each figure held within 2x of the typical simulation
+	$(need_kit)
 	$(TCLSH) $(BLOCK)/hand.tcl -netlist $(BLOCK)/netlist/$(CELL).spice -results $(RUN)/sim/sch/tt/results.txt
 
 layout: ## Magic builds bias_ring1 and bias_ring2 and the layout check reads them back: runs/bias/ring<N>/{layout,lcheck}
@@ -67,8 +68,8 @@ postsim: ## the benches on both extracted views of both layouts (c1 rc1 c2 rc2) 
 fault_lcheck_swap: ## planted fault: an IN1A and an IN1B finger trade drains (bias_ring1); the layout check must report the pattern and grad_pex miss at tt
 	@$(CELLMK) CELL=bias_ring1 fault_swap
 
-fault_lcheck_ring_gap: ## planted fault: a slot cut in the NMOS bank's P+ ring diffusion (bias_ring2); the layout check must report it open, with the place
-	@$(CELLMK) CELL=bias_ring2 fault_ring_gap
+fault_lcheck_ring_gap: ## planted fault: a slot cut in the NMOS bank's P+ ring diffusion, in both versions (bias_ring1, bias_ring2); the layout check must report it open, with the place
+	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r fault_ring_gap || exit 1; done
 
 fault_lcheck_tap: ## planted fault: one tap of the PMOS bank's N+ ring removed (bias_ring1); the layout check must report too few taps
 	@$(CELLMK) CELL=bias_ring1 fault_tap

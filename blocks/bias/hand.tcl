@@ -151,6 +151,7 @@ proc simv {k {scale 1}} {
     if {![dict exists $::sim $k] || ![string is double -strict [dict get $::sim $k]]} { return "-" }
     return [format %.3g [expr {[dict get $::sim $k] * $scale}]]
 }
+source [file join [file dirname [info script]] .. .. scripts handcheck.tcl]
 puts "hand: bias, from [file tail $opt(-netlist)]: R = [format %.0f [expr {$rsq * 260}]] ohm ([format %.0f $rsq] squares), K = [format %.0f [expr {[wl MN2] / [wl MN1]}]]"
 puts [format "| %-44s | %-10s | %-10s |" quantity predicted simulated]
 puts "|---|---|---|"
@@ -171,3 +172,10 @@ puts [format "  Iref range %.2f .. %.2f uA, %.2f .. %.2f of tt: at the 5 uA desi
 puts [format "  compliance hot at the largest current %.3f V" $vd_worst]
 puts [format "  a B and a C finger swapped (2 pitches) under the gradient bench: %.2f %% shift of r11" $g_swap]
 puts "hand: predicted (limits in spec.tcl from these)"
+hand_hold "reference current at tt" uA [expr {$i_tt * 1e6}] [simv op.iref_ua]
+hand_hold "temperature coefficient" ppm/K $tc [simv sweep.tc_ppm]
+hand_hold "supply sensitivity" %/V $s_worst [simv sweep.psens_pct_v]
+hand_hold "compliance" V [expr {max($vdn, $vdp)}] [simv sweep.comp_v]
+hand_hold "mirror 1:1 sigma, NMOS" % $s11n [simv mc.s11n_pct]
+hand_hold "mirror 1:1 sigma, PMOS" % $s11p [simv mc.s11p_pct]
+hand_verdict

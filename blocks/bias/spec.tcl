@@ -67,7 +67,7 @@ set rows [subst {
                   {views {c1 c2} corners {$pexcorners} reason {$r_grad}}}
     {mc_sigma_pex stretch mc.sigma_pct       max 2    -  %      "as mc_sigma, extracted views (the draws follow each netlist's device order: another sample of the same spread)"
                   {views {$pexviews} corners tt reason {$r_mc}}}
-    {drc1       binding ring1:drc.drc_errors       max 0 - errors "bias_ring1: kit KLayout deck, full, --no_density (a block, not a finished tile)" {reason "sign-off"}}
+    {drc1       binding ring1:drc.drc_errors       max 0 - errors "bias_ring1: kit KLayout deck, full with the antenna rules (--antenna), --no_density (a block, not a finished tile)" {reason "sign-off"}}
     {lvs1       binding ring1:lvs.lvs_pass         min 1 - match  "bias_ring1: kit KLayout deck against CDL from the one netlist: match, no warnings, device counts equal (as compared: fingers combined) and non-zero" {reason "sign-off"}}
     {lcheck1    binding ring1:lcheck.lcheck_problems max 0 - problems "bias_ring1: layout check (scripts/layout_check.tcl): finger order as intended, each guard ring closed, taps at most 1.5 um apart, tied to its rail" {reason "ours: the statement of work's acceptance: extraction cannot see a missing or open ring"}}
     {area1      stretch ring1:layout.area_um2      max 5000 - um2 "bias_ring1: bounding box of the layout" {reason {$r_area}}}

@@ -85,12 +85,13 @@ prepost: ## every figure before and after layout, side by side with the shift: r
 include $(TOP)/mk/layout.mk
 
 # The client's first planted fault: the output PMOS cut to a quarter of its
-# width cannot hold OUT within 150 mV of VDD into 2 kOhm; it bites at the slow,
-# hot, low-supply corner (least drive), where the swing bench runs.
+# width cannot hold OUT within 150 mV of VDD into 2 kOhm. The swing bench runs
+# at every corner the swing row is held at (all of them), so the check, not the
+# fault, finds where it bites (the slow, hot corners: least drive).
 fault_spec_wpo: ## planted fault: output PMOS width cut 4x in the netlist; the spec check must miss swing (high side)
 	$(need_kit)
 	$(TCLSH) $(TOP)/scripts/fault_spec.tcl -block $(BLOCK) -cell $(CELL) -device XMPO -param w \
-	  -scale 0.25 -row swing -side swing.swing_hi_mv -benches "swing" -corners "ss_125_3v0" -out $(RUN)/faults/spec_wpo
+	  -scale 0.25 -row swing -side swing.swing_hi_mv -benches "swing" -corners "$(ALLCORNERS)" -out $(RUN)/faults/spec_wpo
 
 # A buffer that rings: the damping branch of the NMOS output gate removed
 # (its cap), so the gate loop through the cascoded Miller cap has nothing but
@@ -111,7 +112,7 @@ fault_spec_landed: ## the netlist landed before issue 11 (it oscillates): ring a
 	  -row "ring gain_margin" -benches "loop ring" -corners "ff_m40_3v0" -out $(RUN)/faults/spec_landed
 
 # Layout faults (tests/cases/faults/obuf/*.tcl, each in its own run folder)
-fault_drc_spacing: $(GDS) ## planted fault: a Metal3 piece 0.15 um from the INP track; KLayout DRC must name M3.b
+fault_drc_spacing: $(GDS) ## planted fault: a 2 um stretch of the INP track dragged to 0.15 um from the INN track; KLayout DRC must name M3.b
 	$(call fault_drc,drc_spacing)
 
 fault_lvs_miller_open: $(GDS) ## planted fault: the Miller cap XCMA's tab cut; KLayout LVS must report a mismatch

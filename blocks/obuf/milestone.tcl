@@ -64,8 +64,12 @@ foreach row $rows {
         set decision "set"
     } elseif {$b == $limit} {
         set decision "confirm"
+    } elseif {$cmp eq "min" ? $limit > $b : $limit < $b} {
+        set decision "tighten from $b"
     } else {
-        set decision "revise from $b"
+        # a limit never changes towards easier: the note may confirm or tighten only
+        puts "size: $id: $limit would ease $b; the note may only confirm or tighten (keep $b and list the row)"
+        exit 1
     }
     lappend L "| $id | $class | $client | $b | $limit $unit | $hand | [f3 $tt] | [f3 $worst] | $at | $decision |"
     if {[dict exists $opts reason]} { lappend reasons "- **$id**: [dict get $opts reason]" }

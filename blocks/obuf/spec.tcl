@@ -37,7 +37,7 @@ set rows [subst {
     {dc_gain   binding loop.dc_gain_db     min 80    80   dB      "loop gain at 1 Hz, unity gain, 2 kOhm || 20 pF to VDD/2"
                {views sch reason "client figure, confirmed: folded cascode into a 2 kOhm output stage meets it at every corner (least at ff, 125 C, 3.6 V)"}}
     {gbw       binding loop.gbw_mhz        min 5     5    MHz     "loop-gain crossover, unity gain, 2 kOhm || 20 pF"
-               {views sch reason "client figure, confirmed: constant-gm bias (gm ~ 1/R) and Cc from an 8.5 MHz target leave margin at the slow corners"}}
+               {views sch reason "client figure, confirmed: constant-gm bias (gm ~ 1/R) and the Miller capacitance (Cc + Cd) from the GBW target in size.tcl leave margin at the slow corners"}}
     {pm        binding loop.pm_deg         min 55    55   deg     "loop gain by probe (double injection), 2 kOhm || 20 pF; the worst of every 0 dB crossing"
                {views sch reason "client figure, confirmed: cascoded Miller puts the output pole well above the crossover at every corner"}}
     {swing     binding swing.swing_mv      max 150   150  mV      "worse headroom to either rail, 2 kOhm to VDD/2, open loop +-100 mV overdrive"
@@ -77,8 +77,8 @@ set rows [subst {
                {views sch reason "ours: hand = loop gain at 1 kHz; 60 dB leaves ~20 dB for the supply paths the hand leaves out"}}
     {cmrr      stretch cmrr.cmrr_db        min 60    -    dB      "1 kHz, closed-loop method"
                {views sch reason "ours: as psrr"}}
-    {noise     stretch noise.en_nv         max 200   -    nV/rtHz "input-referred at 1 kHz, unity gain"
-               {views sch reason "ours, revised at milestone one from 100 (x2): the hand sum of the NMOS pair, sinks and mirror flicker at 1 kHz is near 200 nV/rtHz; the devices would need 4.5x their area for 100"}}
+    {noise     stretch noise.en_nv         max 100   -    nV/rtHz "input-referred at 1 kHz, unity gain"
+               {views sch reason "ours, the figure first committed (a limit never changes: the milestone-one note had eased it to 200, issue 12 restored it): the hand sum of the NMOS pair, sinks and mirror flicker at 1 kHz is near 200 nV/rtHz, so the row stands in the not-yet-met list; the devices would need ~4.5x their area for 100"}}
     {load_droop  stretch loadstep.load_droop_mv  max 700 -    mV  "OUT deviation for a 0 -> 1 mA -> 0 load step (10 ns edges), unity gain at VDD/2"
                {views sch reason "ours: hand 1 mA / (CL 2 pi GBW) is an upper bound (the class-AB output answers before the loop); 700 mV keeps the output inside the 2.5 Vpp range"}}
     {load_settle stretch loadstep.load_settle_us max 1   -    us  "settling to 1 mV after each load edge"
@@ -89,7 +89,7 @@ set rows [subst {
                {views sch reason "ours: hand slew of VDD/2 on Cc with the tail current; 10 us allows for the bias loop and is a hundredth of the slow ramp"}}
     {area      stretch layout.area_um2     max 40000 -    um2     "bounding box of the layout"
                {reason "ours: a 200 um x 200 um tile; hand estimate 4 x the devices' W L"}}
-    {drc       binding drc.drc_errors      max 0     0    errors  "kit KLayout deck, full, --no_density (block is not a finished tile)"
+    {drc       binding drc.drc_errors      max 0     0    errors  "kit KLayout deck, full with the antenna rules (--antenna), --no_density (block is not a finished tile)"
                {reason "sign-off"}}
     {lvs       binding lvs.lvs_pass        min 1     1    match   "kit KLayout deck against CDL from the netlist: match, no warnings, device counts equal and non-zero"
                {reason "sign-off"}}

@@ -23,7 +23,8 @@ postsim: pex ## the same benches on the extracted views (c and rc)
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view rc \
 	  -netlist $(RUN)/pex/$(CELL)_rc.spice -corners "$(CORNERS)" -benches "$(BENCHES)" -out $(RUN)/sim -jobs $(JOBS)
 
-hand: ## hand analysis from the netlist sizes, beside the typical simulation
+hand: ## hand analysis from the netlist sizes, each figure held within 2x (6 dB, 10 deg) of the typical simulation
+	$(need_kit)
 	$(TCLSH) $(BLOCK)/hand.tcl -netlist $(BLOCK)/netlist/$(CELL).spice -results $(RUN)/sim/sch/tt/results.txt
 
 include $(TOP)/mk/layout.mk
@@ -31,9 +32,9 @@ include $(TOP)/mk/layout.mk
 fault_spec_cc: ## planted fault: Miller cap width cut 4x in the netlist; the spec check must miss pm
 	$(need_kit)
 	$(TCLSH) $(TOP)/scripts/fault_spec.tcl -block $(BLOCK) -cell $(CELL) -device XCC -param w \
-	  -scale 0.25 -row pm -benches "op loop" -out $(RUN)/faults/spec_cc
+	  -scale 0.25 -row pm -side loop.pm_deg -benches "op loop" -out $(RUN)/faults/spec_cc
 
-fault_drc_spacing: $(GDS) ## planted fault: Metal3 piece below min spacing next to INP; KLayout DRC must name M3.b
+fault_drc_spacing: $(GDS) ## planted fault: a 2 um stretch of the INP track dragged to 0.15 um from the INN track; KLayout DRC must name M3.b
 	$(call fault_drc,drc_spacing)
 
 fault_lvs_miller_open: $(GDS) ## planted fault: the Miller cap's wire cut; KLayout LVS must report a mismatch

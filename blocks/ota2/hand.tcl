@@ -128,9 +128,11 @@ if {$opt(-results) ne "" && [file exists $opt(-results)]} {
     }
     close $f
 }
+source [file join [file dirname [info script]] .. .. scripts handcheck.tcl]
 proc row {what unit value {key ""}} {
     set s [expr {$key ne "" && [dict exists $::sim $key] ? [format %.4g [dict get $::sim $key]] : "-"}]
     puts [format "%-34s %-8s %12.4g %12s" $what $unit $value $s]
+    if {$s ne "-"} { hand_hold $what $unit $value [dict get $::sim $key] }
 }
 puts "ota2 hand analysis (tt, 27 C, VDD 3.3 V) from [file tail $opt(-netlist)]"
 puts [format "%-34s %-8s %12s %12s" quantity unit predicted simulated]
@@ -166,3 +168,4 @@ puts "extremes over PVT (hand, the basis of the spec limits in spec.tcl):"
 row "quiescent current, ff 125 C"   uA   [expr {$iq_max*1e6}]
 row "loop crossover, ss 125 C"      MHz  [expr {$gbw_min/1e6}]
 puts "note: swing, offset and noise are predictions only: ota2's spec holds iq, gain, GBW, PM, area"
+hand_verdict

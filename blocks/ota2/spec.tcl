@@ -12,6 +12,7 @@
 #   client  the client's figure: "-", the statement of work gives ota2 none
 #   unit    unit of value and limit
 #   cond    conditions
+#   opts    reason (why the limit is what it is: tests/brief.tcl asks for it)
 # Every limit is ours, from the hand analysis (hand.tcl: tt figures and the
 # extremes over PVT it derives from them) with room for what the hand model
 # leaves out; the simulated worst of 17 corners x 3 views stands beside each.
@@ -35,11 +36,11 @@ set cell ota2
 set views {sch c rc}
 
 set rows {
-    {iq        binding op.iq_ua            max 300   -    uA      "unity gain, input and load at VDD/2"}
-    {dc_gain   binding loop.dc_gain_db     min 40    -    dB      "loop gain at 1 Hz, unity gain, 2 kOhm || 20 pF to VDD/2"}
-    {gbw       binding loop.gbw_mhz        min 5     -    MHz     "loop-gain crossover, unity gain, 2 kOhm || 20 pF"}
-    {pm        binding loop.pm_deg         min 55    -    deg     "loop gain by probe (double injection), 2 kOhm || 20 pF"}
-    {area      stretch layout.area_um2     max 5000  -    um2     "bounding box of the layout"}
-    {drc       binding drc.drc_errors      max 0     -    errors  "kit KLayout deck, full, --no_density (block is not a finished tile)"}
-    {lvs       binding lvs.lvs_pass        min 1     -    match   "kit KLayout deck against CDL from the netlist: match, no warnings, device counts equal and non-zero"}
+    {iq        binding op.iq_ua            max 300   -    uA      "unity gain, input and load at VDD/2" {reason "ours: hand 290 uA at ff 125 C (PTAT bias, res_bcs), see above"}}
+    {dc_gain   binding loop.dc_gain_db     min 40    -    dB      "loop gain at 1 Hz, unity gain, 2 kOhm || 20 pF to VDD/2" {reason "ours: hand 44.8 dB, less ~2 dB hot, see above"}}
+    {gbw       binding loop.gbw_mhz        min 5     -    MHz     "loop-gain crossover, unity gain, 2 kOhm || 20 pF" {reason "ours: hand 8.3 MHz at ss 125 C, 40 % under it, see above"}}
+    {pm        binding loop.pm_deg         min 55    -    deg     "loop gain by probe (double injection), 2 kOhm || 20 pF" {reason "ours: the usual floor for a unity-gain buffer into its load, see above"}}
+    {area      stretch layout.area_um2     max 5000  -    um2     "bounding box of the layout" {reason "ours: the Miller cap and two device rows, with room to reroute, see above"}}
+    {drc       binding drc.drc_errors      max 0     -    errors  "kit KLayout deck, full with the antenna rules (--antenna), --no_density (block is not a finished tile)" {reason "sign-off"}}
+    {lvs       binding lvs.lvs_pass        min 1     -    match   "kit KLayout deck against CDL from the netlist: match, no warnings, device counts equal and non-zero" {reason "sign-off"}}
 }

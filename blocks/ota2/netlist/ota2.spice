@@ -1,5 +1,6 @@
 * ota2: two-stage Miller OTA, the small form of the OPRAIL output buffer kept as a
-* signed-off block of its own (it carries the physical flow while obuf has no layout).
+* signed-off block of its own (the two-stage form obuf grew out of; it keeps a second, small
+* layout in the physical flow).
 * Two-stage Miller op amp: PMOS input pair, NMOS mirror load, NMOS common-source
 * second stage with PMOS current-source load, cap_cmim Miller capacitor with an
 * rppd nulling resistor. Bias from an rppd beta multiplier (constant gm) with start-up.

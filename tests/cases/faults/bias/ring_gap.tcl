@@ -1,5 +1,5 @@
 # Planted fault ring_gap of bias (sourced by scripts/mag_fault.tcl in a copy of
-# bias_ring2): a 0.3 um slot cut through the diffusion of the NMOS bank's
+# bias_ring1 and of bias_ring2): a 0.3 um slot cut through the diffusion of the NMOS bank's
 # inner (P+) guard ring, on its bottom side below the diode finger NA1. Only
 # the ring's diffusion and taps go; its Metal1 stays, so the ring's net and
 # every device are unchanged: DRC and LVS do not see it. The layout check must

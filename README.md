@@ -16,15 +16,17 @@ source .ci/setup && make signoff   # set-up, then the main job: every block's si
                                    # cross-checks (the steps each block has)
 make test                          # all tests: every block at every corner of spec/corners.tcl, pre-
                                    # and post-layout; limit cases, cross-checks, DRC, LVS, planted
-                                   # faults, spec check
+                                   # faults, spec check, the not-yet-met list against the brief
 ```
 
 `make test` (`tests/run.tcl`) runs the block-independent tests once (`nokit`,
-`gate_cases`, `checker_cases`, `limit_cases`, `tstep_cases`, and `brief` last) and, for every
+`gate_cases`, `checker_cases`, `limit_cases`, `tstep_cases`, `hand_cases`, `fault_cases`, and `brief`
+last) and, for every
 folder in `blocks/`, one test per make target the block has, in the flow's
 order: `<block>.lint`, `.size`, `.sim`, `.hand`, `.layout`, `.drc`, `.lvs`,
-`.width`, `.pex`, `.postsim`, `.check`, `.xcheck`, `.tstep`,
-`.prepost`, then its planted faults (`<block>.fault_*`). `<block>.targets`
+`.width`, `.pex`, `.postsim`, `.check`, `.xcheck`, `.tstep`, then its planted
+faults (`<block>.fault_*`); `prepost` (before and after layout) is a report
+written at the end for the log, not a test. `<block>.targets`
 fails when a block's `make help` lists a target no test runs, lacks one every
 block must have (lint, sim, check, xcheck, tstep, a fault; and drc, lvs, pex,
 postsim once it has a layout), or is missing from
@@ -36,7 +38,7 @@ takes it (default `nproc`).
 them (`tcl`, `make`, and the shell tools the Makefiles use) with `apt-get`, and
 checks the kit tools: ngspice 45, Magic 8.3, KLayout 0.30 with `$PYTHON_EXE`
 able to run the kit's `run_drc.py`, Netgen 1.5; a missing or other version is
-named and fails. `tcllib` is checked the same way (tclsh must find `struct::set`). `.ci/run` is
+named and fails. Nothing here imports tcllib, so it is not installed. `.ci/run` is
 set-up plus `make test`, run with a fresh empty `HOME`. `make -C blocks/<block> png`,
 which redraws the committed layout picture, also uses ImageMagick's `convert`;
 no test needs it. `make signoff` writes `runs/<block>/report.md` and
@@ -51,14 +53,16 @@ reason beside the rule (see `mk/layout.mk`).
 ## Layout of the repository
 
 ```
-Makefile            signoff, test, runner-speed, clean, help
+Makefile            signoff, test, release, runner-speed, clean, help
 mk/env.mk           kit paths, PDK forced to ihp-sg13g2, nokit guard
 mk/layout.mk        layout, drc, lvs, pex, png and the layout faults, for any block
 spec/corners.tcl    the 17 PVT corners: tt 27 C 3.3 V; ss, ff, sf, fs each at -40 C and 125 C and at
                     3.0 V and 3.6 V (ss with res_wcs/cap_wcs, ff with res_bcs/cap_bcs, sf/fs typical)
 spec/meta.inc, meta.ctl  included by every bench: it reports the temperature, supply and kit sections it ran at
-spec/not-yet-met.txt the one list of rows not yet met, binding and stretch
-spec/frozen.tcl     rows added after a milestone note, at the limit each was first committed with
+spec/not-yet-met.txt the one list: rows missed (binding and stretch), parts of the brief not built,
+                    rows shown out of reach; `make release` refuses while it holds anything but the last
+spec/brief.tcl      the statement of work as data: each item and where it is checked (tests/list.tcl)
+spec/frozen.tcl     every row of every block at the limit it was first committed with (a limit never changes)
 scripts/            runbench.tcl (benches over corners, in parallel), check.tcl (spec checker),
                     xcheck.tcl (figures against their second method), limit_cases.tcl (writes the
                     limit cases from the tables), kitcorner.tcl, results.tcl, lint_netlist.tcl,
@@ -83,7 +87,8 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | spec rows (binding and stretch), worst of views and corners | `scripts/check.tcl` | `tests/cases/limits/<block>/spec.*`, written by `scripts/limit_cases.tcl` from `spec.tcl`; a test shows the committed cases equal what the script writes now |
 | cross-checks (each figure by a second method, within a stated tolerance) | `scripts/xcheck.tcl` | `tests/cases/limits/<block>/xcheck.*`, from `xcheck.tcl` the same way |
 | bench ran at its corner (temperature, supply, MOS/RES/CAP sections) | `scripts/check.tcl` with `spec/meta.*` | `tests/cases/check/` |
-| not-yet-met list (new miss binding or stretch, listed row now met, unknown row listed) | `scripts/check.tcl` | `tests/cases/check/` (`stretch_unlisted`, `stretch_listed_met` beside `stretch_listed`) |
+| not-yet-met list (new miss binding or stretch, listed row now met, unknown row listed) | `scripts/check.tcl` | `tests/cases/check/` (`stretch_unlisted`, `stretch_listed_met` beside `stretch_listed`; each case names the reason the checker must give) |
+| the list against the brief (an item not built and not listed, a built item listed, an entry naming nothing, an out-of-reach row without three attempts, an entry under another group than its own or a group missing) and the release gate (refuses anything but out-of-reach rows) | `tests/list.tcl`, `scripts/release.tcl` | `tests/cases/list/`, `tests/cases/release/` |
 | a transient bench resolves what it measures: the ringing benches' step against 1/(20 f20) of every corner run, every transient figure rerun with its maximum step halved at tt and its worst corner, held within its cross-check tolerance | `scripts/tstep.tcl` | `tests/cases/tstep/` (a figure moved 0.999 and 1.001 of its tolerance up and down, a halved run with no figure, a 1 ns step at 0.999 and 1.001 of 1/(20 f20)); the test `<block>.tstep`; the landed obuf netlist, which the 2 ns ring bench passed, fails ring and gain margin (`fault_spec_landed`) |
 | DRC report (one violation, zero, cut short, not a report, missing) | `scripts/drc_report.tcl` | `tests/cases/drc/` |
 | LVS report (counts off by one, a side zero, empty layout, property warning, a W mismatch in the cross-reference, fingers combined as the deck combines them) | `scripts/lvs_report.tcl` | `tests/cases/lvs/` |
@@ -91,8 +96,11 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | layout check: finger order, closed guard rings, taps per side | `scripts/layout_check.tcl` | `tests/cases/bias/` (a tap gap of 1.495 and 1.505 um, a 5 nm bridge and cut, a wrong implant), `make -C blocks/bias fault_lcheck_limits` |
 | netlist lint (V I E G F H B S W R C L, .model, .include, foreign or nested subcircuit) | `scripts/lint_netlist.tcl` | `tests/cases/lint/` |
 | spec rows held at every view and corner they name (a bench that did not run there is a hole, a miss) | `scripts/check.tcl` | `tests/cases/limits/<block>/spec.*.hole`, `tests/cases/check/hole` |
-| spec against the brief (figures, senses, one revision at most, a reason for every limit that is not the client's) and against the milestone-one note (the table fixed there) or, for a row added after it, `spec/frozen.tcl` (either direction fails); corner table (PVT, RES/CAP pairing) | `tests/brief.tcl` | `tests/cases/brief/` |
+| spec against the brief (figures, senses, client rows at exactly the client's figure, every row of every block at the limit it was first committed with in `spec/frozen.tcl`, either direction fails; a reason for every limit that is not the client's; the milestone note only confirms, sets or tightens; the stretch rows the brief names exist); corner table (PVT, RES/CAP pairing) | `tests/brief.tcl` | `tests/cases/brief/` (a hair above and below each client figure; eased, tightened and at-frozen rows of obuf, ota2, bias; an easing note) |
 | the committed obuf netlist is what `size.tcl` writes | `make -C blocks/obuf size` | the test `obuf.size` |
+| each hand figure within a factor of 2 (6 dB, 10 deg) of its typical simulation | `scripts/handcheck.tcl` | `tests/hand_cases.tcl` (1.999x and 2.001x, both ways; 5.99 and 6.01 dB; 9.99 and 10.01 deg; a sign flipped); the tests `<block>.hand` |
+| DRC with the antenna rules | `scripts/drc_report.tcl` | `tests/cases/drc/antenna_zero.xml`, `antenna_one.xml` |
+| a planted fault is caught only when the check it names ran to its end and reported the planted miss; a crash, a failed bench, a report cut short is an error | `scripts/fault_verdict.tcl`, `scripts/fault_spec.tcl` | `tests/cases/faults/verdict/` (each kind caught, missed, cut short), `tests/cases/lvs/crash`, `tests/cases/faults/broken.spice` (benches that fail): `tests/fault_cases.tcl` |
 | no kit | every kit step | `tests/nokit.tcl` |
 
 ## Blocks
@@ -102,6 +110,10 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | [obuf](blocks/obuf/README.md) | 3.3 V rail-to-rail class-AB output buffer (complementary input with constant gm, floating class-AB output, cascoded Miller) | signed off: sized by `size.tcl`, 17 corners pre-layout, laid out whole, DRC clean, LVS match, C and R+C extraction re-simulated at five corners and where the gain margin is least; stable at every corner and load (gain margin 8.9 dB pre-layout, 7.35 dB post, every 0 dB crossing counted), transient benches resolved (time step held to the loop's -20 dB frequency and halved in a test); nine planted faults caught; stretch misses listed |
 | [ota2](blocks/ota2/README.md) | two-stage Miller OTA (obuf's former small form), limits from its hand analysis | signed off: 17 corners pre- and post-layout (C and R+C), DRC clean, LVS match (17 devices), layout and netlist faults caught |
 | [bias](blocks/bias/README.md) | rppd current reference and a fine-interdigitated common-centroid mirror bank, single and double guard ring | signed off: both layouts DRC clean and LVS match, a Magic Tcl layout check (finger order, closed rings, taps), gradient and Monte Carlo benches, three planted faults caught |
+| icmon | ring-oscillator interconnect monitor: 1W1S and 1W2S rings, three aggressor modes, stage C, coupling C and switching R solved from the frequencies, against extraction | **not built** (issue 15; in the not-yet-met list) |
+| amux | analog mux: the buffer output or the monitor output to a test pin | **not built** (issue 16; in the list) |
+| oprail | the top level, laid out whole; load-step, start-up and input common-mode benches | **not built** (issue 16; in the list) |
+| hand-over | LEF, a Verilog-A model compiled by OpenVAF and held to the transistor netlist, a generated datasheet | **not built** (issue 18; in the list) |
 
 ## Rules kept here
 

@@ -271,7 +271,7 @@ for a difference our tools cannot quantify.
 | fault | change (scripted, in a run folder) | caught by | last run |
 |---|---|---|---|
 | fault_lcheck_swap | NB1 (IN1A) and NC1 (IN1B) trade drain vias (bias_ring1) | layout check: pattern; grad_pex misses on the extraction at tt | caught: positions 2 and 4 found C and B; grad_pex 0.303 % (limit 0.05); LVS still matches (20/20) |
-| fault_lcheck_ring_gap | a 0.3 um slot in the NMOS row's P+ ring diffusion (bias_ring2) | layout check: ring open, with its place | caught: bottom side, x 25.790..26.090 at y 25.450; LVS still matches |
+| fault_lcheck_ring_gap | a 0.3 um slot in the NMOS row's P+ ring diffusion, in bias_ring1 and in bias_ring2 | layout check: ring open, with its place | caught in both: bottom side, x 25.790..26.090 (at y 22.990 and 25.450); LVS still matches |
 | fault_lcheck_tap | one tap of the PMOS row's N+ ring removed (bias_ring1) | layout check: too few taps | caught: top side, 1.975 um without a tap at x 24.610..26.585 |
 | fault_lcheck_limits | the layout check's five limit cases | each as expected | 5 of 5 |
 

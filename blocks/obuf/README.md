@@ -188,7 +188,7 @@ matters, the resonance over the crossover), the simulation holds the margin.
 | thd_mc (stretch, tt) | <= -66 dB | -62.4 dB | tt | miss |
 | gm_spread (stretch) | <= 15 % | 12.2 % | ff_m40_3v6 | |
 | psrr, cmrr (stretch) | >= 60 dB | 82.1, 80.0 dB | ss_125_3v0, sf_125_3v6 | |
-| noise (stretch) | <= 200 nV/rtHz | 225.5 | fs_125_3v6 | miss |
+| noise (stretch) | <= 100 nV/rtHz | 225.5 | fs_125_3v6 | miss |
 | load_droop, load_settle (stretch) | <= 700 mV, 1 us | 181 mV, 0.27 us | ss_125_3v0, ss_m40_3v0 | |
 | line_dev (stretch) | <= 10 mV | 3.84 mV | ss_125_3v0 | |
 | startup (stretch) | <= 10 us | 0.36 us | ss_m40_3v0 | |
@@ -381,7 +381,7 @@ devices' gm by name and does not run on the extracted views.
 | fault_spec_wpo | XMPO width / 4 in the netlist | spec check: swing misses, high side (278 mV at ss_125_3v0) |
 | fault_spec_ring | the damping cap XCDB of the NMOS output gate removed | spec check: ring (519 mV at ff_m40_3v0, 600 mV at ss_m40_3v0) and gain_margin (-5.4 and -2.1 dB) miss |
 | fault_spec_landed | the netlist landed before issue 11 (tests/cases/obuf/obuf_landed.spice) | spec check: ring (186 mV) and gain_margin (-2.4 dB) miss at ff_m40_3v0 |
-| fault_drc_spacing | a Metal3 piece 0.15 um from the INP track | KLayout DRC: M3.b |
+| fault_drc_spacing | a 2 um stretch of the INP track (a drawn wire) dragged to 0.15 um from the INN track | KLayout DRC: M3.b |
 | fault_lvs_miller_open | XCMA's TopMetal1 tab cut | KLayout LVS mismatch, counts equal |
 | fault_pex_miller_open | the same cut, extracted, loop bench at tt | spec check: pm_pex misses (PM 36.9 deg) |
 | fault_lvs_short | OUT shorted to vbpab (gates of XMP11/XMP12) | KLayout LVS mismatch, counts equal |

@@ -6,6 +6,11 @@ below is fixed from here on: `tests/brief.tcl` fails when a limit of `spec.tcl` 
 "limit" column, differs from the client's figure without a reason, or by more than one revision
 (a factor of 2; 6 dB; 10 degrees of phase margin).
 
+Amended by issue 12: a limit never changes. Client rows hold the client's figure, our rows the
+figure they were first committed with (spec/frozen.tcl), and this note may only confirm, set or
+tighten. Its noise row had eased 100 to 200 nV/rtHz; it is confirmed at 100, where hand analysis
+predicts a miss, and the row stands in the not-yet-met list.
+
 | row | class | client | before | limit | hand (tt) | sim tt | sim worst | at | decision |
 |---|---|---|---|---|---|---|---|---|---|
 | iq | binding | 250 | 250 | 250 uA | 173 | 166 | 227 | ff_125_3v0 | confirm |
@@ -27,7 +32,7 @@ below is fixed from here on: `tests/brief.tcl` fails when a limit of `spec.tcl` 
 | gm_spread | stretch | - | 15 | 15 % | 8.87 | 9.08 | 12.2 | ff_m40_3v6 | confirm |
 | psrr | stretch | - | 60 | 60 dB | 78.3 | 85.8 | 82.7 | ss_125_3v0 | confirm |
 | cmrr | stretch | - | 60 | 60 dB | 78.3 | 89.9 | 80.5 | ff_125_3v6 | confirm |
-| noise | stretch | - | 100 | 200 nV/rtHz | 197 | 116 | 212 | fs_125_3v6 | revise from 100 |
+| noise | stretch | - | 100 | 100 nV/rtHz | 197 | 116 | 212 | fs_125_3v6 | confirm; hand predicts a miss: stands in the list |
 | load_droop | stretch | - | new | 700 mV | 965 | 148 | 174 | ss_125_3v0 | set |
 | load_settle | stretch | - | new | 1 us | 0.133 | 0.128 | 0.187 | ss_m40_3v0 | set |
 | line_dev | stretch | - | new | 10 mV | 5.82 | 2.56 | 3.56 | ss_125_3v0 | set |
@@ -57,7 +62,7 @@ below is fixed from here on: `tests/brief.tcl` fails when a limit of `spec.tcl` 
 - **gm_spread**: ours: hand from the kit gm/Id with the moderate-inversion bump at the hand-over; 15 % keeps GBW and PM within their margins
 - **psrr**: ours: hand = loop gain at 1 kHz; 60 dB leaves ~20 dB for the supply paths the hand leaves out
 - **cmrr**: ours: as psrr
-- **noise**: ours, revised at milestone one from 100 (x2): the hand sum of the NMOS pair, sinks and mirror flicker at 1 kHz is near 200 nV/rtHz; the devices would need 4.5x their area for 100
+- **noise**: ours, confirmed at 100 (amended by issue 12: the note first read "revised from 100 (x2)" to 200, an easing, and a limit never changes): the hand sum of the NMOS pair, sinks and mirror flicker at 1 kHz is near 200 nV/rtHz, so hand analysis predicts a miss and the row stands in the not-yet-met list; the devices would need ~4.5x their area for 100
 - **load_droop**: ours: hand 1 mA / (CL 2 pi GBW) is an upper bound (the class-AB output answers before the loop); 700 mV keeps the output inside the 2.5 Vpp range
 - **load_settle**: ours: hand ln(droop / 1 mV) loop time constants; 1 us allows 5x for the slowest corner and the edge's slew
 - **line_dev**: ours: hand 0.3 V through the loop gain at the edge's frequency, with margin for the supply paths the hand leaves out

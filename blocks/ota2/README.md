@@ -89,7 +89,7 @@ within 0.22 %, PM within 0.13 deg, area 2822 vs 2792 um^2 (Magic's box is 0.16 x
 
 | fault | change (scripted, in a run folder) | must be caught by | last run |
 |---|---|---|---|
-| fault_drc_spacing | a Metal3 piece 0.15 um from the INP track | KLayout DRC (M3.b) | caught, M3.b x1 |
+| fault_drc_spacing | a 2 um stretch of the INP track (a drawn wire) dragged to 0.15 um from the INN track | KLayout DRC (M3.b) | caught, M3.b x3 |
 | fault_lvs_miller_open | the TopMetal1 tab from the Miller cap to its net cut | KLayout LVS mismatch | caught, devices 17/17 |
 | fault_spec_cc | Miller cap width cut 4x in the netlist | spec check, row pm | caught, pm 31.5 deg at tt |
 
