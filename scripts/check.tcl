@@ -204,12 +204,10 @@ lappend out "Stretch rows not met (gate no sign-off, stand in the list): [expr {
 # stretch miss gates no sign-off, but it is not met and blocks a release); a
 # line may carry the figure and a note after the name. A name that is no row
 # of the spec is an error.
+source [file join [file dirname [info script]] notmet.tcl]
 set listed {}
-set f [open $opt(-notmet)]
-foreach line [split [read $f] \n] {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "#"} continue
-    set name [lindex $line 0]
+foreach e [notmet_read $opt(-notmet)] {
+    set name [lindex $e 0]
     if {![string match "$block.*" $name]} continue
     set id [string range $name [string length $block.] end]
     set row [lsearch -inline -index 0 $rows $id]
@@ -218,7 +216,6 @@ foreach line [split [read $f] \n] {
     }
     lappend listed $name
 }
-close $f
 lappend out ""
 lappend out "Not-yet-met (binding rows missed or not measured): [expr {[llength $misses] ? [join $misses {, }] : {none}}]"
 lappend out "Not-yet-met (stretch rows missed or not measured): [expr {[llength $stretch_miss] ? [join $stretch_miss {, }] : {none}}]"

@@ -101,21 +101,8 @@ proc hold_list {entries {groups ""}} {
     }
     return $problems
 }
-# the groups a list file holds
-proc groups_of {fn} {
-    set gs {}
-    foreach e [notmet_read $fn] { lappend gs [lindex $e 3] }
-    set f [open $fn]
-    foreach l [split [read $f] \n] {
-        if {[regexp {^#\s*==\s*(.*?)\s*==} $l -> g]} {
-            foreach n $::notmet_groups { if {[string match "$n*" $g]} { lappend gs $n } }
-        }
-    }
-    close $f
-    return [lsort -unique $gs]
-}
 set entries [notmet_read spec/not-yet-met.txt]
-set groups [groups_of spec/not-yet-met.txt]
+set groups [lsort -unique [lmap h [notmet_headers spec/not-yet-met.txt] {lindex $h 0}]]
 set problems [hold_list $entries $groups]
 # cases: the committed list changed by a line dropped or added; the list check
 # must then fail with the text the case names

@@ -169,22 +169,20 @@ foreach b $ran_blocks {
         }
     }
 }
-set f [open [file join $root spec not-yet-met.txt]]
+# the list, group by group; an empty group says so
+source [file join $root scripts notmet.tcl]
+set nmfile [file join $root spec not-yet-met.txt]
+set nmentries [notmet_read $nmfile]
 puts "Committed not-yet-met list (spec/not-yet-met.txt):"
-set nrows 0
-set ingroup -1
-foreach line [split [read $f] \n] {
-    # group headers "# == <group> ==", then the entries of the group; an
-    # empty group says so
-    if {[regexp {^#\s*==\s*(.*?)\s*==} $line -> group]} {
-        if {$ingroup == 0} { puts "    (none)" }
-        puts "  -- $group --"; set ingroup 0; continue
-    }
-    if {[string trim $line] ne "" && [string index $line 0] ne "#"} { puts "    $line"; incr nrows; incr ingroup }
+foreach h [notmet_headers $nmfile] {
+    lassign $h g header
+    puts "  -- $header --"
+    set in [lsearch -all -inline -index 3 -exact $nmentries $g]
+    if {![llength $in]} { puts "    (none)" }
+    foreach e $in { puts "    [format %-24s [lindex $e 0]] [lindex $e 1]" }
 }
-if {$ingroup == 0} { puts "    (none)" }
-if {!$nrows} { puts "  (empty: every row of every block is met and every part of the brief is built)" }
-close $f
+foreach e [lsearch -all -inline -index 3 -exact $nmentries ""] { puts "  (no group) [lindex $e 0] [lindex $e 1]" }
+if {![llength $nmentries]} { puts "  (empty: every row of every block is met and every part of the brief is built)" }
 # the brief's items that do not apply, with their reason (spec/brief.tcl)
 source [file join $root spec brief.tcl]
 foreach it $brief_items {
