@@ -14,6 +14,7 @@ signoff: ## main job: every block's signoff at the typical corner (sim, DRC, LVS
 	@# every block runs even when one fails, so one CI log shows them all
 	@fail=""; for b in $(BLOCKS); do $(MAKE) -C blocks/$$b signoff CORNERS=tt || fail="$$fail $$b"; done; \
 	  echo "signoff: $(BLOCKS): reports in runs/<block>/report.md and runs/<block>/xcheck.md"; \
+	  $(TCLSH) scripts/signoff.tcl -table "$(BLOCKS)"; \
 	  test -z "$$fail" || { echo "signoff: FAILED:$$fail"; exit 1; }
 
 test: ## all tests: every block's steps at every corner, pre- and post-layout; DRC, LVS, planted faults, spec check

@@ -11,7 +11,7 @@ lint: ## the netlist holds kit devices only (no ideal source, switch, E/G, behav
 check: ## compare every result with the spec table; print the not-yet-met list: runs/<block>/report.md
 	$(need_kit)
 	$(TCLSH) $(TOP)/scripts/check.tcl -spec $(BLOCK)/spec.tcl -cell $(CELL) -run $(RUN) \
-	  -notmet $(TOP)/spec/not-yet-met.txt -corners "$(CORNERS)" -report $(RUN)/report.md
+	  -notmet $(TOP)/spec/not-yet-met.txt -corners "$(CORNERS)" -report $(RUN)/report.md -verdicts $(RUN)/verdicts.txt
 
 xcheck: ## every figure against its second method (xcheck.tcl): runs/<block>/xcheck.md
 	$(need_kit)

@@ -14,9 +14,10 @@ NPROC := $(shell nproc 2>/dev/null || echo 2)
 # ngspice runs at once (one thread each); a shared machine passes fewer (make JOBS=3)
 JOBS  ?= $(NPROC)
 
-# A missing kit is a failure that names itself, never a silent pass.
+# A missing or incomplete kit is a failure that names itself, never a silent pass
+# nor a tool error later on. scripts/kit.tcl holds the list; only its nokit line is shown.
 define need_kit
-	@test -d $(KIT) || { echo "nokit: $(KIT) not found (set PDK_ROOT)"; exit 2; }
+	@kit=$$($(TCLSH) $(TOP)/scripts/kit.tcl) || { echo "$$kit"; exit 2; }
 endef
 
 # every corner of spec/corners.tcl (PVT); a block runs them all unless CORNERS is given

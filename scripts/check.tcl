@@ -36,14 +36,26 @@ source [file join $here kitcorner.tcl]
 source [file join $here results.tcl]
 array set opt [list -report "" -verdicts "" -views "" -corners "" -allcorners "" -kitmodels [kit_models_dir]]
 foreach {k v} $argv { set opt($k) $v }
+# the report and verdicts of an earlier run go first: a check that stops
+# (bad input, a crash) leaves none behind to be read as this run's
+foreach k {-report -verdicts} { if {$opt($k) ne ""} { file delete $opt($k) } }
 foreach k {-spec -run -notmet} {
     if {![info exists opt($k)]} { puts stderr "check: missing $k"; exit 2 }
 }
-source $opt(-spec)
+source [file join $here tables.tcl]
+source [file join $here header.tcl]
+spec_use $opt(-spec)
 set block $cell
 set allcorners [expr {$opt(-allcorners) eq "" ? [dict keys $corners] : $opt(-allcorners)}]
 set want_views   [expr {$opt(-views)   eq "" ? $views      : $opt(-views)}]
 set want_corners [expr {$opt(-corners) eq "" ? $allcorners : $opt(-corners)}]
+# names asked for on the command line, before anything is read
+foreach c $want_corners {
+    if {$c ni $allcorners} { puts "check ERROR: unknown corner '$c' (the corners: $allcorners)"; exit 2 }
+}
+foreach v $want_views {
+    if {$v ni $views} { puts "check ERROR: unknown view '$v' (the views of $block: $views)"; exit 2 }
+}
 
 # columns: {label view corner} of every results file there is; layout rows use
 # the single column "layout". A run is complete when nothing narrowed it.
@@ -79,14 +91,18 @@ proc row_cells {row} {
 # wrong corner has its status replaced, so its figures become misses.
 set corner_bad {}
 if {[llength $cols]} {
-    if {$opt(-kitmodels) eq "" || ![file isdirectory $opt(-kitmodels)]} {
-        puts "nokit: no kit corner libraries at '$opt(-kitmodels)' to hold the runs' corners against"
-        exit 2
+    foreach f {cornerMOShv.lib cornerRES.lib cornerCAP.lib} {
+        if {$opt(-kitmodels) eq "" || ![file isfile [file join $opt(-kitmodels) $f]]} {
+            puts "nokit: no $f in '$opt(-kitmodels)' to hold the runs' corners against"; exit 2
+        }
     }
 }
 foreach col $cols {
     lassign $col label v c
     lassign [hold_corner $res($v,$c) $opt(-kitmodels) [dict get $corners $c] $label] res($v,$c) why
+    lappend corner_bad {*}$why
+    # and what each result was made from: a netlist or bench changed since is stale
+    lassign [hold_made $res($v,$c) $c $label] res($v,$c) why
     lappend corner_bad {*}$why
 }
 
@@ -137,8 +153,8 @@ foreach row $rows {
             set x [lindex $c 1]
             if {$x eq "-"} { lappend holes [lindex $c 0]; continue }
             incr measured
-            if {$x in {FAILED CORNER}} { set verdict miss; set worst $x; set at [lindex $c 0]; continue }
-            if {$worst ni {FAILED CORNER} && ($worst eq "" ||
+            if {$x in {FAILED CORNER STALE}} { set verdict miss; set worst $x; set at [lindex $c 0]; continue }
+            if {$worst ni {FAILED CORNER STALE} && ($worst eq "" ||
                 ($cmp eq "min" && $x < $worst) || ($cmp eq "max" && $x > $worst))} { set worst $x; set at [lindex $c 0] }
             if {![passes $cmp $x $limit]} { set verdict miss }
         }
@@ -242,11 +258,20 @@ puts [join $out \n]
 if {$opt(-verdicts) ne ""} {
     # one "<cell>.<row> <verdict> <worst>" line a row, for tests that ask about one row
     set f [open $opt(-verdicts) w]
-    foreach t $table { puts $f "$block.[lindex $t 0] [string map {{ } _} [lindex $t 9]] [lindex $t 7]" }
+    # then: class, margin (value past the limit in the passing sense), unit, where
+    foreach t $table {
+        lassign $t id class cmp limit client unit cells worst margin verdict cond at
+        puts $f "$block.$id [string map {{ } _} $verdict] [expr {$worst eq {} ? {-} : $worst}] $class [expr {$margin eq {} ? {-} : $margin}] $unit $limit [expr {$at eq {} ? {-} : $at}]"
+    }
     close $f
 }
 if {$opt(-report) ne ""} {
+    # the head: what was asked, what was missing (cells a row is held at with no results)
+    set need {}
+    foreach row $rows { foreach vc [row_cells $row] { lassign $vc v c; if {![info exists res($v,$c)] && "$v/$c" ni $need} { lappend need "$v/$c" } } }
+    if {!$complete} { set need [linsert $need 0 "views and corners beyond {$want_views} x {$want_corners} (narrowed)"] }
+    set head [report_header "$block: spec check" $want_views $want_corners $need]
     file mkdir [file dirname $opt(-report)]
-    set f [open $opt(-report) w]; puts $f [join $out \n]; close $f
+    set f [open $opt(-report) w]; puts $f [join [concat $head $out] \n]; close $f
 }
 exit [expr {[llength $bad] ? 1 : 0}]

@@ -55,8 +55,8 @@ catch {exec $tclsh $here/check.tcl -spec [file join $opt(-block) spec.tcl] -run 
            -verdicts $out/verdicts.txt > $out/check.txt}
 if {![file exists $out/verdicts.txt]} { puts "fault $name: ERROR: the spec check wrote no verdicts (see $out/check.txt)"; exit 2 }
 set verdicts [read_kv $out/verdicts.txt]
-set i [interp create]; $i eval [list source [file join $opt(-block) spec.tcl]]
-set rows [$i eval {set rows}]; interp delete $i
+source [file join $here tables.tcl]
+set rows [dict get [spec_load [file join $opt(-block) spec.tcl]] rows]
 
 set caught {}
 set errors {}

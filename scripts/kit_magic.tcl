@@ -11,7 +11,9 @@
 # 0.18 um (DRC rule Rppd.d). The kit is never touched; the copy lives in runs/.
 lassign $argv src out
 if {$src eq "" || $out eq ""} { puts stderr "usage: kit_magic.tcl KITMAGIC OUTDIR"; exit 2 }
-if {![file isdirectory $src]} { puts "nokit: $src not found"; exit 2 }
+foreach f {ihp-sg13g2.magicrc ihp-sg13g2.tech ihp-sg13g2-cifout.tech} {
+    if {![file isfile [file join $src $f]]} { puts "nokit: $src: missing $f"; exit 2 }
+}
 file delete -force $out
 file mkdir [file dirname $out]
 file copy $src $out

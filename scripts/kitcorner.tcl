@@ -16,8 +16,9 @@ set kit_fingerprint {
 }
 
 proc kit_models_dir {} {
-    if {![info exists ::env(PDK_ROOT)]} { return "" }
-    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    # PDK_ROOT unset or empty means /opt/pdk, as everywhere else (kit.tcl)
+    set r [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    return [file join $r ihp-sg13g2 libs.tech ngspice models]
 }
 
 # .param values of one .LIB section (plain numbers or products of numbers)

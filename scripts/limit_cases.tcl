@@ -32,7 +32,8 @@ source [file join $here results.tcl]
 array set opt {-xcheck ""}
 foreach {k v} $argv { set opt($k) $v }
 foreach k {-spec -out} { if {![info exists opt($k)]} { puts stderr "limit_cases: missing $k"; exit 2 } }
-source $opt(-spec)
+source [file join $here tables.tcl]
+spec_use $opt(-spec)
 file mkdir $opt(-out)
 foreach old [glob -nocomplain -directory $opt(-out) *.case] { file delete $old }
 set cornerlist [dict keys $corners]
@@ -101,7 +102,7 @@ foreach row $rows {
 }
 
 if {$opt(-xcheck) ne ""} {
-    source $opt(-xcheck)
+    pairs_use $opt(-xcheck)
     foreach p $pairs {
         lassign $p id prim sec kind tol
         set d [expr {$kind eq "rel" ? $tol * 100.0 : $tol}]

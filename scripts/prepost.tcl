@@ -13,7 +13,9 @@ source [file join $here results.tcl]
 array set opt {-views "c rc" -report ""}
 foreach {k v} $argv { set opt($k) $v }
 foreach k {-spec -run -corners} { if {![info exists opt($k)]} { puts stderr "prepost: missing $k"; exit 2 } }
-source $opt(-spec)
+if {$opt(-report) ne ""} { file delete $opt(-report) }
+source [file join $here tables.tcl]
+spec_use $opt(-spec)
 
 proc fmt {x} {
     if {![string is double -strict $x]} { return $x }
@@ -53,4 +55,10 @@ foreach row $rows {
     }
 }
 puts [join $out \n]
-if {$opt(-report) ne ""} { set f [open $opt(-report) w]; puts $f [join $out \n]; close $f }
+if {$opt(-report) ne ""} {
+    source [file join $here header.tcl]
+    set absent {}
+    foreach k [dict keys $res] { if {![file exists [file join $opt(-run) sim $k results.txt]]} { lappend absent $k } }
+    set head [report_header "$cell: before and after layout" "sch $opt(-views)" $opt(-corners) $absent]
+    set f [open $opt(-report) w]; puts $f [join [concat $head $out] \n]; close $f
+}

@@ -39,7 +39,8 @@ proc read_kv {file} {
 proc hold_corner {d models corner label} {
     set want [kit_expected_meta $models $corner]
     set bad {}
-    dict for {key status} $d {
+    foreach key [dict keys $d *.status] {
+        set status [dict get $d $key]
         if {![regexp {^(\w+)\.status$} $key -> bench] || [lindex $status 0] ne "ok"} continue
         set got [dict create]
         foreach k [dict keys $want] {
@@ -54,13 +55,94 @@ proc hold_corner {d models corner label} {
     return [list $d $bad]
 }
 
-# a value of a source in one results dict: a number, FAILED, CORNER or "-"
+# a value of a source in one results dict: a number, FAILED, CORNER, STALE or "-"
 proc result_value {d source} {
     set step [lindex [split $source .] 0]
     set status [expr {[dict exists $d $step.status] ? [dict get $d $step.status] : "absent"}]
     if {$status eq "failed wrong corner"} { return CORNER }
+    if {$status eq "failed stale"} { return STALE }
     if {$status eq "absent"} { return - }
     if {[lindex $status 0] ne "ok"} { return FAILED }
     if {![dict exists $d $source] || ![string is double -strict [lindex [dict get $d $source] 0]]} { return FAILED }
     return [lindex [dict get $d $source] 0]
+}
+
+# ---- what a result was made from ----
+# Each bench run records the files it was made from (the netlist of the view,
+# the deck, the control files it sources, the meta pieces), each with its CRC,
+# and the corner: "<bench>.made <corner> <file> <crc> <file> <crc> ...". Paths
+# are relative to the repository when inside it. A result whose files have
+# changed since is stale: the checker refuses it as a miss that says so.
+set results_top [file normalize [file join [file dirname [info script]] ..]]
+proc made_rel {path} {
+    set p [file normalize $path]
+    set top $::results_top/
+    return [expr {[string first $top $p] == 0 ? [string range $p [string length $top] end] : $p}]
+}
+# (cached: a check holds thousands of records against the same few files)
+proc made_crc {path} {
+    set p [file normalize $path]
+    if {![info exists ::made_cache($p)]} {
+        set f [open $p rb]; set data [read $f]; close $f
+        set ::made_cache($p) [zlib crc32 $data]
+    }
+    return $::made_cache($p)
+}
+# the files a deck's run is made from: netlist, deck, the .ctl files beside it
+# that it names, and spec/meta.inc, spec/meta.ctl when it includes them
+proc made_files {deck netlist} {
+    if {[info exists ::made_files_cache([list $deck $netlist])]} { return $::made_files_cache([list $deck $netlist]) }
+    set f [open $deck]; set text [read $f]; close $f
+    set files [list $netlist $deck]
+    foreach ctl [lsort [glob -nocomplain -directory [file dirname $deck] *.ctl]] {
+        if {[string first [file tail $ctl] $text] >= 0} { lappend files $ctl }
+    }
+    foreach m {meta.inc meta.ctl} {
+        if {[string first $m $text] >= 0} { lappend files [file join $::results_top spec $m] }
+    }
+    return [set ::made_files_cache([list $deck $netlist]) $files]
+}
+proc made_line {corner files} {
+    if {![info exists ::made_line_cache($files)]} {
+        set l {}
+        foreach f $files { lappend l [made_rel $f] [made_crc $f] }
+        set ::made_line_cache($files) $l
+    }
+    return [list $corner {*}$::made_line_cache($files)]
+}
+# "" when the record holds (its corner, each file with its CRC, the bench's deck
+# among them), else why not
+proc made_stale {bench made corner} {
+    if {$made eq ""} { return "no record of what it was made from" }
+    set files [lrange $made 1 end]
+    if {[lindex $made 0] ne $corner} { return "made at corner [lindex $made 0], filed under $corner" }
+    if {[llength $files] < 2 || [llength $files] % 2} { return "record of what it was made from is malformed" }
+    set deck 0
+    foreach {path crc} $files {
+        if {[file tail $path] eq "$bench.spice"} { set deck 1 }
+        # (cached: thousands of records name the same few files)
+        if {![info exists ::made_seen($path)]} {
+            set full [expr {[file pathtype $path] eq "relative" ? [file join $::results_top $path] : $path}]
+            set ::made_seen($path) [expr {[file exists $full] ? [made_crc $full] : "gone"}]
+        }
+        if {$::made_seen($path) eq "gone"} { return "stale: $path, which it was made from, is gone" }
+        if {$::made_seen($path) != $crc} { return "stale: $path changed since the run" }
+    }
+    if {!$deck} { return "record of what it was made from names no $bench.spice" }
+    return ""
+}
+# Each bench's record in one results dict. Returns {newdict complaints}: a stale
+# bench gets status "failed stale", so its figures are misses.
+proc hold_made {d corner label} {
+    set bad {}
+    foreach key [dict keys $d *.status] {
+        if {![regexp {^(\w+)\.status$} $key -> bench] || [lindex [dict get $d $key] 0] ne "ok"} continue
+        set made [expr {[dict exists $d $bench.made] ? [dict get $d $bench.made] : ""}]
+        set why [made_stale $bench $made $corner]
+        if {$why ne ""} {
+            lappend bad "$label/$bench: $why"
+            dict set d $bench.status "failed stale"
+        }
+    }
+    return [list $d $bad]
 }

@@ -9,31 +9,74 @@
 # -bench_netlist: a bench that runs on a netlist of its own (bias's gradient
 # bench: the view's netlist with a threshold offset on every bank finger).
 #
+# Every name is checked before anything is touched: an unknown corner or bench
+# stops the run, listing the valid ones, with every earlier result in place.
+# One run at a time per -out folder (jobs::lock): a second one stops at once.
+#
 # Each run folder gets the bench deck, the kit's .spiceinit (the kit wants it
 # beside the deck), corner.inc / corner_mm.inc (library sections, temperature,
 # supply) and dut.inc (the netlist of the view). A bench writes plain
-# "name value" lines into results.txt; this script adds "status ok" or
+# "name value" lines into results.txt; this script adds what the run was made
+# from ("made": corner, files, CRCs; results.tcl) and "status ok" or
 # "status failed <why>" after reading the log. A run whose operating point did
-# not converge is a failed run, never a number.
+# not converge, or that wrote no number for a figure the block's spec or
+# cross-checks read from it, is a failed run, never a number. One line per
+# finished run says so: "[37/78] ss_125_3v0 loop ok 2.1 s".
+#
+# The merged results file of a view and corner (what the checker reads) holds
+# every bench run there, this run's and earlier ones': a partial run
+# (-benches op) replaces only what it re-ran.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. spec corners.tcl]
 source [file join $here jobs.tcl]
+source [file join $here kit.tcl]
+source [file join $here tables.tcl]
 
 array set opt {-jobs 0 -view sch -also "" -also_corners "" -bench_netlist ""}
-foreach {k v} $argv { set opt($k) $v }
-foreach k {-block -cell -netlist -corners -benches -out} {
-    if {![info exists opt($k)]} { puts stderr "runbench: missing $k"; exit 2 }
+foreach {k v} $argv {
+    if {$k ni {-block -cell -view -netlist -corners -benches -out -jobs -also -also_corners -bench_netlist}} {
+        puts "runbench: unknown option $k"; exit 2
+    }
+    set opt($k) $v
 }
-set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-if {![file isdirectory $kit]} { puts "nokit: $kit not found"; exit 2 }
+foreach k {-block -cell -netlist -corners -benches -out} {
+    if {![info exists opt($k)]} { puts "runbench: missing $k"; exit 2 }
+}
+set why [kit_nokit]
+if {$why ne ""} { puts $why; exit 2 }
+set kit [kit_root]
 set ::env(PDK) ihp-sg13g2
 set netlist [file normalize $opt(-netlist)]
-if {![file exists $netlist]} { puts stderr "runbench: no netlist $netlist"; exit 2 }
+if {![file exists $netlist]} { puts "runbench: no netlist $netlist"; exit 2 }
 set jobs $opt(-jobs)
+if {![string is integer -strict $jobs]} { puts "runbench: -jobs '$jobs' is not a number"; exit 2 }
 if {$jobs <= 0} {
     if {[catch {set jobs [string trim [exec nproc]]}]} { set jobs 2 }
 }
+
+# every name before anything is touched
+set benchdir [file join $opt(-block) bench]
+set known [lsort [lmap d [glob -nocomplain -directory $benchdir *.spice] {file rootname [file tail $d]}]]
+set bad {}
+foreach c [concat $opt(-corners) $opt(-also_corners)] {
+    if {![dict exists $corners $c]} { lappend bad "unknown corner '$c' (the corners: [join [dict keys $corners] { }])" }
+}
+foreach b [concat $opt(-benches) $opt(-also)] {
+    if {$b ni $known} { lappend bad "unknown bench '$b' (the benches of $opt(-cell): [join $known { }])" }
+}
+foreach {b nl} $opt(-bench_netlist) {
+    if {![file exists $nl]} { lappend bad "no netlist $nl for bench $b" }
+}
+if {[llength $bad]} {
+    foreach b [lsort -unique $bad] { puts "runbench: $b" }
+    puts "runbench: nothing run, nothing deleted"
+    exit 2
+}
+# the figures the block's tables read from each bench (a bad table stops here)
+set figures [bench_figures $opt(-block)]
+
+jobs::lock $opt(-out) "runbench $opt(-cell) view $opt(-view)"
 
 # Text in a log that means the run must not be trusted.
 set badpatterns {
@@ -56,18 +99,16 @@ foreach corner $opt(-corners) { dict lappend percorner $corner {*}$opt(-benches)
 foreach corner $opt(-also_corners) { dict lappend percorner $corner {*}$opt(-also) }
 set queue {}
 dict for {corner benches} $percorner {
-    if {![dict exists $corners $corner]} { puts stderr "runbench: unknown corner $corner"; exit 2 }
     set c [dict get $corners $corner]
-    foreach bench $benches {
-        set deck [file join $opt(-block) bench $bench.spice]
-        if {![file exists $deck]} { puts stderr "runbench: no bench $deck"; exit 2 }
+    foreach bench [lsort -unique $benches] {
+        set deck [file join $benchdir $bench.spice]
         set dir [file normalize [file join $opt(-out) $opt(-view) $corner $bench]]
         file delete -force $dir
         file mkdir $dir
         file copy [file join $kit libs.tech ngspice .spiceinit] $dir
         file copy $deck $dir
         # control-language pieces a bench includes (obuf's margins.ctl)
-        foreach ctl [glob -nocomplain -directory [file join $opt(-block) bench] *.ctl] { file copy $ctl $dir }
+        foreach ctl [glob -nocomplain -directory $benchdir *.ctl] { file copy $ctl $dir }
         # sensors and control lines that report the corner the deck ran at
         file copy [file join $here .. spec meta.inc] [file join $here .. spec meta.ctl] $dir
         set common ".temp [dict get $c temp]\n.param vdd=[dict get $c vdd]\n"
@@ -76,7 +117,8 @@ dict for {corner benches} $percorner {
         # extracted C-only views can leave a resistor body node floating
         set nl [expr {[dict exists $opt(-bench_netlist) $bench] ? [file normalize [dict get $opt(-bench_netlist) $bench]] : $netlist}]
         write_file $dir/dut.inc ".option rshunt=1e12\n.include $nl\n"
-        lappend queue [list $dir $bench $corner]
+        # what the run is made from, as it starts
+        lappend queue [list $dir $bench $corner [made_line $corner [made_files [file normalize $deck] $nl]]]
     }
 }
 # the runs in bench order (lsort is stable: corners keep theirs): the -also
@@ -89,9 +131,11 @@ set queue [lsort -command {apply {{a b} {
 }}} $queue]
 
 set failed 0
-proc finish {item rc} {
-    global failed badpatterns
-    lassign $item dir bench corner
+set ndone 0
+set tag [expr {$opt(-view) eq "sch" ? "" : "$opt(-view)/"}]
+proc finish {item rc secs} {
+    global failed badpatterns figures ndone n tag
+    lassign $item dir bench corner made
     set log [read_file $dir/$bench.log]
     set why ""
     foreach {pat text} $badpatterns {
@@ -102,13 +146,27 @@ proc finish {item rc} {
     set res ""
     if {[file exists $dir/results.txt]} { set res [read_file $dir/results.txt] }
     if {$why eq "" && [string trim $res] eq ""} { set why "no result lines" }
+    # every figure the tables read from this bench, as a number
+    if {$why eq "" && [dict exists $figures $bench]} {
+        set d [read_kv $dir/results.txt]
+        set lost {}
+        foreach name [dict get $figures $bench] {
+            if {![dict exists $d $name] || ![string is double -strict [lindex [dict get $d $name] 0]]} { lappend lost $name }
+        }
+        if {[llength $lost]} { set why "no number for [join $lost {, }] (read by the spec or a cross-check)" }
+    }
     set f [open $dir/results.txt a]
+    puts $f "made $made"
+    incr ndone
     if {$why eq ""} {
         puts $f "status ok"
+        puts "\[$ndone/$n\] $tag$corner $bench ok [format %.1f $secs] s"
+        flush stdout
     } else {
         puts $f "status failed $why"
         incr failed
-        puts "runbench: FAILED $corner/$bench: $why (see $dir/$bench.log)"
+        puts "\[$ndone/$n\] $tag$corner $bench FAILED: $why (see $dir/$bench.log)"
+        flush stdout
     }
     close $f
 }
@@ -117,15 +175,21 @@ set n [llength $queue]
 puts "runbench: $opt(-cell) view $opt(-view): $n runs ($opt(-corners) x $opt(-benches)[expr {[llength $opt(-also_corners)] ? "; $opt(-also_corners) x $opt(-also)" : ""}]), $jobs at once"
 jobs::run $queue $jobs finish
 
-# One merged results file per view and corner: what the checker reads.
+# One merged results file per view and corner: what the checker reads. It
+# holds every bench folder there (this run's and earlier runs'), so a partial
+# run keeps the other benches' results; each carries its own made and status.
 dict for {corner benches} $percorner {
-    set out [open [file join $opt(-out) $opt(-view) $corner results.txt] w]
-    foreach bench $benches {
-        foreach line [split [read_file [file join $opt(-out) $opt(-view) $corner $bench results.txt]] \n] {
-            if {[string trim $line] ne ""} { puts $out "$bench.$line" }
+    set cdir [file join $opt(-out) $opt(-view) $corner]
+    set lines {}
+    foreach bdir [lsort [glob -nocomplain -type d -directory $cdir *]] {
+        set bench [file tail $bdir]
+        if {![file exists $bdir/results.txt]} continue
+        foreach line [split [read_file $bdir/results.txt] \n] {
+            if {[string trim $line] ne ""} { lappend lines "$bench.$line" }
         }
     }
-    close $out
+    write_file $cdir/results.txt.new "[join $lines \n]\n"
+    file rename -force $cdir/results.txt.new $cdir/results.txt
 }
 puts "runbench: $opt(-cell) view $opt(-view): [expr {$n - $failed}] ok, $failed failed"
 # failed runs are also misses in the checker; the exit code stops make early

@@ -22,8 +22,11 @@ source [file join $here jobs.tcl]
 array set opt {-view sch -jobs 0 -f20 "" -f20src loop.f20_mhz -report "" -rerun ""}
 foreach {k v} $argv { set opt($k) $v }
 foreach k {-block -cell -run} { if {![info exists opt($k)]} { puts stderr "tstep: missing $k"; exit 2 } }
-set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-if {![file isdirectory $kit]} { puts "nokit: $kit not found"; exit 2 }
+# an earlier report goes first: a run that stops leaves none behind
+if {$opt(-report) ne ""} { file delete $opt(-report) }
+source [file join $here kit.tcl]
+set why [kit_nokit]
+if {$why ne ""} { puts $why; exit 2 }
 set ::env(PDK) ihp-sg13g2
 set jobs $opt(-jobs)
 if {$jobs <= 0} { if {[catch {set jobs [string trim [exec nproc]]}]} { set jobs 2 } }
@@ -58,10 +61,9 @@ proc tran_halved {line} {
 }
 
 # the block's tables: spec rows (cmp by source) and cross-check pairs
-set i [interp create]; $i eval [list source [file join $opt(-block) spec.tcl]]
-set rows [$i eval {set rows}]; interp delete $i
-set i [interp create]; $i eval [list source [file join $opt(-block) xcheck.tcl]]
-set pairs [$i eval {set pairs}]; interp delete $i
+source [file join $here tables.tcl]
+set rows [dict get [spec_load [file join $opt(-block) spec.tcl]] rows]
+set pairs [dict get [pairs_load [file join $opt(-block) xcheck.tcl]] pairs]
 
 # transient benches: decks with a tran line, and their maximum steps
 set tbenches [dict create]
@@ -154,6 +156,11 @@ dict for {s v} $figs {
 # 3. the reruns, as many at once as -jobs
 set queue {}
 set dst [expr {$opt(-rerun) ne "" ? $opt(-rerun) : [file join $opt(-run) tstep $opt(-view)]}]
+# one run at a time on the runs it reads (a sim writing them) and the folder it writes
+if {$opt(-rerun) eq ""} {
+    jobs::lock [file join $opt(-run) sim] "tstep $opt(-cell) (reads the runs)"
+    jobs::lock $dst "tstep $opt(-cell)"
+}
 # -rerun: the halved runs are already there (the gate's own test cases)
 if {$opt(-rerun) eq ""} { dict for {b cs} $todo {
     foreach c $cs {
@@ -187,7 +194,13 @@ proc cost {item} {
 set queue [lsort -decreasing -command {apply {{a b} { expr {[cost $a] < [cost $b] ? -1 : [cost $a] > [cost $b]} }}} $queue]
 set n [llength $queue]
 puts "tstep: $opt(-cell): $n reruns with the maximum step halved ([join [lmap {b cs} $todo {string cat $b " (" [join $cs {, }] ")"}] {; }]), $jobs at once"
-jobs::run $queue $jobs
+set ndone 0
+proc progress {item rc secs} {
+    incr ::ndone
+    lassign $item dir b c
+    puts "\[$::ndone/$::n\] $c $b halved [expr {$rc == 0 ? {ran} : "ngspice exit $rc"}] [format %.1f $secs] s"
+}
+jobs::run $queue $jobs progress
 
 # 4. each figure, before and after
 lappend out "| figure | corner | step as run | halved | moved | tolerance | verdict |"
@@ -222,5 +235,10 @@ lappend out ""
 foreach b $bad { lappend out "tstep FAIL: $b" }
 if {![llength $bad]} { lappend out "tstep PASS: every transient figure holds with its maximum step halved[expr {[llength $opt(-f20)] ? { and the ringing benches resolve f20} : {}}]" }
 puts [join $out \n]
-if {$opt(-report) ne ""} { file mkdir [file dirname $opt(-report)]; spit $opt(-report) [join $out \n]\n }
+if {$opt(-report) ne ""} {
+    source [file join $here header.tcl]
+    set rc_corners [lsort -unique [concat {*}[dict values $todo]]]
+    set head [report_header "$opt(-cell): time steps" $opt(-view) "the runs of [llength $ran] corners; reruns at $rc_corners" {}]
+    file mkdir [file dirname $opt(-report)]; spit $opt(-report) [join [concat $head $out] \n]\n
+}
 exit [expr {[llength $bad] ? 1 : 0}]

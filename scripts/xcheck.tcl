@@ -19,23 +19,38 @@ source [file join $here results.tcl]
 
 array set opt [list -corners "" -views "" -verdicts "" -report "" -kitmodels [kit_models_dir]]
 foreach {k v} $argv { set opt($k) $v }
+# an earlier report goes first: a run that stops leaves none behind
+foreach k {-report -verdicts} { if {$opt($k) ne ""} { file delete $opt($k) } }
 foreach k {-pairs -run} { if {![info exists opt($k)]} { puts stderr "xcheck: missing $k"; exit 2 } }
-source $opt(-pairs)
+source [file join $here tables.tcl]
+source [file join $here header.tcl]
+pairs_use $opt(-pairs)
 set cell [file tail [file normalize $opt(-run)]]
 set want_views   [expr {$opt(-views)   eq "" ? $xviews : $opt(-views)}]
 set want_corners [expr {$opt(-corners) eq "" ? [dict keys $corners] : $opt(-corners)}]
-if {$opt(-kitmodels) eq "" || ![file isdirectory $opt(-kitmodels)]} {
-    puts "nokit: no kit corner libraries at '$opt(-kitmodels)' to hold the runs' corners against"
-    exit 2
+foreach c $want_corners {
+    if {![dict exists $corners $c]} { puts "xcheck ERROR: unknown corner '$c' (the corners: [dict keys $corners])"; exit 2 }
+}
+foreach v $want_views {
+    if {$v ni $xviews} { puts "xcheck ERROR: unknown view '$v' (the views of the pairs: $xviews)"; exit 2 }
+}
+foreach f {cornerMOShv.lib cornerRES.lib cornerCAP.lib} {
+    if {$opt(-kitmodels) eq "" || ![file isfile [file join $opt(-kitmodels) $f]]} {
+        puts "nokit: no $f in '$opt(-kitmodels)' to hold the runs' corners against"; exit 2
+    }
 }
 
 set cols {}
 set bad {}
+set absent {}
 foreach v $want_views {
     foreach c $want_corners {
         set d [read_kv [file join $opt(-run) sim $v $c results.txt]]
         lassign [hold_corner $d $opt(-kitmodels) [dict get $corners $c] $v/$c] d why
         lappend bad {*}$why
+        lassign [hold_made $d $c $v/$c] d why
+        lappend bad {*}$why
+        if {![file exists [file join $opt(-run) sim $v $c results.txt]]} { lappend absent $v/$c }
         set res($v/$c) $d
         lappend cols $v/$c
     }
@@ -128,5 +143,9 @@ foreach b $bad { lappend out "xcheck FAIL: $b" }
 if {![llength $bad]} { lappend out "xcheck PASS: every figure agrees with its second method" }
 puts [join $out \n]
 if {$opt(-verdicts) ne ""} { set f [open $opt(-verdicts) w]; puts $f [join $verdicts \n]; close $f }
-if {$opt(-report) ne ""} { set f [open $opt(-report) w]; puts $f [join $out \n]; close $f }
+if {$opt(-report) ne ""} {
+    if {$want_corners ne [dict keys $corners] || $want_views ne $xviews} { set absent [linsert $absent 0 "views and corners beyond {$want_views} x {$want_corners} (narrowed)"] }
+    set head [report_header "$cell: cross-checks" $want_views $want_corners $absent]
+    set f [open $opt(-report) w]; puts $f [join [concat $head $out] \n]; close $f
+}
 exit [expr {[llength $bad] ? 1 : 0}]

@@ -31,8 +31,10 @@ cd $root
 source scripts/kitcorner.tcl
 source spec/corners.tcl
 source scripts/results.tcl
+source scripts/tables.tcl
+source scripts/kit.tcl
+set why [kit_nokit]; if {$why ne ""} { puts $why; exit 2 }
 set models [kit_models_dir]
-if {![file isdirectory $models]} { puts "nokit: $models not found"; exit 2 }
 proc slurp {fn} { set f [open $fn]; set t [read $f]; close $f; return $t }
 
 set brief [slurp tests/fixtures/brief/statement-of-work.md]
@@ -142,11 +144,7 @@ proc hold_spec {block rows} {
 }
 
 proc specrows {file} {
-    set i [interp create]
-    $i eval [list source $file]
-    set r [$i eval {set rows}]
-    interp delete $i
-    return $r
+    return [dict get [spec_load $file] rows]
 }
 set nrows 0
 foreach specfile [lsort [glob blocks/*/spec.tcl]] {

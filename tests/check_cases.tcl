@@ -8,11 +8,14 @@
 # tests/cases/check/spec.tcl. Needs the kit's corner libraries.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/kitcorner.tcl
-if {![file isdirectory [kit_models_dir]]} { puts "nokit: [kit_models_dir] not found"; exit 2 }
+source $root/scripts/kit.tcl
+set why [kit_nokit]; if {$why ne ""} { puts $why; exit 2 }
 set cases [file join $root tests cases check]
 set tclsh [info nameofexecutable]
 set bad 0
+# (bench/ holds the toy spec's decks, read for their echo lines, not a case)
 foreach dir [lsort [glob -type d $cases/*]] {
+    if {[file tail $dir] eq "bench"} continue
     set f [open $dir/expect]; set lines [split [string trim [read $f]] \n]; close $f
     set want [string trim [lindex $lines 0]]
     set reason [string trim [lindex $lines 1]]

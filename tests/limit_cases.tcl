@@ -9,10 +9,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source scripts/kitcorner.tcl
 source scripts/results.tcl
+source scripts/tables.tcl
 source spec/corners.tcl
 set tclsh [info nameofexecutable]
+source scripts/kit.tcl
+set why [kit_nokit]; if {$why ne ""} { puts $why; exit 2 }
 set models [kit_models_dir]
-if {![file isdirectory $models]} { puts "nokit: $models not found"; exit 2 }
 set work [file join $root runs tests limits]
 file delete -force $work
 file mkdir $work
@@ -23,14 +25,12 @@ proc spit {fn text} { file mkdir [file dirname $fn]; set f [open $fn w]; puts -n
 # one result tree from a case: every source at its fill value, then the sets
 proc build {case dir block} {
     global corners models stepfile
-    set specvars [interp create]
-    $specvars eval [list source blocks/$block/spec.tcl]
-    $specvars eval [list source blocks/$block/xcheck.tcl]
-    set rows [$specvars eval {set rows}]
-    set spec_views [$specvars eval {set views}]
-    set pairs [$specvars eval {set pairs}]
-    set xviews [$specvars eval {set xviews}]
-    interp delete $specvars
+    set spec [spec_load blocks/$block/spec.tcl]
+    set px [pairs_load blocks/$block/xcheck.tcl]
+    set rows [dict get $spec rows]
+    set spec_views [dict get $spec views]
+    set pairs [dict get $px pairs]
+    set xviews [dict get $px xviews]
     set gate ""; set fillv {}; set sets {}; set drops {}
     foreach line [split [slurp $case] \n] {
         switch -- [lindex $line 0] {
@@ -68,6 +68,8 @@ proc build {case dir block} {
             set meta [kit_expected_meta $models [dict get $corners $c]]
             foreach b $benches {
                 dict for {k x} $meta { lappend lines "$b.$k $x" }
+                # made from the block's own netlist and deck, as they are now
+                lappend lines "$b.made [made_line $c [made_files blocks/$block/bench/$b.spice blocks/$block/netlist/$block.spice]]"
                 lappend lines "$b.status ok"
             }
             spit [file join $dir sim $v $c results.txt] "[join $lines \n]\n"
@@ -89,6 +91,8 @@ proc build {case dir block} {
 
 set bad 0
 set ncase 0
+# the total, for the progress lines ("[k/n] block case ok": tests/run.tcl shows every 50th)
+set ntotal [llength [glob -nocomplain tests/cases/limits/*/*.case]]
 foreach specfile [lsort [glob blocks/*/spec.tcl]] {
     set block [file tail [file dirname $specfile]]
     set committed [file join tests cases limits $block]
@@ -144,9 +148,12 @@ foreach specfile [lsort [glob blocks/*/spec.tcl]] {
         }
         incr ncase
         if {[llength $why]} {
-            puts "BAD  $block/$name ($gate): [join $why {; }]"
+            puts "\[$ncase/$ntotal\] BAD  $block/$name ($gate): [join $why {; }]"
             incr bad
+        } else {
+            puts "\[$ncase/$ntotal\] $block/$name ok"
         }
+        flush stdout
     }
 }
 puts "limit cases: $ncase run, $bad bad"

@@ -19,6 +19,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source scripts/notmet.tcl
+source scripts/tables.tcl
 source spec/brief.tcl
 set tclsh [info nameofexecutable]
 proc slurp {fn} { set f [open $fn]; set t [read $f]; close $f; return $t }
@@ -27,10 +28,9 @@ set problems {}
 # the blocks, their spec rows and make targets
 set blocks [lmap mk [lsort [glob blocks/*/Makefile]] {file tail [file dirname $mk]}]
 foreach b $blocks {
-    set i [interp create]; $i eval [list source blocks/$b/spec.tcl]
-    set rows($b) [lmap r [$i eval {set rows}] {lindex $r 0}]
-    foreach r [$i eval {set rows}] { set class($b.[lindex $r 0]) [lindex $r 1] }
-    interp delete $i
+    set brows [dict get [spec_load blocks/$b/spec.tcl] rows]
+    set rows($b) [lmap r $brows {lindex $r 0}]
+    foreach r $brows { set class($b.[lindex $r 0]) [lindex $r 1] }
     set targets($b) {}
     foreach line [split [exec make -s --no-print-directory -C blocks/$b help] \n] {
         if {[regexp {^\s+([a-z][a-z0-9_-]*)\s} $line -> t]} { lappend targets($b) $t }

@@ -18,7 +18,10 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set ::env(PDK) ihp-sg13g2
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
-set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+source [file join $root scripts kit.tcl]
+source [file join $root scripts steps.tcl]
+set kit [kit_root]
+set kitwhy [kit_nokit]
 set logs [file join $root runs tests]
 file mkdir $logs
 set tclsh [info nameofexecutable]
@@ -71,6 +74,7 @@ set tests [list \
     nokit         "$tclsh tests/nokit.tcl" "" \
     gate_cases    "$tclsh tests/gate_cases.tcl" "" \
     checker_cases "$tclsh tests/check_cases.tcl" "" \
+    input_cases   "$tclsh tests/input_cases.tcl" "" \
     limit_cases   "$tclsh tests/limit_cases.tcl" "" \
     tstep_cases   "$tclsh tests/tstep_cases.tcl" "" \
     hand_cases    "$tclsh tests/hand_cases.tcl" "" \
@@ -114,6 +118,7 @@ set passed 0
 set failed 0
 set failures {}
 set ran_blocks {}
+set stepv [dict create]
 set t0 [clock seconds]
 foreach {name cmd expect} $tests {
     if {![selected $name]} continue
@@ -121,9 +126,10 @@ foreach {name cmd expect} $tests {
     if {$b in $blocks && $b ni $ran_blocks} { lappend ran_blocks $b }
     set start [clock seconds]
     set log [file join $logs $name.log]
-    if {![file isdirectory $kit] && ![kitfree $name]} {
+    if {$kitwhy ne "" && ![kitfree $name]} {
         # no kit: every kit test fails and says why, never a silent pass
-        puts "FAIL $name: nokit ($kit not found)"
+        puts "FAIL $name: $kitwhy"
+        if {$b in $blocks} { dict lappend stepv $b [join [lrange [split $name .] 1 end] .] nokit }
         incr failed
         lappend failures $name
         continue
@@ -132,11 +138,12 @@ foreach {name cmd expect} $tests {
         set rc [catch {{*}[lrange $cmd 1 end]} out]
         set f [open $log w]; puts $f $out; close $f
     } else {
-        set rc [catch {exec sh -c "$cmd > $log 2>&1"}]
-        set f [open $log]; set out [read $f]; close $f
+        # streamed: a long step shows its runs' progress (every 50th) as it goes
+        lassign [step_run $cmd $log $name] rc out
     }
     set ok [expr {$rc == 0 && ($expect eq "" || [string first $expect $out] >= 0)}]
     set secs [expr {[clock seconds] - $start}]
+    if {$b in $blocks} { dict lappend stepv $b [join [lrange [split $name .] 1 end] .] [expr {$ok ? "ok" : "FAIL"}] }
     if {$ok} {
         puts "PASS $name (${secs} s)"
         incr passed
@@ -148,7 +155,7 @@ foreach {name cmd expect} $tests {
     }
     # the fault lines and sign-off summaries are worth reading in the CI log
     foreach line [split $out \n] {
-        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|tstep cases:|tstep (PASS|FAIL)|hand cases:|hand (PASS|FAIL)|fault cases:|list:|not applicable:|release|brief:|xcheck:|gds_bbox:|lint:|targets:|metal_width_pass|size:)} $line]} {
+        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|tstep cases:|tstep (PASS|FAIL)|hand cases:|hand (PASS|FAIL)|input cases:|fault cases:|list:|not applicable:|release|brief:|xcheck:|gds_bbox:|lint:|targets:|metal_width_pass|size:)} $line]} {
             puts "    $line"
         }
     }
@@ -189,6 +196,9 @@ foreach it $brief_items {
     set na [lsearch -inline -index 0 [lindex $it 3] na]
     if {$na ne ""} { puts "  not applicable: [lindex $it 0]: [lindex $it 2]: [lindex $na 1]" }
 }
+# the closing table: each block's steps, its tightest binding rows, its list
+puts "\nSummary (each block's tests in order; margins from runs/<block>/verdicts.txt):"
+puts [join [summary_table $root $ran_blocks $stepv] \n]
 puts "tests took [expr {[clock seconds] - $t0}] s"
 if {[llength $failures]} { puts "failed: [join $failures {, }]" }
 puts "$passed passed, $failed failed"

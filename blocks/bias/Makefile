@@ -79,6 +79,10 @@ fault_lcheck_limits: ## the layout check at its limits: a tap gap just inside an
 
 faults: fault_lcheck_swap fault_lcheck_ring_gap fault_lcheck_tap fault_lcheck_limits ## all planted faults; each must be caught
 
-signoff: lint sim layout drc lvs postsim check xcheck ## main job: lint, sim, layout and its check, DRC, LVS, extraction, post-layout sim, check, cross-checks
+# the main job's steps, in order (scripts/signoff.tcl runs them one at a time)
+SIGNOFF := lint sim layout drc lvs postsim check xcheck
+signoff: ## main job: lint, sim, layout and its check, DRC, LVS, extraction, post-layout sim, check, cross-checks
+	$(need_kit)
+	$(TCLSH) $(TOP)/scripts/signoff.tcl -block $(CELL) -steps "$(SIGNOFF)" -corners "$(CORNERS)"
 
 include $(TOP)/mk/block.mk

@@ -10,10 +10,8 @@ if {[file exists $note]} {
 }
 source [file join $top spec corners.tcl]
 source [file join $top scripts results.tcl]
-set specvars [interp create]
-$specvars eval [list source [file join $here spec.tcl]]
-set rows [$specvars eval {set rows}]
-interp delete $specvars
+source [file join $top scripts tables.tcl]
+set rows [dict get [spec_load [file join $here spec.tcl]] rows]
 
 # the limits of the spine's table (the small form of issue 2), before this note
 set before {iq 250 dc_gain 80 gbw 5 pm 55 swing 150 thd -66 vos_sigma 2 gm_spread 15

@@ -29,8 +29,9 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     if {$k in {-write -note}} { set opt($k) 1 } else { set opt($k) [lindex $argv [incr i]] }
 }
-set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
-if {![file isdirectory $kit]} { puts "nokit: $kit not found"; exit 2 }
+source [file join [file dirname [file normalize [info script]]] .. .. scripts kit.tcl]
+set why [kit_nokit]; if {$why ne ""} { puts $why; exit 2 }
+set kit [kit_root]
 set env(PDK) ihp-sg13g2
 set cache [file join $top runs obuf size]
 file mkdir $cache

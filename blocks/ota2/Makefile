@@ -42,6 +42,10 @@ fault_lvs_miller_open: $(GDS) ## planted fault: the Miller cap's wire cut; KLayo
 
 faults: fault_drc_spacing fault_lvs_miller_open fault_spec_cc ## all planted faults; each must be caught
 
-signoff: lint sim drc lvs postsim check xcheck ## main job: lint, sim, DRC, LVS, extraction, post-layout sim, check, cross-checks
+# the main job's steps, in order (scripts/signoff.tcl runs them one at a time)
+SIGNOFF := lint sim drc lvs postsim check xcheck
+signoff: ## main job: lint, sim, DRC, LVS, extraction, post-layout sim, check, cross-checks
+	$(need_kit)
+	$(TCLSH) $(TOP)/scripts/signoff.tcl -block $(CELL) -steps "$(SIGNOFF)" -corners "$(CORNERS)"
 
 include $(TOP)/mk/block.mk

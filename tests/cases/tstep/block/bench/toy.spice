@@ -2,5 +2,6 @@
 * cases hand tstep.tcl its halved results with -rerun). Maximum step 1 ns.
 .control
 tran 1n 1u 0 1n
+echo "fig_mv 0" > results.txt
 .endc
 .end

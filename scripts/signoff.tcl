@@ -1,0 +1,65 @@
+# signoff.tcl: a block's sign-off one step at a time, a line per finished step,
+# and the closing table of the root's `make signoff`.
+#
+#   tclsh signoff.tcl -block NAME -steps "lint sim drc ..." -corners "tt"
+#       runs `make -C blocks/NAME <step> CORNERS=...` for each step in order,
+#       each with its log in runs/NAME/signoff/<step>.log; prints
+#       "signoff NAME: <step> ok (12 s)" or the failure and its log's tail;
+#       stops at the first failure (each step reads what the one before wrote),
+#       the rest "not run"; writes runs/NAME/steps.txt. Exit 0 when every step
+#       passed.
+#   tclsh signoff.tcl -table "obuf ota2 bias"
+#       the closing table from each block's steps.txt (steps.tcl).
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here ..]]
+source [file join $here steps.tcl]
+array set opt {-corners "" -steps "" -block "" -table ""}
+foreach {k v} $argv { set opt($k) $v }
+
+if {$opt(-table) ne ""} {
+    set steps [dict create]
+    foreach b $opt(-table) {
+        set sf [file join $root runs $b steps.txt]
+        set l {}
+        if {[file exists $sf]} {
+            set f [open $sf]
+            foreach line [split [string trim [read $f]] \n] { lappend l [lindex $line 0] [lindex $line 1] }
+            close $f
+        } else {
+            set l {signoff "not run"}
+        }
+        dict set steps $b $l
+    }
+    puts "\nSign-off summary (each block's steps; margins from runs/<block>/verdicts.txt):"
+    puts [join [summary_table $root $opt(-table) $steps] \n]
+    exit 0
+}
+
+if {$opt(-block) eq "" || $opt(-steps) eq ""} { puts "signoff: give -block and -steps, or -table"; exit 2 }
+set b $opt(-block)
+set logs [file join $root runs $b signoff]
+file mkdir $logs
+set sf [file join $root runs $b steps.txt]
+file delete $sf
+set lines {}
+set failed 0
+foreach step $opt(-steps) {
+    if {$failed} { lappend lines "$step not_run"; continue }
+    set t0 [clock seconds]
+    set cmd "make --no-print-directory -C [file join $root blocks $b] $step"
+    if {$opt(-corners) ne ""} { append cmd " CORNERS='$opt(-corners)'" }
+    lassign [step_run $cmd [file join $logs $step.log] "$b.$step"] rc out
+    set secs [expr {[clock seconds] - $t0}]
+    if {$rc == 0} {
+        puts "signoff $b: $step ok ($secs s)"
+        lappend lines "$step ok $secs"
+    } else {
+        set tail [join [lrange [split [string trim $out] \n] end-4 end] "\n    "]
+        puts "signoff $b: $step FAILED ($secs s), see [file join $logs $step.log]:\n    $tail"
+        lappend lines "$step FAIL $secs"
+        set failed 1
+    }
+    flush stdout
+}
+set f [open $sf w]; puts $f [join $lines \n]; close $f
+exit $failed

@@ -1,0 +1,5 @@
+* toy bench of the checker cases: read for its echo line (the spec loader), never run
+.control
+echo "gain_db 0" > results.txt
+.endc
+.end

@@ -20,7 +20,7 @@ make test                          # all tests: every block at every corner of s
 ```
 
 `make test` (`tests/run.tcl`) runs the block-independent tests once (`nokit`,
-`gate_cases`, `checker_cases`, `limit_cases`, `tstep_cases`, `hand_cases`, `fault_cases`, and `brief`
+`gate_cases`, `checker_cases`, `input_cases`, `limit_cases`, `tstep_cases`, `hand_cases`, `fault_cases`, and `brief`
 last) and, for every
 folder in `blocks/`, one test per make target the block has, in the flow's
 order: `<block>.lint`, `.size`, `.sim`, `.hand`, `.layout`, `.drc`, `.lvs`,
@@ -44,7 +44,18 @@ which redraws the committed layout picture, also uses ImageMagick's `convert`;
 no test needs it. `make signoff` writes `runs/<block>/report.md` and
 `runs/<block>/xcheck.md`; `make test` prints every block's spec table and
 cross-check table and the not-yet-met list and ends with `N passed, N failed`. Without the
-kit every kit step fails and says `nokit` (a test holds every one of them to that).
+kit, or with one that lacks a file the flow needs (the list is `scripts/kit.tcl`; `tclsh
+scripts/kit.tcl` checks it), every kit step and `.ci/setup` fail with one `nokit` line naming
+what is missing (`tests/nokit.tcl` holds every one of them to that).
+
+Progress: every ngspice run prints one line as it ends (`[37/78] ss_125_3v0 loop ok 2.1 s`, or
+the failure and its log), and `make test` shows every 50th of them as a long step goes;
+`make signoff` prints one line per finished step of each block (`scripts/signoff.tcl`;
+logs in `runs/<block>/signoff/`). Both end with a table: each block's steps and their
+verdicts, the binding rows with the least margin, the block's count in the not-yet-met list.
+Every report (`report.md`, `xcheck.md`, `tstep.md`, `prepost.md`) starts with the date,
+commit, tool and kit versions and the views and corners run, and says `partial` and what
+is missing when it is.
 
 The project sets `PDK=ihp-sg13g2` itself (the shell may say `sky130A`). Kit files
 that a tool needs changed at run time are copied into `runs/` by make, with the
@@ -63,7 +74,10 @@ spec/not-yet-met.txt the one list: rows missed (binding and stretch), parts of t
                     rows shown out of reach; `make release` refuses while it holds anything but the last
 spec/brief.tcl      the statement of work as data: each item and where it is checked (tests/list.tcl)
 spec/frozen.tcl     every row of every block at the limit it was first committed with (a limit never changes)
-scripts/            runbench.tcl (benches over corners, in parallel), check.tcl (spec checker),
+scripts/            tables.tcl (reads and checks spec.tcl and xcheck.tcl), kit.tcl (what the flow needs
+                    from the kit), jobs.tcl (parallel runs, one run per folder), signoff.tcl and
+                    steps.tcl (a step at a time, the closing table), header.tcl (report heads),
+                    runbench.tcl (benches over corners, in parallel), check.tcl (spec checker),
                     xcheck.tcl (figures against their second method), limit_cases.tcl (writes the
                     limit cases from the tables), kitcorner.tcl, results.tcl, lint_netlist.tcl,
                     gds.tcl (a GDS stream reader) with gds_bbox.tcl (area) and metal_width.tcl
@@ -101,7 +115,10 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | each hand figure within a factor of 2 (6 dB, 10 deg) of its typical simulation | `scripts/handcheck.tcl` | `tests/hand_cases.tcl` (1.999x and 2.001x, both ways; 5.99 and 6.01 dB; 9.99 and 10.01 deg; a sign flipped); the tests `<block>.hand` |
 | DRC with the antenna rules | `scripts/drc_report.tcl` | `tests/cases/drc/antenna_zero.xml`, `antenna_one.xml` |
 | a planted fault is caught only when the check it names ran to its end and reported the planted miss; a crash, a failed bench, a report cut short is an error | `scripts/fault_verdict.tcl`, `scripts/fault_spec.tcl` | `tests/cases/faults/verdict/` (each kind caught, missed, cut short), `tests/cases/lvs/crash`, `tests/cases/faults/broken.spice` (benches that fail): `tests/fault_cases.tcl` |
-| no kit | every kit step | `tests/nokit.tcl` |
+| no kit, or a kit missing a file the flow needs (`scripts/kit.tcl` holds the list) | every kit step, `.ci/setup` | `tests/nokit.tcl` (no kit, an empty kit; `.ci/setup` says nokit once) |
+| spec and pair tables checked as they load: columns, class, cmp, numeric limit and client, unit, a source whose bench exists and echoes it, option keys, views and corners | `scripts/tables.tcl` (every script that reads a table) | `tests/cases/tables/` (each kind of bad row and pair beside a good table), through `check.tcl` and `xcheck.tcl` too: `tests/input_cases.tcl` |
+| a result made from another netlist or bench (each bench run records its files and their CRCs and its corner: `<bench>.made`) is stale, a miss that says so; a result with no record is one too | `scripts/check.tcl`, `scripts/xcheck.tcl` (`results.tcl`) | `tests/cases/check/` (`stale_netlist`, `stale_bench`, `no_made`, `made_other_corner`) |
+| unknown corners, views and benches stop a run before anything is deleted, listing the valid ones; a partial run keeps the other benches' results; one run at a time per run folder (a second stops at once, `busy:`); a bench that wrote no number for a figure its tables read is a failed run; a check or cross-check that stops leaves no report | `scripts/runbench.tcl`, `scripts/jobs.tcl`, `check.tcl`, `xcheck.tcl` | `tests/input_cases.tcl` on the toy block `tests/cases/input/toyblk` |
 
 ## Blocks
 
