@@ -1,6 +1,6 @@
 # Targets every block has, the same way: help, lint, check, xcheck, clean.
 # Included by a block Makefile after env.mk, with CELL, BLOCK, RUN and CORNERS set.
-.PHONY: help lint check xcheck tstep clean
+.PHONY: help lint check xcheck tstep mutate clean
 
 help: ## list the targets
 	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-22s %s\n", $$1, $$2}'
@@ -28,3 +28,9 @@ tstep: ## every transient figure rerun with its maximum time step halved at tt a
 	$(need_kit)
 	$(TCLSH) $(TOP)/scripts/tstep.tcl -block $(BLOCK) -cell $(CELL) -run $(RUN) -jobs $(JOBS) \
 	  -f20 "$(TSTEP_F20)" -report $(RUN)/tstep.md
+
+# a report, not a gate yet (issue 14 fixes the pairs it shows weak): each
+# cross-check pair against its primary doubled and halved
+mutate: ## report: each cross-check pair against its primary x2 and x0.5 at every cell it compares (dB: +-6.02 dB): runs/<block>/mutate.md
+	$(need_kit)
+	-$(TCLSH) $(TOP)/scripts/mutate.tcl -pairs $(BLOCK)/xcheck.tcl -run $(RUN) -corners "$(CORNERS)" -report $(RUN)/mutate.md

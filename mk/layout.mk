@@ -59,16 +59,27 @@ png: $(GDS) ## picture of the layout (needs ImageMagick's convert): $(BLOCK)/CEL
 	cp $(LAY)/$(CELL).png $(BLOCK)/$(CELL).png
 
 # run_drc.py exits 1 on violations and on its own failures alike: the report decides.
-drc: $(GDS) ## KLayout DRC, full kit deck with its antenna rules (density excluded only): runs/CELL/drc/drc.txt, fails on errors
+# The kit's Magic deck is the second engine, on the .mag files the GDS was
+# written from (style drc(full)); the rules where it is stricter than the
+# written rule are counted apart, each with its reason (spec/drc_magic.tcl).
+# Both must report 0; xcheck.tcl holds the two counts equal.
+MAGDRC_STYLE ?= drc(full)
+drc: $(GDS) ## KLayout DRC, full kit deck with its antenna rules (density excluded only), and Magic's DRC (second engine): runs/CELL/drc/{drc,magdrc}.txt, fails on errors
 	$(need_kit)
-	rm -rf $(RUN)/drc && mkdir -p $(RUN)/drc
+	rm -rf $(RUN)/drc && mkdir -p $(RUN)/drc/magic
+	cp $(LAY)/*.mag $(RUN)/drc/magic/
+	cd $(RUN)/drc/magic && CELL=$(CELL) STYLE='$(MAGDRC_STYLE)' STRICTER=$(TOP)/spec/drc_magic.tcl \
+	  $(MAGICB) $(S)/mag_drc.tcl > magdrc.log 2>&1; test $$? -le 1 || { tail -5 magdrc.log; exit 2; }
+	cp $(RUN)/drc/magic/magdrc.txt $(RUN)/drc/magdrc.txt && cat $(RUN)/drc/magdrc.txt
 	-$(PYTHON_EXE) $(RUN_DRC) --path=$(GDS) --topcell=$(CELL) --run_dir=$(RUN)/drc \
 	  --no_density --antenna --density_thr=$(LAYOUT_JOBS) > $(RUN)/drc/run_drc.log 2>&1
 	$(TCLSH) $(S)/drc_report.tcl $(RUN)/drc $(RUN)/drc/drc.txt
+	@grep -q '^drc_errors 0$$' $(RUN)/drc/magdrc.txt || { echo "drc: Magic's deck reports errors (runs/$(CELL)/drc/magdrc.txt)"; exit 1; }
 
 # run_lvs.py exits 0 on a mismatch: lvs_report.tcl judges the logs and counts devices.
-# Netgen on Magic's own extraction is a second opinion (netgen_match), not the sign-off.
-lvs: $(GDS) ## KLayout LVS vs CDL from the hand-written netlist (+ netgen): runs/CELL/lvs/lvs.txt
+# Netgen on Magic's own extraction is the second engine: both must match
+# (netgen_match; the step fails on either, xcheck.tcl holds the two equal).
+lvs: $(GDS) ## KLayout LVS and Netgen (second engine) vs the hand-written netlist; both must match: runs/CELL/lvs/lvs.txt
 	$(need_kit)
 	rm -rf $(RUN)/lvs && mkdir -p $(RUN)/lvs/netgen
 	$(TCLSH) $(S)/spice2cdl.tcl $(NETLIST) $(RUN)/lvs/$(CELL).cdl
@@ -84,16 +95,25 @@ lvs: $(GDS) ## KLayout LVS vs CDL from the hand-written netlist (+ netgen): runs
 # Extraction on copies of the .mag files; each view must keep the netlist's pin order.
 # A block may ask for the C view with each device's fingers merged into one
 # instance (PEX_C_MERGE = 1), to simulate faster where no bench needs them apart.
+# PEX_WIRE: the kit's interconnect corners (hrhc lrhc hrlc lrlc: high/low wire
+# R, high/low wire C; mag_pex.tcl) extracted beside the nominal views, as
+# CELL_c_<corner>.spice and CELL_rc_<corner>.spice; none unless a block names them.
 PEX_C_MERGE ?= 0
-pex: $(GDS) ## Magic extraction: runs/CELL/pex/CELL_c.spice (C) and CELL_rc.spice (R+C, flat)
+# every interconnect corner spec/corners.tcl pairs with a PVT corner
+PEX_WIRE ?= $(filter-out nom,$(shell echo 'source $(TOP)/spec/corners.tcl; puts [lsort -unique [lmap {k v} $$corners {dict get $$v ext}]]' | $(TCLSH)))
+PEX_VIEWS = c rc $(foreach w,$(PEX_WIRE),c_$(w) rc_$(w))
+pex: $(GDS) ## Magic extraction: runs/CELL/pex/CELL_c.spice (C) and CELL_rc.spice (R+C, flat); PEX_WIRE corners beside them
 	$(need_kit)
-	rm -rf $(RUN)/pex && mkdir -p $(RUN)/pex/c $(RUN)/pex/rc
-	for v in c rc; do \
-	  cp $(LAY)/*.mag $(RUN)/pex/$$v/ && \
-	  ( cd $(RUN)/pex/$$v && CELL=$(CELL) PEX=$$v MERGE=$(PEX_C_MERGE) $(MAGICB) $(S)/mag_pex.tcl > extract.log 2>&1 ) && \
-	  cp $(RUN)/pex/$$v/$(CELL)_$$v.spice $(RUN)/pex/ || exit 1; \
+	rm -rf $(RUN)/pex && mkdir -p $(RUN)/pex
+	for n in $(PEX_VIEWS); do \
+	  v=$${n%%_*}; w=$${n#$$v}; w=$${w#_}; \
+	  mkdir -p $(RUN)/pex/$$n && cp $(LAY)/*.mag $(RUN)/pex/$$n/ && \
+	  ( cd $(RUN)/pex/$$n && CELL=$(CELL) PEX=$$v MERGE=$(PEX_C_MERGE) PEX_CORNER=$$w \
+	    $(MAGICB) $(S)/mag_pex.tcl > extract.log 2>&1 ) && \
+	  cp $(RUN)/pex/$$n/$(CELL)_$$v.spice $(RUN)/pex/$(CELL)_$$n.spice \
+	  || { grep -h mag_pex: $(RUN)/pex/$$n/extract.log; exit 1; }; \
 	done
-	$(TCLSH) $(S)/pex_pins.tcl $(CELL) $(NETLIST) c=$(RUN)/pex/$(CELL)_c.spice rc=$(RUN)/pex/$(CELL)_rc.spice
+	$(TCLSH) $(S)/pex_pins.tcl $(CELL) $(NETLIST) $(foreach n,$(PEX_VIEWS),$(n)=$(RUN)/pex/$(CELL)_$(n).spice)
 
 # Planted faults: a scripted change to a copy of the layout in its own run
 # folder (tests/cases/faults/$(CELL)/<name>.tcl); the target passes only when the
@@ -112,25 +132,36 @@ define fault_layout
 	  $(MAGICB) $(S)/mag_fault.tcl > fault.log 2>&1 || { tail -5 fault.log; exit 1; }
 endef
 
-# KLayout DRC must name the rule in expect.txt
+# Both DRC engines must name the rule in expect.txt: KLayout on the changed GDS,
+# Magic on the changed .mag files
 define fault_drc
-	$(call fault_layout,$(1))
-	mkdir -p $(FDIR)/drc
+	$(call fault_layout,$(1),save)
+	mkdir -p $(FDIR)/drc/magic
+	cp $(FDIR)/layout/*.mag $(FDIR)/drc/magic/
+	-cd $(FDIR)/drc/magic && CELL=$(CELL) STYLE='$(MAGDRC_STYLE)' STRICTER=$(TOP)/spec/drc_magic.tcl \
+	  $(MAGICB) $(S)/mag_drc.tcl > magdrc.log 2>&1
 	-$(PYTHON_EXE) $(RUN_DRC) --path=$(FDIR)/layout/$(CELL).gds --topcell=$(CELL) \
 	  --run_dir=$(FDIR)/drc --no_density --antenna --density_thr=$(LAYOUT_JOBS) > $(FDIR)/drc/run_drc.log 2>&1
 	-$(TCLSH) $(S)/drc_report.tcl $(FDIR)/drc $(FDIR)/drc/drc.txt > /dev/null
 	$(TCLSH) $(S)/fault_verdict.tcl $(1) drc $(FDIR)/drc/drc.txt $(FDIR)/layout/expect.txt
+	$(TCLSH) $(S)/fault_verdict.tcl $(1) drc $(FDIR)/drc/magic/magdrc.txt $(FDIR)/layout/expect.txt
 endef
 
-# KLayout LVS must report a mismatch with device counts still equal and non-zero;
-# expect.txt "parameter" asks for a device parameter (W, L) mismatch too
+# Both LVS engines must report a mismatch: KLayout with device counts still equal
+# and non-zero (expect.txt "parameter" asks for a device parameter (W, L)
+# mismatch too), and Netgen on Magic's extraction of the same changed layout
 define fault_lvs
-	$(call fault_layout,$(1))
-	mkdir -p $(FDIR)/lvs
+	$(call fault_layout,$(1),save)
+	mkdir -p $(FDIR)/lvs/netgen
+	cp $(FDIR)/layout/*.mag $(FDIR)/lvs/netgen/
+	cd $(FDIR)/lvs/netgen && CELL=$(CELL) PEX=lvs $(MAGICB) $(S)/mag_pex.tcl > extract.log 2>&1
+	cd $(FDIR)/lvs/netgen && netgen -batch lvs "$(CELL)_lvs.spice $(CELL)" "$(NETLIST) $(CELL)" \
+	  $(NETGEN_SETUP) netgen.out > netgen.log 2>&1 || true
 	$(TCLSH) $(S)/spice2cdl.tcl $(NETLIST) $(FDIR)/lvs/$(CELL).cdl > /dev/null
 	$(PYTHON_EXE) $(RUN_LVS) --layout=$(FDIR)/layout/$(CELL).gds --netlist=$(FDIR)/lvs/$(CELL).cdl \
 	  --topcell=$(CELL) --run_mode=deep --run_dir=$(FDIR)/lvs > $(FDIR)/lvs/run_lvs.log 2>&1 || true
-	-$(TCLSH) $(S)/lvs_report.tcl $(FDIR)/lvs $(CELL) $(FDIR)/lvs/$(CELL).cdl $(FDIR)/lvs/lvs.txt > /dev/null
+	-$(TCLSH) $(S)/lvs_report.tcl $(FDIR)/lvs $(CELL) $(FDIR)/lvs/$(CELL).cdl $(FDIR)/lvs/lvs.txt \
+	  $(FDIR)/lvs/netgen/netgen.out > /dev/null
 	$(TCLSH) $(S)/fault_verdict.tcl $(1) lvs $(FDIR)/lvs/lvs.txt $(FDIR)/layout/expect.txt
 endef
 
@@ -153,7 +184,7 @@ define fault_pex
 	cp $(PDIR)/layout/*.mag $(PDIR)/pex/
 	cd $(PDIR)/pex && CELL=$(CELL) PEX=c MERGE=$(PEX_C_MERGE) $(MAGICB) $(S)/mag_pex.tcl > extract.log 2>&1
 	-$(TCLSH) $(S)/runbench.tcl -block $(BLOCK) -cell $(CELL) -view c -jobs $(JOBS) \
-	  -netlist $(PDIR)/pex/$(CELL)_c.spice -corners "$(4)" -benches "$(3)" -out $(PDIR)/sim > /dev/null
+	  -netlist $(PDIR)/pex/$(CELL)_c%EXT%.spice -corners "$(4)" -benches "$(3)" -out $(PDIR)/sim > /dev/null
 	-$(TCLSH) $(S)/check.tcl -spec $(BLOCK)/spec.tcl -run $(PDIR) -notmet $(TOP)/spec/not-yet-met.txt \
 	  -views c -corners "$(4)" -verdicts $(PDIR)/verdicts.txt > $(PDIR)/check.txt
 	$(TCLSH) $(S)/fault_verdict.tcl $(1) spec $(PDIR)/verdicts.txt $(CELL).$(2)

@@ -76,13 +76,19 @@ proc row_cells {row} {
     set opts [lindex $row 8]
     set rv [expr {[dict exists $opts views] ? [dict get $opts views] : $views}]
     set rc [expr {[dict exists $opts corners] ? [dict get $opts corners] : $allcorners}]
-    foreach c $rc {
+    # corners ran: every corner where the row's bench ran in the view (the
+    # post-layout rows; the R+C view runs each bench where its rows bite)
+    set ran [expr {$rc eq "ran"}]
+    set bench [lindex [split [lindex $row 2] .] 0]
+    foreach c [expr {$ran ? {} : $rc}] {
         if {$c ni $allcorners} { puts "check ERROR: row [lindex $row 0] names corner $c, not in the corner table"; exit 2 }
     }
     set out {}
     foreach v $want_views {
         if {$v ni $rv} continue
-        foreach c $want_corners { if {$c in $rc} { lappend out [list $v $c] } }
+        foreach c $want_corners {
+            if {$ran ? [info exists ::res($v,$c)] && [dict exists $::res($v,$c) $bench.status] : $c in $rc} { lappend out [list $v $c] }
+        }
     }
     return $out
 }
@@ -104,6 +110,11 @@ foreach col $cols {
     # and what each result was made from: a netlist or bench changed since is stale
     lassign [hold_made $res($v,$c) $c $label] res($v,$c) why
     lappend corner_bad {*}$why
+    # an extracted view on the corner's wiring (spec/corners.tcl's ext)
+    if {$v ne "sch"} {
+        lassign [hold_ext $res($v,$c) [dict get $corners $c ext] $label] res($v,$c) why
+        lappend corner_bad {*}$why
+    }
 }
 
 proc fmt {x} {
@@ -153,8 +164,8 @@ foreach row $rows {
             set x [lindex $c 1]
             if {$x eq "-"} { lappend holes [lindex $c 0]; continue }
             incr measured
-            if {$x in {FAILED CORNER STALE}} { set verdict miss; set worst $x; set at [lindex $c 0]; continue }
-            if {$worst ni {FAILED CORNER STALE} && ($worst eq "" ||
+            if {$x in {FAILED CORNER STALE WIRING}} { set verdict miss; set worst $x; set at [lindex $c 0]; continue }
+            if {$worst ni {FAILED CORNER STALE WIRING} && ($worst eq "" ||
                 ($cmp eq "min" && $x < $worst) || ($cmp eq "max" && $x > $worst))} { set worst $x; set at [lindex $c 0] }
             if {![passes $cmp $x $limit]} { set verdict miss }
         }
@@ -237,6 +248,47 @@ lappend out "Not-yet-met (binding rows missed or not measured): [expr {[llength 
 lappend out "Not-yet-met (stretch rows missed or not measured): [expr {[llength $stretch_miss] ? [join $stretch_miss {, }] : {none}}]"
 lappend out "Not-yet-met list committed in [file tail $opt(-notmet)]: [expr {[llength $listed] ? [join $listed {, }] : {none}}]"
 set bad $corner_bad
+# Post-layout where it bites: on a complete run, every view of a binding row's
+# post-layout twin (<id>_pex) ran at the corner where <id> is worst before layout
+if {$complete} {
+    foreach r $rows {
+        lassign $r id class source cmp
+        set twin [lsearch -inline -index 0 $rows ${id}_pex]
+        if {$class ne "binding" || $twin eq "" || $source eq "-" || [step_file [lindex [split $source .] 0]] ne ""} continue
+        set wc ""; set wv ""
+        foreach vc [row_cells $r] {
+            lassign $vc v c
+            if {$v ne "sch" || ![info exists res($v,$c)]} continue
+            set x [result_value $res($v,$c) $source]
+            if {![string is double -strict $x]} continue
+            if {$wv eq "" || ($cmp eq "min" ? $x < $wv : $x > $wv)} { set wc $c; set wv $x }
+        }
+        if {$wc eq ""} continue
+        set need [list $wc "$id is worst before layout ([fmt $wv])"]
+        # a row at the simulator's floor: also where the row it names is worst
+        set ro [lindex $r 8]
+        if {[dict exists $ro worstof]} {
+            set o [lsearch -inline -index 0 $rows [dict get $ro worstof]]
+            set owc ""; set owv ""
+            foreach vc [row_cells $o] {
+                lassign $vc v c
+                if {$v ne "sch" || ![info exists res($v,$c)]} continue
+                set x [result_value $res($v,$c) [lindex $o 2]]
+                if {![string is double -strict $x]} continue
+                if {$owv eq "" || ([lindex $o 3] eq "min" ? $x < $owv : $x > $owv)} { set owc $c; set owv $x }
+            }
+            if {$owc ne ""} { lappend need $owc "[lindex $o 0] is worst before layout" }
+        }
+        set tv [lindex $twin 8]
+        foreach {wc what} $need {
+            foreach v [expr {[dict exists $tv views] ? [dict get $tv views] : $views}] {
+                if {![info exists res($v,$wc)] || [result_value $res($v,$wc) [lindex $twin 2]] eq "-"} {
+                    lappend bad "${id}_pex: view $v did not run at $wc, where $what"
+                }
+            }
+        }
+    }
+}
 foreach m [concat $misses $stretch_miss] {
     if {$m ni $listed} { lappend bad "new miss not in the list: $m" }
 }

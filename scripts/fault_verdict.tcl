@@ -11,7 +11,9 @@
 #   lvs:   REPORT (lvs.txt) says the deck reached its verdict (lvs_compared 1)
 #          and that it is a mismatch (lvs_match 0) while both sides still have
 #          devices, equal in number (the fault is caught by the comparison, not
-#          by a lost device); expected "parameter": a device parameter mismatch too
+#          by a lost device); expected "parameter": a device parameter mismatch too;
+#          and, when the report holds Netgen's lines, Netgen reached its verdict
+#          and it is a mismatch as well
 #   width: REPORT (metal_width.tcl's) fails (metal_width_pass 0) on a narrow or
 #          few_cuts line holding the expected text
 #   lcheck: REPORT (layout_check.tcl's) has problems, one line holding the expected text
@@ -45,6 +47,12 @@ switch -- $kind {
         set caught [expr {$lvs_match == 0 && $devices_layout > 0 && $devices_layout == $devices_schematic}]
         set why "lvs_match $lvs_match, devices $devices_layout/$devices_schematic, parameter mismatches $np"
         if {$exp eq "parameter" && $np == 0} { set caught 0 }
+        # the second engine, Netgen, must see the fault too
+        if {[regexp -line {^netgen_match (\d+)} $rep -> ngm]} {
+            if {![regexp -line {^netgen_compared 1} $rep]} { error_out "Netgen did not reach its verdict" }
+            if {$ngm} { set caught 0 }
+            append why ", netgen_match $ngm"
+        }
     }
     width {
         if {![regexp -line {^metal_width_pass ([01])} $rep -> pass]} { error_out "$report holds no metal_width_pass" }

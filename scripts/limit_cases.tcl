@@ -38,7 +38,11 @@ file mkdir $opt(-out)
 foreach old [glob -nocomplain -directory $opt(-out) *.case] { file delete $old }
 set cornerlist [dict keys $corners]
 # the views and corners a row (or pair) is held at: its opts, else the defaults
-proc held {opts key default} { return [expr {[dict exists $opts $key] ? [dict get $opts $key] : $default}] }
+# (corners ran, the post-layout rows: a case fills every corner, so all of them)
+proc held {opts key default} {
+    set v [expr {[dict exists $opts $key] ? [dict get $opts $key] : $default}]
+    return [expr {$key eq "corners" && $v eq "ran" ? $default : $v}]
+}
 
 # a hair: one count for counted rows, else a thousandth of the limit
 proc hair {limit unit} {
@@ -92,6 +96,18 @@ foreach row $rows {
     foreach {kind cellname} $kinds {
         write_case spec.$id.$kind [list $head "gate spec" fill "set $source * $far" "set $source $cellname $past" \
             "expect exit $fails" "expect verdict $id miss" "expect worst $id $past"]
+    }
+    # a post-layout row held where its bench ran (corners ran) has no hole: the
+    # check holds instead that its view ran where its binding twin is worst
+    # before layout (every figure at its limit: the first corner, tt)
+    set opts [lindex $row 8]
+    if {[dict exists $opts corners] && [dict get $opts corners] eq "ran"} {
+        set twin [lsearch -inline -index 0 $rows [regsub {_pex$} $id ""]]
+        if {[string match *_pex $id] && [lindex $twin 1] eq "binding"} {
+            write_case spec.$id.worst_not_run [list $head "gate spec" fill "drop $step [lindex $rv 0]/tt" \
+                "expect exit $fails" "expect verdict $id met"]
+        }
+        continue
     }
     if {[llength $rc] > 1 || [llength $rv] > 1} {
         # the bench is dropped: a hole, a miss

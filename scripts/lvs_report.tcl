@@ -12,10 +12,13 @@
 #   lvs_param_mismatch N   device pairs that the comparison matched by their nets
 #                          but flagged (status W in the lvsdb cross-reference:
 #                          a W or L that differs); a clean match has 0
-#   netgen_match 1|0       only when a netgen report is given (second opinion)
-#   lvs_pass 1|0
+#   netgen_compared 1|0    only with a netgen report: Netgen reached its verdict
+#   netgen_match 1|0       only with a netgen report: Netgen on Magic's extraction
+#                          against the same netlist (the second LVS engine)
+#   lvs_pass 1|0           the KLayout deck's verdict
 # Pass needs: match, no warnings, equal non-zero device counts (the deck can
-# report a match on an empty layout). Exit 1 on fail, 2 when files are missing.
+# report a match on an empty layout); xcheck.tcl holds lvs_pass and
+# netgen_match equal. Exit 1 when either engine fails, 2 when files are missing.
 lassign $argv dir cell cdl out ngrep
 proc slurp {fn} { set f [open $fn r]; set t [read $f]; close $f; return $t }
 set log [file join $dir $cell.log]
@@ -128,14 +131,15 @@ set lines [list "lvs_match $match" "lvs_compared $compared" "lvs_warnings $warn"
 # the schematic's element lines before combination (fingers drawn as devices of their own)
 if {$nsl != $ns} { lappend lines "devices_schematic_lines $nsl" }
 if {$ngrep ne ""} {
-    set ng 0
+    set ng 0; set ngc 0
     if {[file exists $ngrep]} {
         set t [slurp $ngrep]
         set ng [expr {[string match {*Circuits match uniquely*} $t] && ![string match {*Property errors*} $t]}]
+        set ngc [string match {*Final result:*} $t]
     }
-    lappend lines "netgen_match $ng"
+    lappend lines "netgen_compared $ngc" "netgen_match $ng"
 }
 lappend lines "lvs_pass $ok"
 set o [open $out w]; puts $o [join $lines \n]; close $o
 puts [join $lines \n]
-exit [expr {!$ok}]
+exit [expr {!$ok || ($ngrep ne "" && !$ng)}]

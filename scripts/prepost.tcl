@@ -41,7 +41,7 @@ foreach row $rows {
     set step [lindex [split $source .] 0]
     if {$source eq "-" || [dict exists $stepfile $step] || $source in $seen} continue
     lappend seen $source
-    set rc [expr {[dict exists $opts corners] ? [dict get $opts corners] : $opt(-corners)}]
+    set rc [expr {[dict exists $opts corners] && [dict get $opts corners] ne "ran" ? [dict get $opts corners] : $opt(-corners)}]
     foreach c $opt(-corners) {
         if {$c ni $rc} continue
         set s [result_value [dict get $res sch/$c] $source]

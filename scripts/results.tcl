@@ -7,7 +7,7 @@
 # sources "<step>.<name>" whose step is one of these are read from the file
 # beside it, not from the benches: one value per layout (lcheck: a block's
 # layout check, scripts/layout_check.tcl)
-set stepfile {drc drc/drc.txt lvs lvs/lvs.txt layout layout/area.txt gds layout/gds_area.txt lcheck lcheck/lcheck.txt}
+set stepfile {drc drc/drc.txt magdrc drc/magdrc.txt lvs lvs/lvs.txt layout layout/area.txt gds layout/gds_area.txt lcheck lcheck/lcheck.txt}
 
 # The file of a layout step, relative to the run folder, or "" when the step is
 # a bench. A block with more than one layout of its netlist (bias: bias_ring1
@@ -55,12 +55,13 @@ proc hold_corner {d models corner label} {
     return [list $d $bad]
 }
 
-# a value of a source in one results dict: a number, FAILED, CORNER, STALE or "-"
+# a value of a source in one results dict: a number, FAILED, CORNER, STALE, WIRING or "-"
 proc result_value {d source} {
     set step [lindex [split $source .] 0]
     set status [expr {[dict exists $d $step.status] ? [dict get $d $step.status] : "absent"}]
     if {$status eq "failed wrong corner"} { return CORNER }
     if {$status eq "failed stale"} { return STALE }
+    if {$status eq "failed wrong wiring"} { return WIRING }
     if {$status eq "absent"} { return - }
     if {[lindex $status 0] ne "ok"} { return FAILED }
     if {![dict exists $d $source] || ![string is double -strict [lindex [dict get $d $source] 0]]} { return FAILED }
@@ -142,6 +143,24 @@ proc hold_made {d corner label} {
         if {$why ne ""} {
             lappend bad "$label/$bench: $why"
             dict set d $bench.status "failed stale"
+        }
+    }
+    return [list $d $bad]
+}
+
+# An extracted view's results against the corner's interconnect corner
+# (spec/corners.tcl's ext): runbench writes "<bench>.wiring <ext>" for a run on
+# an extracted netlist (the style it substituted for %EXT% in its name). Returns
+# {newdict complaints}: a run on another corner's wiring, or with no record of
+# its wiring, gets status "failed wrong wiring", so its figures are misses.
+proc hold_ext {d want label} {
+    set bad {}
+    foreach key [dict keys $d *.status] {
+        if {![regexp {^(\w+)\.status$} $key -> bench] || [lindex [dict get $d $key] 0] ne "ok"} continue
+        set got [expr {[dict exists $d $bench.wiring] ? [lindex [dict get $d $bench.wiring] 0] : "no record of"}]
+        if {$got ne $want} {
+            lappend bad "$label/$bench ran on $got wiring, the corner's is $want"
+            dict set d $bench.status "failed wrong wiring"
         }
     }
     return [list $d $bad]

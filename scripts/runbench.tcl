@@ -6,8 +6,16 @@
 #         [-also "mc ..." -also_corners "tt"] [-bench_netlist {BENCH FILE ...}]
 # -also: benches run only at -also_corners (the Monte Carlo benches at tt), in
 # the same queue, merged into the same results files.
+# -plan {corner {bench ...} ...}: benches of its own at each corner, in the same
+# queue (the R+C views: scripts/pexcorners.tcl writes the plan).
+# -replace 1: the view's earlier results go first (an extracted view: its
+# netlist was extracted anew, so every earlier result of it is stale).
 # -bench_netlist: a bench that runs on a netlist of its own (bias's gradient
 # bench: the view's netlist with a threshold offset on every bank finger).
+# %EXT% in a netlist's name stands for the corner's interconnect corner
+# (spec/corners.tcl's ext): "" for nom, else "_<ext>" (obuf_c%EXT%.spice is
+# obuf_c_hrhc.spice at ss_125_3v0): each extracted view runs at every corner
+# on the wiring of that corner, and its made record names that netlist.
 #
 # Every name is checked before anything is touched: an unknown corner or bench
 # stops the run, listing the valid ones, with every earlier result in place.
@@ -33,9 +41,9 @@ source [file join $here jobs.tcl]
 source [file join $here kit.tcl]
 source [file join $here tables.tcl]
 
-array set opt {-jobs 0 -view sch -also "" -also_corners "" -bench_netlist ""}
+array set opt {-jobs 0 -view sch -also "" -also_corners "" -bench_netlist "" -plan "" -replace 0}
 foreach {k v} $argv {
-    if {$k ni {-block -cell -view -netlist -corners -benches -out -jobs -also -also_corners -bench_netlist}} {
+    if {$k ni {-block -cell -view -netlist -corners -benches -out -jobs -also -also_corners -bench_netlist -plan -replace}} {
         puts "runbench: unknown option $k"; exit 2
     }
     set opt($k) $v
@@ -48,7 +56,11 @@ if {$why ne ""} { puts $why; exit 2 }
 set kit [kit_root]
 set ::env(PDK) ihp-sg13g2
 set netlist [file normalize $opt(-netlist)]
-if {![file exists $netlist]} { puts "runbench: no netlist $netlist"; exit 2 }
+# the netlist of a name at a corner (%EXT%: the corner's interconnect corner)
+proc at_corner {name corner} {
+    set e [dict get $::corners $corner ext]
+    return [string map [list %EXT% [expr {$e eq "nom" ? "" : "_$e"}]] $name]
+}
 set jobs $opt(-jobs)
 if {![string is integer -strict $jobs]} { puts "runbench: -jobs '$jobs' is not a number"; exit 2 }
 if {$jobs <= 0} {
@@ -59,14 +71,19 @@ if {$jobs <= 0} {
 set benchdir [file join $opt(-block) bench]
 set known [lsort [lmap d [glob -nocomplain -directory $benchdir *.spice] {file rootname [file tail $d]}]]
 set bad {}
-foreach c [concat $opt(-corners) $opt(-also_corners)] {
+if {[catch {dict size $opt(-plan)}]} { puts "runbench: -plan is not {corner {bench ...} ...}"; exit 2 }
+foreach c [concat $opt(-corners) $opt(-also_corners) [dict keys $opt(-plan)]] {
     if {![dict exists $corners $c]} { lappend bad "unknown corner '$c' (the corners: [join [dict keys $corners] { }])" }
 }
-foreach b [concat $opt(-benches) $opt(-also)] {
+foreach b [concat $opt(-benches) $opt(-also) {*}[dict values $opt(-plan)]] {
     if {$b ni $known} { lappend bad "unknown bench '$b' (the benches of $opt(-cell): [join $known { }])" }
 }
-foreach {b nl} $opt(-bench_netlist) {
-    if {![file exists $nl]} { lappend bad "no netlist $nl for bench $b" }
+# every netlist a run will read, at its corner
+foreach c [lsort -unique [concat $opt(-corners) $opt(-also_corners) [dict keys $opt(-plan)]]] {
+    if {![dict exists $corners $c]} continue
+    foreach nl [concat [list $netlist] [dict values $opt(-bench_netlist)]] {
+        if {![file exists [at_corner $nl $c]]} { lappend bad "no netlist [at_corner $nl $c] (at $c)" }
+    }
 }
 if {[llength $bad]} {
     foreach b [lsort -unique $bad] { puts "runbench: $b" }
@@ -77,6 +94,7 @@ if {[llength $bad]} {
 set figures [bench_figures $opt(-block)]
 
 jobs::lock $opt(-out) "runbench $opt(-cell) view $opt(-view)"
+if {$opt(-replace)} { file delete -force [file join $opt(-out) $opt(-view)] }
 
 # Text in a log that means the run must not be trusted.
 set badpatterns {
@@ -97,6 +115,7 @@ proc read_file {name} { set f [open $name]; set t [read $f]; close $f; return $t
 set percorner [dict create]
 foreach corner $opt(-corners) { dict lappend percorner $corner {*}$opt(-benches) }
 foreach corner $opt(-also_corners) { dict lappend percorner $corner {*}$opt(-also) }
+dict for {corner bs} $opt(-plan) { dict lappend percorner $corner {*}$bs }
 set queue {}
 dict for {corner benches} $percorner {
     set c [dict get $corners $corner]
@@ -115,10 +134,13 @@ dict for {corner benches} $percorner {
         write_file $dir/corner.inc ".lib cornerMOShv.lib [dict get $c mos]\n.lib cornerRES.lib [dict get $c res]\n.lib cornerCAP.lib [dict get $c cap]\n$common"
         write_file $dir/corner_mm.inc ".lib cornerMOShv.lib [dict get $c mos]_mismatch\n.lib cornerRES.lib [dict get $c res]_mismatch\n.lib cornerCAP.lib [dict get $c cap]_mismatch\n$common"
         # extracted C-only views can leave a resistor body node floating
-        set nl [expr {[dict exists $opt(-bench_netlist) $bench] ? [file normalize [dict get $opt(-bench_netlist) $bench]] : $netlist}]
+        set nl [at_corner [expr {[dict exists $opt(-bench_netlist) $bench] ? [file normalize [dict get $opt(-bench_netlist) $bench]] : $netlist}] $corner]
         write_file $dir/dut.inc ".option rshunt=1e12\n.include $nl\n"
         # what the run is made from, as it starts
-        lappend queue [list $dir $bench $corner [made_line $corner [made_files [file normalize $deck] $nl]]]
+        # an extracted view (%EXT% in the netlist's name) records the wiring it ran on
+        set raw [expr {[dict exists $opt(-bench_netlist) $bench] ? [dict get $opt(-bench_netlist) $bench] : $opt(-netlist)}]
+        set wiring [expr {[string first %EXT% $raw] >= 0 ? [dict get $c ext] : ""}]
+        lappend queue [list $dir $bench $corner [made_line $corner [made_files [file normalize $deck] $nl]] $wiring]
     }
 }
 # the runs in bench order (lsort is stable: corners keep theirs): the -also
@@ -126,6 +148,7 @@ dict for {corner benches} $percorner {
 # block names its slow ones first), so the long runs start early and do not
 # finish alone while the other slots sit idle
 set order [concat $opt(-also) $opt(-benches)]
+foreach b [concat {*}[dict values $opt(-plan)]] { if {$b ni $order} { lappend order $b } }
 set queue [lsort -command {apply {{a b} {
     expr {[lsearch $::order [lindex $a 1]] - [lsearch $::order [lindex $b 1]]}
 }}} $queue]
@@ -135,7 +158,7 @@ set ndone 0
 set tag [expr {$opt(-view) eq "sch" ? "" : "$opt(-view)/"}]
 proc finish {item rc secs} {
     global failed badpatterns figures ndone n tag
-    lassign $item dir bench corner made
+    lassign $item dir bench corner made wiring
     set log [read_file $dir/$bench.log]
     set why ""
     foreach {pat text} $badpatterns {
@@ -157,6 +180,7 @@ proc finish {item rc secs} {
     }
     set f [open $dir/results.txt a]
     puts $f "made $made"
+    if {$wiring ne ""} { puts $f "wiring $wiring" }
     incr ndone
     if {$why eq ""} {
         puts $f "status ok"
@@ -172,7 +196,7 @@ proc finish {item rc secs} {
 }
 
 set n [llength $queue]
-puts "runbench: $opt(-cell) view $opt(-view): $n runs ($opt(-corners) x $opt(-benches)[expr {[llength $opt(-also_corners)] ? "; $opt(-also_corners) x $opt(-also)" : ""}]), $jobs at once"
+puts "runbench: $opt(-cell) view $opt(-view): $n runs ($opt(-corners) x $opt(-benches)[expr {[llength $opt(-also_corners)] ? "; $opt(-also_corners) x $opt(-also)" : ""}][expr {[dict size $opt(-plan)] ? "; plan $opt(-plan)" : ""}]), $jobs at once"
 jobs::run $queue $jobs finish
 
 # One merged results file per view and corner: what the checker reads. It

@@ -26,7 +26,7 @@ source [file join $tables_here .. spec corners.tcl]
 source [file join $tables_here results.tcl]
 
 set table_units {% %/V MHz V dB deg errors mV match nV/rtHz ppm/K problems uA um2 us ns pF kOhm}
-set table_spec_keys {views corners reason}
+set table_spec_keys {views corners reason worstof}
 set table_pair_keys {corners}
 
 # the result names a deck writes: `echo "name ...` lines, in the deck and in the
@@ -126,7 +126,9 @@ proc spec_load {file} {
         dict for {k v} $opts {
             if {$k ni $::table_spec_keys} { lappend bad "$at: option '$k' is not one of: $::table_spec_keys"; continue }
             if {$k eq "views"} { foreach x $v { if {$x ni $views} { lappend bad "$at: view '$x' is not one of the spec's views ($views)" } } }
-            if {$k eq "corners"} { foreach x $v { if {![dict exists $::corners $x]} { lappend bad "$at: corner '$x' is not in spec/corners.tcl ([join [dict keys $::corners] { }])" } } }
+            if {$k eq "worstof" && [lsearch -index 0 [dict get $d rows] $v] < 0} { lappend bad "$at: worstof names no row '$v'" }
+            # corners ran: every corner the view ran at (post-layout rows)
+            if {$k eq "corners" && $v ne "ran"} { foreach x $v { if {![dict exists $::corners $x]} { lappend bad "$at: corner '$x' is not in spec/corners.tcl ([join [dict keys $::corners] { }])" } } }
         }
     }
     table_report $file $block $bad

@@ -2,7 +2,7 @@
 # Parses and compares only; the benches measured both.
 #
 #   tclsh xcheck.tcl -pairs blocks/X/xcheck.tcl -run runs/X [-corners "tt ss ff"]
-#                    [-views "sch"] [-kitmodels DIR] [-verdicts FILE] [-report FILE]
+#                    [-views "sch"] [-kitmodels DIR] [-verdicts FILE] [-cells FILE] [-report FILE]
 #
 # The pairs file sets `xviews` (views both methods run on) and `pairs`, rows of
 #   {id primary secondary abs|rel tolerance "why this tolerance" ?opts?}
@@ -17,7 +17,7 @@ source [file join $here .. spec corners.tcl]
 source [file join $here kitcorner.tcl]
 source [file join $here results.tcl]
 
-array set opt [list -corners "" -views "" -verdicts "" -report "" -kitmodels [kit_models_dir]]
+array set opt [list -corners "" -views "" -verdicts "" -cells "" -report "" -kitmodels [kit_models_dir]]
 foreach {k v} $argv { set opt($k) $v }
 # an earlier report goes first: a run that stops leaves none behind
 foreach k {-report -verdicts} { if {$opt($k) ne ""} { file delete $opt($k) } }
@@ -50,6 +50,7 @@ foreach v $want_views {
         lappend bad {*}$why
         lassign [hold_made $d $c $v/$c] d why
         lappend bad {*}$why
+        if {$v ne "sch"} { lassign [hold_ext $d [dict get $corners $c ext] $v/$c] d why; lappend bad {*}$why }
         if {![file exists [file join $opt(-run) sim $v $c results.txt]]} { lappend absent $v/$c }
         set res($v/$c) $d
         lappend cols $v/$c
@@ -65,6 +66,7 @@ proc fmt {x} {
 set summary {}
 set detail {}
 set verdicts {}
+set cellv {}
 set ncmp 0
 foreach p $pairs {
     lassign $p id prim sec kind tol why
@@ -100,6 +102,7 @@ foreach p $pairs {
             set verdict disagree
             set worst $a/$b; set wat $label
             dict set shown $label "$a / $b !"
+            lappend cellv "$id $label disagree"
             continue
         }
         set lim [expr {$kind eq "rel" ? $tol * abs($a) : $tol}]
@@ -108,6 +111,7 @@ foreach p $pairs {
         if {!$ok} { set verdict disagree }
         if {[string is double -strict $worst] && $r > $worst || $worst eq ""} { set worst $r; set wat $label }
         dict set shown $label "[fmt $a] / [fmt $b][expr {$ok ? {} : { !}}]"
+        lappend cellv "$id $label [expr {$ok ? {agree} : {disagree}}]"
     }
     if {$verdict eq "disagree"} { lappend bad "$id: $prim and $sec disagree beyond $kind $tol" }
     if {[string is double -strict $worst]} { set worst [format %.2f $worst] }
@@ -143,6 +147,8 @@ foreach b $bad { lappend out "xcheck FAIL: $b" }
 if {![llength $bad]} { lappend out "xcheck PASS: every figure agrees with its second method" }
 puts [join $out \n]
 if {$opt(-verdicts) ne ""} { set f [open $opt(-verdicts) w]; puts $f [join $verdicts \n]; close $f }
+# -cells: one "<pair> <view/corner> agree|disagree" line a comparison (the mutation test)
+if {$opt(-cells) ne ""} { set f [open $opt(-cells) w]; puts $f [join $cellv \n]; close $f }
 if {$opt(-report) ne ""} {
     if {$want_corners ne [dict keys $corners] || $want_views ne $xviews} { set absent [linsert $absent 0 "views and corners beyond {$want_views} x {$want_corners} (narrowed)"] }
     set head [report_header "$cell: cross-checks" $want_views $want_corners $absent]

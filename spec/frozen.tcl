@@ -77,4 +77,6 @@ set frozen {
     bias.lvs2              1        match    4912d36
     bias.lcheck2           0        problems 4912d36
     bias.area2             5000     um2      4912d36
+    obuf.vos_sigma_pex     2        mV       issue14
+    obuf.thd_mc_pex        -66      dB       issue14
 }

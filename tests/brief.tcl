@@ -186,6 +186,16 @@ dict for {name c} $corners {
         if {[dict get $c $k] ne $s} { lappend problems "corner $name: $k [dict get $c $k] with mos_$m, want $s" }
     }
 }
+# the interconnect corner of each (spec/corners.tcl's comment): slow with high
+# R and C, fast with low, sf/fs hot with high and cold with nominal
+dict for {name c} $corners {
+    set m [string range [dict get $c mos] 4 end]
+    set want [dict get {tt nom ss hrhc ff lrlc sf hrhc fs hrhc} $m]
+    if {$m in {sf fs} && [dict get $c temp] < 0} { set want nom }
+    if {![dict exists $c ext] || [dict get $c ext] ne $want} {
+        lappend problems "corner $name: interconnect [expr {[dict exists $c ext] ? [dict get $c ext] : {none}}] with mos_$m at [dict get $c temp] C, want $want"
+    }
+}
 foreach m {ss ff sf fs} {
     foreach t [list $tmin $tmax] {
         foreach v [list $vmin $vmax] {

@@ -5,7 +5,10 @@
 # at another corner, 2 a list row that may not stand there) and on the next
 # line the text its output must hold: the reason it gives, so that a case
 # failing for another reason than the one it plants is caught. The toy spec is
-# tests/cases/check/spec.tcl. Needs the kit's corner libraries.
+# tests/cases/check/spec.tcl, or the one a case names in its file `spec`
+# (spec_c.tcl: an extracted view, for the wiring of each corner and the
+# post-layout view run where its binding twin is worst). Needs the kit's
+# corner libraries.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/kitcorner.tcl
 source $root/scripts/kit.tcl
@@ -19,7 +22,10 @@ foreach dir [lsort [glob -type d $cases/*]] {
     set f [open $dir/expect]; set lines [split [string trim [read $f]] \n]; close $f
     set want [string trim [lindex $lines 0]]
     set reason [string trim [lindex $lines 1]]
-    set rc [catch {exec $tclsh $root/scripts/check.tcl -spec $cases/spec.tcl -run $dir/run \
+    # a case may name a spec of its own (file `spec`: spec_c.tcl, with an extracted view)
+    set spec spec.tcl
+    if {[file exists $dir/spec]} { set f [open $dir/spec]; set spec [string trim [read $f]]; close $f }
+    set rc [catch {exec $tclsh $root/scripts/check.tcl -spec $cases/$spec -run $dir/run \
                    -notmet $dir/notmet.txt -allcorners {tt ss_125_3v0 ff_m40_3v6}} out]
     set got [expr {$rc ? [lindex $::errorCode 2] : 0}]
     set said [expr {$reason ne "" && [string first $reason $out] >= 0}]

@@ -70,6 +70,8 @@ proc build {case dir block} {
                 dict for {k x} $meta { lappend lines "$b.$k $x" }
                 # made from the block's own netlist and deck, as they are now
                 lappend lines "$b.made [made_line $c [made_files blocks/$block/bench/$b.spice blocks/$block/netlist/$block.spice]]"
+                # an extracted view ran on the corner's wiring
+                if {$v ne "sch"} { lappend lines "$b.wiring [dict get $corners $c ext]" }
                 lappend lines "$b.status ok"
             }
             spit [file join $dir sim $v $c results.txt] "[join $lines \n]\n"

@@ -36,7 +36,7 @@ set expect_text {hand {hand PASS} check {check PASS} xcheck {xcheck PASS} tstep 
 # (needs ImageMagick, which no test needs), housekeeping
 # prepost is a report (before and after layout, side by side) with no verdict:
 # written at the end for the log, never counted as a test
-set not_tests {help clean faults signoff png prepost}
+set not_tests {help clean faults signoff png prepost mutate}
 # every block has these; a block with a layout also has the physical ones
 set must_all {lint sim check xcheck tstep}
 set must_layout {layout drc lvs pex postsim}
@@ -165,10 +165,11 @@ foreach {name cmd expect} $tests {
 # left by an earlier run is not shown), and the not-yet-met list
 if {![llength $argv]} { set ran_blocks $blocks }
 foreach b $ran_blocks {
-    foreach {report what} [list runs/$b/report.md "spec table" runs/$b/xcheck.md "cross-check table" runs/$b/tstep.md "time-step table" runs/$b/prepost.md "before/after layout table"] {
+    foreach {report what} [list runs/$b/report.md "spec table" runs/$b/xcheck.md "cross-check table" runs/$b/tstep.md "time-step table" runs/$b/prepost.md "before/after layout table" runs/$b/mutate.md "mutation table (a report)"] {
         # a block without the step (no prepost: no layout yet) has nothing to show
         if {[file tail $report] eq "prepost.md" && "prepost" ni $::help($b)} continue
         if {[file tail $report] eq "prepost.md"} { catch {exec make -s --no-print-directory -C blocks/$b prepost > /dev/null 2>@1} }
+        if {[file tail $report] eq "mutate.md"} { catch {exec make -s --no-print-directory -C blocks/$b mutate > /dev/null 2>@1} }
         if {[file exists $report] && [file mtime $report] >= $t0} {
             set f [open $report]; puts "\n[read $f]"; close $f
         } else {

@@ -15,9 +15,10 @@ XBENCHES ?= optran smallsig startup_iq gradlin
 # local-mismatch Monte Carlo (fixed seed, 50 draws) and its hand sum, at tt only
 MCBENCHES ?= mc pelgrom
 MCCORNERS := $(filter tt,$(CORNERS))
-# post-layout: the benches on both extracted views of both layouts at the
-# corners spec.tcl names (pexcorners), the Monte Carlo at tt
-PEXCORNERS := $(filter $(shell echo 'source $(CURDIR)/spec.tcl; puts $$pexcorners' | $(TCLSH)),$(CORNERS))
+# post-layout: the benches on the C views of both layouts at every corner, on
+# the R+C views where scripts/pexcorners.tcl says (read from the pre-layout run
+# when postsim starts), each on its corner's wiring; the Monte Carlo at tt
+RCPLAN      = $(shell $(TCLSH) $(TOP)/scripts/pexcorners.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -benches "$(PEXBENCHES)" -corners "$(CORNERS)")
 PEXBENCHES ?= op sweep startup
 GRAD_SCH := $(RUN)/grad/bias_grad.spice
 
@@ -53,14 +54,15 @@ lvs: ## KLayout LVS of both layouts vs CDL from the one netlist (+ netgen), devi
 pex: ## Magic C and R+C extraction of both layouts; the benches' views and the gradient view: runs/bias/ring<N>/pex/
 	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r views || exit 1; done
 
-postsim: ## the benches on both extracted views of both layouts (c1 rc1 c2 rc2) at the post-layout corners; Monte Carlo at tt
+postsim: ## the benches on both extracted views of both layouts: C (c1 c2) at every corner, R+C (rc1 rc2) at tt, each binding row's pre-layout worst corner and the speed extremes, each on its corner's wiring; Monte Carlo at tt
 	$(need_kit)
-	@for r in $(RINGS); do test -s $(RUN)/ring$$r/pex/bias_c_grad.spice || $(CELLMK) CELL=bias_ring$$r views || exit 1; done
+	$(TCLSH) $(TOP)/scripts/pexcorners.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -benches "$(PEXBENCHES)" -corners "$(CORNERS)" -why 1
+	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r views > /dev/null || exit 1; done
 	@fail=0; for r in $(RINGS); do for v in c rc; do \
-	  if [ $$v = c ]; then g="grad"; gn="grad $(RUN)/ring$$r/pex/bias_c_grad.spice"; else g=""; gn=""; fi; \
+	  if [ $$v = c ]; then g="grad"; gn="grad $(RUN)/ring$$r/pex/bias_c%EXT%_grad.spice"; cs="$(CORNERS)"; b="$(PEXBENCHES) grad"; p=""; else g=""; gn=""; cs=""; b=""; p='$(RCPLAN)'; fi; \
 	  $(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view $$v$$r -jobs $(JOBS) \
-	    -netlist $(RUN)/ring$$r/pex/bias_$$v.spice -corners "$(PEXCORNERS)" -benches "$(PEXBENCHES) $$g" \
-	    -bench_netlist "$$gn" -also "mc" -also_corners "$(MCCORNERS)" -out $(RUN)/sim || fail=1; \
+	    -netlist $(RUN)/ring$$r/pex/bias_$$v%EXT%.spice -corners "$$cs" -benches "$$b" -plan "$$p" \
+	    -bench_netlist "$$gn" -also "mc" -also_corners "$(MCCORNERS)" -replace 1 -out $(RUN)/sim || fail=1; \
 	done; done; exit $$fail
 
 # Planted faults (tests/cases/faults/bias/*.tcl, each applied to a copy of one

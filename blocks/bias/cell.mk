@@ -38,11 +38,13 @@ lcheck: $(GDS)
 # as the benches call it): runs/bias/ring<N>/pex/bias_{c,rc}.spice, the
 # gradient view of the C extraction from the layout check's finger list, and
 # the wiring capacitance of the bank's nets (netcap.txt: the version comparison)
+# (each interconnect corner's views too: bias_c_hrhc.spice, bias_c_hrhc_grad.spice, ...)
 views: pex lcheck
-	$(TCLSH) $(BLOCK)/rename.tcl $(RUN)/pex/$(CELL)_c.spice $(CELL) bias $(RUN)/pex/bias_c.spice
-	$(TCLSH) $(BLOCK)/rename.tcl $(RUN)/pex/$(CELL)_rc.spice $(CELL) bias $(RUN)/pex/bias_rc.spice
-	$(TCLSH) $(BLOCK)/gradient.tcl -netlist $(RUN)/pex/bias_c.spice -fingers $(RUN)/lcheck/fingers.txt \
-	  -out $(RUN)/pex/bias_c_grad.spice
+	for n in $(PEX_VIEWS); do \
+	  $(TCLSH) $(BLOCK)/rename.tcl $(RUN)/pex/$(CELL)_$$n.spice $(CELL) bias $(RUN)/pex/bias_$$n.spice || exit 1; \
+	  case $$n in c*) $(TCLSH) $(BLOCK)/gradient.tcl -netlist $(RUN)/pex/bias_$$n.spice -fingers $(RUN)/lcheck/fingers.txt \
+	    -out $(RUN)/pex/bias_$${n}_grad.spice || exit 1;; esac; \
+	done
 	$(TCLSH) $(BLOCK)/netcap.tcl $(RUN)/pex/bias_c.spice bias $(RUN)/pex/netcap.txt
 
 # ---- planted faults and the layout check's limit cases ------------------------
@@ -82,8 +84,8 @@ fault_swap: $(GDS) $(NETLIST)
 	$(TCLSH) $(BLOCK)/rename.tcl $(SW)/pex/$(CELL)_c.spice $(CELL) bias $(SW)/pex/bias_c.spice
 	$(TCLSH) $(BLOCK)/gradient.tcl -netlist $(SW)/pex/bias_c.spice -fingers $(SW)/lcheck/fingers.txt \
 	  -out $(SW)/pex/bias_c_grad.spice
-	-$(TCLSH) $(S)/runbench.tcl -block $(BLOCK) -cell bias -view c$(RING) -jobs $(JOBS) -netlist $(SW)/pex/bias_c.spice \
-	  -corners tt -benches grad -bench_netlist "grad $(SW)/pex/bias_c_grad.spice" -out $(SW)/sim > /dev/null
+	-$(TCLSH) $(S)/runbench.tcl -block $(BLOCK) -cell bias -view c$(RING) -jobs $(JOBS) -netlist $(SW)/pex/bias_c%EXT%.spice \
+	  -corners tt -benches grad -bench_netlist "grad $(SW)/pex/bias_c%EXT%_grad.spice" -out $(SW)/sim > /dev/null
 	-$(TCLSH) $(S)/check.tcl -spec $(BLOCK)/spec.tcl -run $(SW) -notmet $(TOP)/spec/not-yet-met.txt \
 	  -views c$(RING) -corners tt -verdicts $(SW)/verdicts.txt > $(SW)/check.txt
 	$(TCLSH) $(S)/fault_verdict.tcl swap spec $(SW)/verdicts.txt bias.grad_pex

@@ -17,10 +17,12 @@
 set cell bias
 set views {sch c1 rc1 c2 rc2}
 set pexviews {c1 rc1 c2 rc2}
-# post-layout corners: tt and the two ends of the reference current (slow
-# MOS, high R, cold, 3.0 V: the least; fast, low R, hot, 3.6 V: the most, and
-# the worst compliance), which are also the ends of temperature and supply
-set pexcorners {tt ss_m40_3v0 ff_125_3v6}
+# post-layout rows (*_pex) are held at every corner their view ran at (corners
+# ran): the C views at all 17, the R+C views at tt, at each binding row's
+# pre-layout worst corner (scripts/pexcorners.tcl) and at the two ends of the
+# reference current (slow MOS, high R, cold, 3.0 V: the least; fast, low R,
+# hot, 3.6 V: the most, and the worst compliance), the speed extremes
+set speedcorners {ss_m40_3v0 ff_125_3v6}
 
 set r_iref   "ours: the design value 5 uA (R = 148 squares chosen for it); 5 % holds it at tt against the model's spread of R and the mirrors, not the PVT band (iref_lo, iref_hi). The EKV hand gives 3.7 uA, 25 % low: its body-effect term for MN2 is too strong; its PVT ratios are used for the band"
 set r_lo     "ours: hand 0.72 x tt at ss, -40 C (the beta multiplier's I ~ UT^2 / (Is R^2): cold and high R), 3.6 uA at the 5 uA design value; 3.2 uA leaves 10 % for the hand's temperature law"
@@ -56,15 +58,15 @@ set rows [subst {
     {mc_sigma   stretch mc.sigma_pct        max 2    -  %      "local mismatch Monte Carlo, 50 draws, seed 17: sigma of the worst ratio (B/C, D/2B; NMOS, PMOS)"
                 {views sch corners tt reason {$r_mc}}}
     {iref_pex     binding op.iref_dev_pct    max 5    -  %      "as iref, extracted views" {views {$pexviews} corners tt reason {$r_iref}}}
-    {iref_lo_pex  binding op.iref_ua         min 3.2  -  uA     "as iref_lo, extracted views" {views {$pexviews} corners {$pexcorners} reason {$r_lo}}}
-    {iref_hi_pex  binding op.iref_ua         max 8.0  -  uA     "as iref_hi, extracted views" {views {$pexviews} corners {$pexcorners} reason {$r_hi}}}
-    {ratio_pex    binding op.ratio_err_pct   max 0.5  -  %      "as ratio, extracted views" {views {$pexviews} corners {$pexcorners} reason {$r_ratio}}}
-    {psens_pex    binding sweep.psens_pct_v  max 4    -  %/V    "as psens, extracted views" {views {$pexviews} corners {$pexcorners} reason {$r_psens}}}
-    {tc_pex       binding sweep.tc_ppm       max 3500 -  ppm/K  "as tc, extracted views" {views {$pexviews} corners {$pexcorners} reason {$r_tc}}}
-    {comp_pex     binding sweep.comp_v       max 0.5  -  V      "as comp, extracted views" {views {$pexviews} corners {$pexcorners} reason {$r_comp}}}
-    {startup_pex  binding startup.startup_us max 10   -  us     "as startup, extracted views" {views {$pexviews} corners {$pexcorners} reason {$r_start}}}
+    {iref_lo_pex  binding op.iref_ua         min 3.2  -  uA     "as iref_lo, extracted views" {views {$pexviews} corners ran reason {$r_lo}}}
+    {iref_hi_pex  binding op.iref_ua         max 8.0  -  uA     "as iref_hi, extracted views" {views {$pexviews} corners ran reason {$r_hi}}}
+    {ratio_pex    binding op.ratio_err_pct   max 0.5  -  %      "as ratio, extracted views" {views {$pexviews} corners ran reason {$r_ratio}}}
+    {psens_pex    binding sweep.psens_pct_v  max 4    -  %/V    "as psens, extracted views" {views {$pexviews} corners ran reason {$r_psens}}}
+    {tc_pex       binding sweep.tc_ppm       max 3500 -  ppm/K  "as tc, extracted views" {views {$pexviews} corners ran reason {$r_tc}}}
+    {comp_pex     binding sweep.comp_v       max 0.5  -  V      "as comp, extracted views" {views {$pexviews} corners ran reason {$r_comp}}}
+    {startup_pex  binding startup.startup_us max 10   -  us     "as startup, extracted views" {views {$pexviews} corners ran reason {$r_start}}}
     {grad_pex     binding grad.grad_err_pct  max 0.05 -  %      "as grad, on the C extraction with each finger where the layout check found it (bias_ring1: c1, bias_ring2: c2)"
-                  {views {c1 c2} corners {$pexcorners} reason {$r_grad}}}
+                  {views {c1 c2} corners ran reason {$r_grad}}}
     {mc_sigma_pex stretch mc.sigma_pct       max 2    -  %      "as mc_sigma, extracted views (the draws follow each netlist's device order: another sample of the same spread)"
                   {views {$pexviews} corners tt reason {$r_mc}}}
     {drc1       binding ring1:drc.drc_errors       max 0 - errors "bias_ring1: kit KLayout deck, full with the antenna rules (--antenna), --no_density (a block, not a finished tile)" {reason "sign-off"}}

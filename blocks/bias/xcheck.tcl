@@ -26,6 +26,14 @@ set pairs {
     {mc_sigma  mc.sigma_pct        pelgrom.sigma_pct     rel 0.3
      "50-draw Monte Carlo (seed 17) vs Pelgrom from the kit's mismatch coefficients (delvto, factuo over sqrt(W L); W and L 3 nm) and the op's gm/Id of the output fingers: a 50-draw sigma has a 10 % standard error, 0.3 is three of them; a factor 2 is 50/100 %, a lost sqrt(2) (one device of the pair left out) 29 %"
      {corners {tt}}}
+    {drc1      ring1:drc.drc_errors   ring1:magdrc.drc_errors abs 0.5
+     "bias_ring1: the kit's KLayout deck on the GDS vs the kit's Magic deck (drc(full)) on the .mag files it was written from: two engines, two rule decks; Magic's boxes of the rules it checks stricter than the written rule are counted apart with their reason (spec/drc_magic.tcl); both must be 0, and both name the planted spacing fault (fault_drc_spacing)"}
+    {lvs1      ring1:lvs.lvs_pass     ring1:lvs.netgen_match  abs 0.4
+     "bias_ring1: the kit's KLayout deck (GDS extraction, CDL) vs Netgen on Magic's extraction of the same layout against the hand-written netlist: two extractors, two comparators; 1 vs 0 disagree, and every LVS fault must fail both"}
+    {drc2      ring2:drc.drc_errors   ring2:magdrc.drc_errors abs 0.5
+     "bias_ring2: as drc1"}
+    {lvs2      ring2:lvs.lvs_pass     ring2:lvs.netgen_match  abs 0.4
+     "bias_ring2: as lvs1"}
     {area1     ring1:layout.area_um2  ring1:gds.area_um2  rel 0.02
      "bias_ring1: Magic's bounding box vs the GDS stream read by scripts/gds_bbox.tcl; Magic's box holds 0.28 um of its own past the drawn shapes: "}
     {area2     ring2:layout.area_um2  ring2:gds.area_um2  rel 0.02

@@ -11,23 +11,17 @@ XBENCHES ?= stepfd thdfft ol loadstep_ss loadstep_tr linestep_ss startup_iq nois
 # local-mismatch Monte Carlo (fixed seeds, 50 draws) at tt only
 MCBENCHES ?= mc thdmc thdqs
 MCCORNERS := $(filter tt,$(CORNERS))
-# post-layout, view c (C only, fingers merged: fast): every bench but gmcm, which
-# reads the gm of XMN1/XMP1 by name, at tt and the four extreme corners (spec.tcl's
-# pexcorners), the offset Monte Carlo at tt. View rc (R+C, flat: every finger
-# apart): the benches of the client rows held there (op loop swing thd) at the
-# same corners; it simulates ~8x slower than the schematic, so it runs what its
-# rows read.
-PEXBENCHES := $(filter-out gmcm,$(BENCHES))
-RCBENCHES  := thd loop swing op
-PEXCORNERS := $(filter $(shell echo 'source $(CURDIR)/spec.tcl; puts $$pexcorners' | $(TCLSH)),$(CORNERS))
-# the stability rows post-layout, where the pre-layout gain margin is least
-# (spec.tcl's gmcorners): on c the stability benches, on rc ring (and loop where
-# the pexcorners did not run it)
-GMCORNERS  := $(filter $(shell echo 'source $(CURDIR)/spec.tcl; puts $$gmcorners' | $(TCLSH)),$(CORNERS))
-GMBOTH     := $(filter $(PEXCORNERS),$(GMCORNERS))
-GMONLY     := $(filter-out $(PEXCORNERS),$(GMCORNERS))
-GMBENCHES  := loop ring step
-RCGMBENCHES := loop ring
+# post-layout, view c (C only, fingers merged: fast) at every corner, each on
+# its corner's wiring (spec/corners.tcl's ext): the benches the post-layout rows
+# read (spec.tcl's *_pex) and the offset and THD Monte Carlo at tt. View rc (R+C,
+# flat: every finger apart; ~8x slower than the schematic): the benches of the
+# binding rows held there, at tt, at each binding row's pre-layout worst corner
+# and at the speed extremes (scripts/pexcorners.tcl reads them from the
+# pre-layout run when postsim starts: the corners follow the design).
+PEXBENCHES := ring step thd loop op swing
+PEXMC      := mc thdmc
+RCBENCHES  := ring thd loop swing op
+RCPLAN      = $(shell $(TCLSH) $(TOP)/scripts/pexcorners.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -benches "$(RCBENCHES)" -corners "$(CORNERS)")
 PEX_C_MERGE := 1
 # the load current the output and supply wiring must carry (metal_width.tcl):
 # 2 mA into 2 kOhm at the rails plus 20 pF x the slew rate (~5.5 V/us), rounded up
@@ -56,17 +50,13 @@ sim: ## pre-layout benches and their second methods at CORNERS (default: every c
 	  -netlist $(BLOCK)/netlist/$(CELL).spice -corners "$(CORNERS)" -benches "$(BENCHES) $(XBENCHES)" \
 	  -also "$(MCBENCHES)" -also_corners "$(MCCORNERS)" -out $(RUN)/sim
 
-postsim: pex ## the benches on both extracted views at the post-layout corners (c: every bench; rc: the client rows' and the stability benches), the stability benches where the gain margin is least; offset Monte Carlo at tt (c)
+postsim: pex ## the post-layout rows' benches on the C view at every corner (with the Monte Carlo at tt), the binding rows' on the R+C view at tt, each binding row's pre-layout worst corner and the speed extremes; each on its corner's wiring
+	$(TCLSH) $(TOP)/scripts/pexcorners.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -benches "$(RCBENCHES)" -corners "$(CORNERS)" -why 1
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view c -jobs $(JOBS) \
-	  -netlist $(RUN)/pex/$(CELL)_c.spice -corners "$(PEXCORNERS)" -benches "$(PEXBENCHES)" \
-	  -also "mc" -also_corners "$(MCCORNERS)" -out $(RUN)/sim
+	  -netlist $(RUN)/pex/$(CELL)_c%EXT%.spice -corners "$(CORNERS)" -benches "$(PEXBENCHES)" \
+	  -also "$(PEXMC)" -also_corners "$(MCCORNERS)" -replace 1 -out $(RUN)/sim
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view rc -jobs $(JOBS) \
-	  -netlist $(RUN)/pex/$(CELL)_rc.spice -corners "$(PEXCORNERS)" -benches "$(RCBENCHES)" \
-	  -also "ring" -also_corners "$(GMBOTH)" -out $(RUN)/sim
-	test -z "$(GMONLY)" || $(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view c \
-	  -jobs $(JOBS) -netlist $(RUN)/pex/$(CELL)_c.spice -corners "$(GMONLY)" -benches "$(GMBENCHES)" -out $(RUN)/sim
-	test -z "$(GMONLY)" || $(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view rc \
-	  -jobs $(JOBS) -netlist $(RUN)/pex/$(CELL)_rc.spice -corners "$(GMONLY)" -benches "$(RCGMBENCHES)" -out $(RUN)/sim
+	  -netlist $(RUN)/pex/$(CELL)_rc%EXT%.spice -corners "" -benches "" -plan "$(RCPLAN)" -replace 1 -out $(RUN)/sim
 
 width: $(GDS) ## the load current's metal (OUT, VDD, VSS) against the kit's current-density rules: runs/obuf/width.txt
 	$(need_kit)
@@ -79,7 +69,7 @@ width: $(GDS) ## the load current's metal (OUT, VDD, VSS) against the kit's curr
 
 prepost: ## every figure before and after layout, side by side with the shift: runs/obuf/prepost.md
 	$(need_kit)
-	$(TCLSH) $(TOP)/scripts/prepost.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -corners "$(PEXCORNERS)" \
+	$(TCLSH) $(TOP)/scripts/prepost.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -corners "$(CORNERS)" \
 	  -report $(RUN)/prepost.md
 
 include $(TOP)/mk/layout.mk

@@ -12,8 +12,11 @@
 #   unit    unit of value and limit
 #   cond    conditions
 #   opts    views (default: all of `views`), corners (default: every corner of
-#           spec/corners.tcl), reason (why the limit is what it is: the
-#           milestone-one note, blocks/obuf/milestone-1.md)
+#           spec/corners.tcl; "ran": every corner its bench ran at in a view),
+#           reason (why the limit is what it is: the milestone-one note,
+#           blocks/obuf/milestone-1.md), worstof (a row whose pre-layout figure
+#           sits at the simulator's floor everywhere: its worst corner is also
+#           that row's, for the post-layout corners: ring, by gain_margin)
 # The table was fixed at milestone one (milestone-1.md); tests/brief.tcl holds
 # every limit to the note's table, to the client's figure (one revision, by a
 # factor of 2 at most: 6 dB, 10 degrees) and asks for a reason where they differ.
@@ -21,15 +24,14 @@
 set cell obuf
 # views the rows are held at: pre-layout, C-extracted, R+C-extracted
 set views {sch c rc}
-# the post-layout rows are held at tt and the four extreme corners: ss hot at
-# the low supply (least GBW), ff cold at the high supply (least PM), sf and fs
-# hot at the high supply (their least DC gain, most swing headroom, worst THD)
-set pexcorners {tt ss_125_3v0 ff_m40_3v6 sf_125_3v6 fs_125_3v6}
-# the stability rows are held post-layout where the pre-layout gain margin is
-# smallest (cold: the output devices' gm, and so the gate loops' resonance, is
-# highest there): ff, -40 C at both supplies (8.9 dB, 1 dB under the next
-# corner), and tt
-set gmcorners {tt ff_m40_3v0 ff_m40_3v6}
+# the post-layout rows (*_pex) are held at every corner their view ran at
+# (corners ran): the C view runs at all 17, the R+C view at tt, at the corner
+# where each binding row held post-layout is worst before layout (chosen from
+# the pre-layout run by scripts/pexcorners.tcl) and at the two speed extremes:
+# ss hot at the low supply (least GBW), ff cold at the high supply (least PM).
+# The checker fails a complete run whose post-layout views did not run at a
+# binding row's pre-layout worst corner.
+set speedcorners {ss_125_3v0 ff_m40_3v6}
 
 set rows [subst {
     {iq        binding op.iq_ua            max 250   250  uA      "unity gain, input and load at VDD/2, whole block with its bias"
@@ -45,7 +47,7 @@ set rows [subst {
     {thd       binding thd.thd_db          max -66   -66  dB      "1 kHz, 2.5 Vpp, unity gain, 2 kOhm || 20 pF, coherent DFT, H2..H10"
                {views sch reason "client figure, confirmed: the loop gain at 1 kHz holds the output stage's distortion far below it"}}
     {ring      binding ring.ring_mv        max 1     -    mV      "peak-to-peak of OUT 1.5 us after a 2 mV input kick (3.5 us until issue 11: shorter is stricter), sourcing and sinking 1 mA: the worse; time step 1/20 of the period at loop.f20_mhz"
-               {views sch reason "ours: the local loops at the output gates, which the loop probe does not see, must not oscillate at the load step's current; 1 mV is far above a settled output (< 1 uV) and far below a ringing one (~1 V)"}}
+               {views sch worstof gain_margin reason "ours: the local loops at the output gates, which the loop probe does not see, must not oscillate at the load step's current; 1 mV is far above a settled output (< 1 uV) and far below a ringing one (~1 V)"}}
     {pm_load   stretch loop.pm_load_deg    min 45    -    deg     "as pm, with the buffer sourcing and sinking 1 mA (the load step's current): the worse"
                {views sch reason "ours: the class-AB output's gm rises tenfold at 1 mA; 45 deg keeps the load step from ringing"}}
     {gain_margin binding loop.gm_db      min 6     -    dB      "loop gain by probe, -|T| at every crossing of the phase through -180 deg (mod 360), with no load current, sourcing and sinking 1 mA: the worst"
@@ -56,21 +58,23 @@ set rows [subst {
                {views sch reason "ours, added after milestone one (issue 11): the client's 55 deg of phase margin on a two-pole loop peaks 0.7 dB"}}
     {overshoot stretch step.overshoot_pct  max 15    -    %       "overshoot of a 10 mV input step, unity gain at VDD/2, with no load current, sourcing and sinking 1 mA: the worst"
                {views sch reason "ours, added after milestone one (issue 11): the client's 55 deg of phase margin on a two-pole loop overshoots 13 %"}}
-    {iq_pex      binding op.iq_ua          max 250   250  uA      "as iq, extracted views" {views {c rc} corners {$pexcorners} reason "client figure, post-layout"}}
-    {dc_gain_pex binding loop.dc_gain_db   min 80    80   dB      "as dc_gain, extracted views" {views {c rc} corners {$pexcorners} reason "client figure, post-layout"}}
-    {gbw_pex     binding loop.gbw_mhz      min 5     5    MHz     "as gbw, extracted views" {views {c rc} corners {$pexcorners} reason "client figure, post-layout"}}
-    {pm_pex      binding loop.pm_deg       min 55    55   deg     "as pm, extracted views" {views {c rc} corners {$pexcorners} reason "client figure, post-layout"}}
-    {swing_pex   binding swing.swing_mv    max 150   150  mV      "as swing, extracted views" {views {c rc} corners {$pexcorners} reason "client figure, post-layout"}}
-    {thd_pex     binding thd.thd_db        max -66   -66  dB      "as thd, extracted views" {views {c rc} corners {$pexcorners} reason "client figure, post-layout"}}
-    {ring_pex    binding ring.ring_mv      max 1     -    mV      "as ring, extracted views" {views {c rc} corners {$gmcorners} reason "ours (issue 11): ring, post-layout where the gain margin is least"}}
-    {gain_margin_pex binding loop.gm_db    min 6     -    dB      "as gain_margin, extracted views" {views {c rc} corners {$gmcorners} reason "ours (issue 11): gain_margin, post-layout where it is least"}}
-    {gain_margin_10_pex stretch loop.gm_db min 10    -    dB      "as gain_margin_10, extracted views" {views {c rc} corners {$gmcorners} reason "ours (issue 11): gain_margin_10, post-layout"}}
-    {peaking_pex stretch loop.peak_db      max 1     -    dB      "as peaking, extracted views" {views {c rc} corners {$gmcorners} reason "ours (issue 11): peaking, post-layout"}}
-    {overshoot_pex stretch step.overshoot_pct max 15 -    %       "as overshoot, C-extracted view (the R+C view runs the rows' benches only)" {views {c} corners {$gmcorners} reason "ours (issue 11): overshoot, post-layout"}}
+    {iq_pex      binding op.iq_ua          max 250   250  uA      "as iq, extracted views" {views {c rc} corners ran reason "client figure, post-layout"}}
+    {dc_gain_pex binding loop.dc_gain_db   min 80    80   dB      "as dc_gain, extracted views" {views {c rc} corners ran reason "client figure, post-layout"}}
+    {gbw_pex     binding loop.gbw_mhz      min 5     5    MHz     "as gbw, extracted views" {views {c rc} corners ran reason "client figure, post-layout"}}
+    {pm_pex      binding loop.pm_deg       min 55    55   deg     "as pm, extracted views" {views {c rc} corners ran reason "client figure, post-layout"}}
+    {swing_pex   binding swing.swing_mv    max 150   150  mV      "as swing, extracted views" {views {c rc} corners ran reason "client figure, post-layout"}}
+    {thd_pex     binding thd.thd_db        max -66   -66  dB      "as thd, extracted views" {views {c rc} corners ran reason "client figure, post-layout"}}
+    {ring_pex    binding ring.ring_mv      max 1     -    mV      "as ring, extracted views" {views {c rc} corners ran reason "ours (issue 11): ring, post-layout where the gain margin is least"}}
+    {gain_margin_pex binding loop.gm_db    min 6     -    dB      "as gain_margin, extracted views" {views {c rc} corners ran reason "ours (issue 11): gain_margin, post-layout where it is least"}}
+    {gain_margin_10_pex stretch loop.gm_db min 10    -    dB      "as gain_margin_10, extracted views" {views {c rc} corners ran reason "ours (issue 11): gain_margin_10, post-layout"}}
+    {peaking_pex stretch loop.peak_db      max 1     -    dB      "as peaking, extracted views" {views {c rc} corners ran reason "ours (issue 11): peaking, post-layout"}}
+    {overshoot_pex stretch step.overshoot_pct max 15 -    %       "as overshoot, C-extracted view (the R+C view runs the rows' benches only)" {views {c} corners ran reason "ours (issue 11): overshoot, post-layout"}}
     {vos_sigma stretch mc.vos_sigma_mv     max 2     -    mV      "local mismatch Monte Carlo, 50 draws, seed 12, unity gain at VDD/2"
                {views sch corners tt reason "ours: Pelgrom hand sum (pair, sinks, mirror) under it; 2 mV keeps a 3-sigma offset under 6 mV"}}
     {thd_mc    stretch thdmc.thd_mc_db     max -66   -    dB      "as thd under local mismatch, 50 draws, seed 21: worse of the worst draw and mean + 3 sigma"
                {views sch corners tt reason "ours: the client's THD figure held under mismatch"}}
+    {vos_sigma_pex stretch mc.vos_sigma_mv max 2    -    mV      "as vos_sigma, C-extracted view" {views {c} corners tt reason "ours (issue 14): vos_sigma, post-layout"}}
+    {thd_mc_pex stretch thdmc.thd_mc_db   max -66   -    dB      "as thd_mc, C-extracted view" {views {c} corners tt reason "ours (issue 14): thd_mc, post-layout"}}
     {gm_spread stretch gmcm.gm_spread_pct  max 15    -    %       "input-stage gm over input common mode 0..VDD, 0.05 V steps"
                {views sch reason "ours: hand from the kit gm/Id with the moderate-inversion bump at the hand-over; 15 % keeps GBW and PM within their margins"}}
     {psrr      stretch psrr.psrr_db        min 60    -    dB      "VDD to output at 1 kHz, unity gain"

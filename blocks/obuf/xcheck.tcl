@@ -75,6 +75,10 @@ set pairs {
      "0.3 V supply edges in 1 us, transient, vs the same edges built from Re(VDD-to-OUT) (AC) at the supply before each edge; a factor 2 is 50/100 %"}
     {startup   startup.startup_us    startup_iq.startup_us   abs 0.25
      "output within 10 mV of VDD/2 vs supply current within 2 % of its op value, the same ramps (0 -> VDD in 1 us and in 1 ms); both figures are 0..0.4 us after the ramp, near what either observable resolves, so a factor 2 of the figure is not caught here; what is caught is a start-up slower than 0.25 us in one observable only, and a buffer that does not start fails its bench outright (bias start-up removed: both fail; output stage removed: startup fails)"}
+    {drc       drc.drc_errors        magdrc.drc_errors       abs 0.5
+     "the kit's KLayout deck on the GDS vs the kit's Magic deck (drc(full)) on the .mag files it was written from: two engines, two rule decks; Magic's boxes of the rules it checks stricter than the written rule are counted apart with their reason (spec/drc_magic.tcl); both must be 0, and both name the planted spacing fault (fault_drc_spacing)"}
+    {lvs       lvs.lvs_pass          lvs.netgen_match        abs 0.4
+     "the kit's KLayout deck (GDS extraction, CDL) vs Netgen on Magic's extraction of the same layout against the hand-written netlist: two extractors, two comparators; 1 vs 0 disagree, and every LVS fault must fail both"}
     {area      layout.area_um2       gds.area_um2            rel 0.02
      "Magic's bounding box vs the GDS stream read by a Tcl reader (scripts/gds_bbox.tcl); Magic's box holds ~0.2 um of its own past the drawn shapes; a factor 2 (or width taken for area) is far outside"}
 }

@@ -19,9 +19,9 @@ sim: ## pre-layout benches and their second methods at CORNERS (default: every c
 
 postsim: pex ## the same benches on the extracted views (c and rc)
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view c \
-	  -netlist $(RUN)/pex/$(CELL)_c.spice -corners "$(CORNERS)" -benches "$(BENCHES)" -out $(RUN)/sim -jobs $(JOBS)
+	  -netlist $(RUN)/pex/$(CELL)_c%EXT%.spice -corners "$(CORNERS)" -benches "$(BENCHES)" -replace 1 -out $(RUN)/sim -jobs $(JOBS)
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view rc \
-	  -netlist $(RUN)/pex/$(CELL)_rc.spice -corners "$(CORNERS)" -benches "$(BENCHES)" -out $(RUN)/sim -jobs $(JOBS)
+	  -netlist $(RUN)/pex/$(CELL)_rc%EXT%.spice -corners "$(CORNERS)" -benches "$(BENCHES)" -replace 1 -out $(RUN)/sim -jobs $(JOBS)
 
 hand: ## hand analysis from the netlist sizes, each figure held within 2x (6 dB, 10 deg) of the typical simulation
 	$(need_kit)

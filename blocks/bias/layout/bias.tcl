@@ -94,7 +94,9 @@ proc bias::ring {dtype ctype x1 y1 x2 y2} {
         set n [expr {int(ceil($len / $ring_tap))}]
         for {set i 0} {$i <= $n} {incr i} {
             set t [expr {$len * $i / double($n)}]
-            set x [expr {$horiz ? $a + $t : $a}]; set y [expr {$horiz ? $b : $b + $t}]
+            # the centre on the grid first: edges snapped one by one could leave a
+            # 0.16 x 0.155 contact (Cnt.a), which Magic writes to GDS as no cut at all
+            set x [snap [expr {$horiz ? $a + $t : $a}]]; set y [snap [expr {$horiz ? $b : $b + $t}]]
             rect $ctype [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
         }
     }

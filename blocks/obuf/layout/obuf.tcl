@@ -1357,6 +1357,24 @@ proc obuf::xs_gate {} {
 }
 
 # ---- drawing ----------------------------------------------------------------------
+# A Via1..Via4 area wider than one cut is painted at the extent of the cut array
+# the kit's GDS rule puts in it (squares-grid 5 190 220: n cuts of 0.19 at 0.41,
+# centred, 0.005 border: n*0.41 - 0.21 um), not at the area the allocator
+# reserved: the GDS cuts stay where they were, and the metal drawn over the
+# reserved area then surrounds Magic's via area by what it surrounds the cuts
+# (Magic's DRC holds the surround rules V1.c, Vn.c1, Mn.c1 to the via area, not to
+# the cut). Areas of 4 x 4 cuts and more (spacing 0.29 there) are left as drawn.
+proc obuf::cutarea {layer x1 y1 x2 y2} {
+    if {![regexp {^via[1-4]$} $layer] || ($x2 - $x1 > 1.42 && $y2 - $y1 > 1.42)} { return [list $x1 $y1 $x2 $y2] }
+    foreach {a b} {x1 x2 y1 y2} {
+        set d [expr {[set $b] - [set $a]}]
+        if {$d <= 0.2 + 1e-6} continue
+        set n [expr {int(floor(($d + 0.21) / 0.41 + 1e-6))}]
+        set m [expr {floor(($d - ($n * 0.41 - 0.21)) / 2.0 / 0.005 + 1e-6) * 0.005}]
+        set $a [expr {[set $a] + $m}]; set $b [expr {[set $b] - $m}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
 proc obuf::draw {} {
     variable cells; variable shapes; variable spines; variable track; variable tspan
     variable shift; variable labels; variable WW
@@ -1370,7 +1388,7 @@ proc obuf::draw {} {
     foreach s $shapes {
         lassign $s layer net x1 y1 x2 y2 tier
         if {$tier eq "P"} { set y1 [expr {$y1 - $shift}]; set y2 [expr {$y2 - $shift}] }
-        box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+        box {*}[lmap v [cutarea $layer $x1 $y1 $x2 $y2] { snap $v }]
         paint $layer
     }
     # spines to their tracks, then the tracks
@@ -1387,7 +1405,7 @@ proc obuf::draw {} {
         }
         box [snap [expr {$x - $h}]] [snap $ya] [snap [expr {$x + $h}]] [snap $yb]; paint metal4
         set hv [expr {$w > 0.5 ? 0.6 : 0.1}]
-        box [snap [expr {$x - $hv}]] [snap [expr {$ty - $hv}]] [snap [expr {$x + $hv}]] [snap [expr {$ty + $hv}]]; paint via3
+        box {*}[lmap v [cutarea via3 [expr {$x - $hv}] [expr {$ty - $hv}] [expr {$x + $hv}] [expr {$ty + $hv}]] { snap $v }]; paint via3
     }
     foreach net [array names tspan] {
         lassign $tspan($net) xa xb

@@ -74,9 +74,12 @@ spec/not-yet-met.txt the one list: rows missed (binding and stretch), parts of t
                     rows shown out of reach; `make release` refuses while it holds anything but the last
 spec/brief.tcl      the statement of work as data: each item and where it is checked (tests/list.tcl)
 spec/frozen.tcl     every row of every block at the limit it was first committed with (a limit never changes)
+spec/drc_magic.tcl  the rules where the kit's Magic DRC deck is stricter than the written rule, each with its page and reason
 scripts/            tables.tcl (reads and checks spec.tcl and xcheck.tcl), kit.tcl (what the flow needs
                     from the kit), jobs.tcl (parallel runs, one run per folder), signoff.tcl and
                     steps.tcl (a step at a time, the closing table), header.tcl (report heads),
+                    mag_drc.tcl (Magic DRC, the second engine), pexcorners.tcl (the R+C corners
+                    from the pre-layout run), mutate.tcl (each pair against its primary x2, x0.5),
                     runbench.tcl (benches over corners, in parallel), check.tcl (spec checker),
                     xcheck.tcl (figures against their second method), limit_cases.tcl (writes the
                     limit cases from the tables), kitcorner.tcl, results.tcl, lint_netlist.tcl,
@@ -114,6 +117,10 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | the committed obuf netlist is what `size.tcl` writes | `make -C blocks/obuf size` | the test `obuf.size` |
 | each hand figure within a factor of 2 (6 dB, 10 deg) of its typical simulation | `scripts/handcheck.tcl` | `tests/hand_cases.tcl` (1.999x and 2.001x, both ways; 5.99 and 6.01 dB; 9.99 and 10.01 deg; a sign flipped); the tests `<block>.hand` |
 | DRC with the antenna rules | `scripts/drc_report.tcl` | `tests/cases/drc/antenna_zero.xml`, `antenna_one.xml` |
+| DRC by a second engine: the kit's Magic deck (`drc(full)`) on the .mag files beside KLayout on the GDS; the rules where Magic's deck is stricter than the written rule are recorded one by one with the rule's page and the reason (`spec/drc_magic.tcl`: MIM.e only); both engines 0, held equal by a cross-check pair | `scripts/mag_drc.tcl`, `xcheck.tcl` pair `drc` | the planted spacing fault must be named by both engines (`fault_drc_spacing` of obuf and ota2); `tests/cases/limits/<block>/xcheck.drc*` |
+| LVS by two engines: KLayout's deck and Netgen on Magic's extraction, both must match (the step fails on either), held equal by a pair | `scripts/lvs_report.tcl`, `xcheck.tcl` pair `lvs` | every planted LVS fault must fail both (`fault_lvs_*`: `netgen_match 0` in the verdict) |
+| post-layout where it bites: the C view at every corner, the R+C view at tt, each binding row's pre-layout worst corner and the speed extremes (`scripts/pexcorners.tcl` reads them from the pre-layout run); the `*_pex` rows held where their bench ran; a complete check fails when a view did not run at a binding row's worst corner | `scripts/check.tcl`, `scripts/pexcorners.tcl` | `tests/cases/check/pex_at_worst`, `pex_not_at_worst`; `tests/cases/limits/<block>/spec.*_pex.worst_not_run` |
+| each extracted view on its corner's wiring (spec/corners.tcl pairs the kit's Magic extraction styles with the PVT corners: ss and sf/fs hot with high R and C, ff with low, tt and sf/fs cold nominal); each run records the wiring it ran on, another corner's (or none) is a miss | `scripts/check.tcl`, `scripts/runbench.tcl` (`%EXT%`), `tests/brief.tcl` (the pairing) | `tests/cases/check/wiring_right`, `wiring_wrong`, `wiring_none` |
 | a planted fault is caught only when the check it names ran to its end and reported the planted miss; a crash, a failed bench, a report cut short is an error | `scripts/fault_verdict.tcl`, `scripts/fault_spec.tcl` | `tests/cases/faults/verdict/` (each kind caught, missed, cut short), `tests/cases/lvs/crash`, `tests/cases/faults/broken.spice` (benches that fail): `tests/fault_cases.tcl` |
 | no kit, or a kit missing a file the flow needs (`scripts/kit.tcl` holds the list) | every kit step, `.ci/setup` | `tests/nokit.tcl` (no kit, an empty kit; `.ci/setup` says nokit once) |
 | spec and pair tables checked as they load: columns, class, cmp, numeric limit and client, unit, a source whose bench exists and echoes it, option keys, views and corners | `scripts/tables.tcl` (every script that reads a table) | `tests/cases/tables/` (each kind of bad row and pair beside a good table), through `check.tcl` and `xcheck.tcl` too: `tests/input_cases.tcl` |
@@ -124,7 +131,7 @@ Every gate has committed cases just inside and just past its limit, run by `make
 
 | block | what | status |
 |---|---|---|
-| [obuf](blocks/obuf/README.md) | 3.3 V rail-to-rail class-AB output buffer (complementary input with constant gm, floating class-AB output, cascoded Miller) | signed off: sized by `size.tcl`, 17 corners pre-layout, laid out whole, DRC clean, LVS match, C and R+C extraction re-simulated at five corners and where the gain margin is least; stable at every corner and load (gain margin 8.9 dB pre-layout, 7.35 dB post, every 0 dB crossing counted), transient benches resolved (time step held to the loop's -20 dB frequency and halved in a test); nine planted faults caught; stretch misses listed |
+| [obuf](blocks/obuf/README.md) | 3.3 V rail-to-rail class-AB output buffer (complementary input with constant gm, floating class-AB output, cascoded Miller) | signed off: sized by `size.tcl`, 17 corners pre-layout, laid out whole, DRC clean on the kit's KLayout and Magic decks, LVS match by KLayout and Netgen, C extraction re-simulated at all 17 corners and R+C at tt, the speed extremes and where each binding row is worst, each on its corner's wiring; stable at every corner and load (gain margin 8.9 dB pre-layout, 7.48 dB post, every 0 dB crossing counted), transient benches resolved (time step held to the loop's -20 dB frequency and halved in a test); nine planted faults caught; stretch misses listed |
 | [ota2](blocks/ota2/README.md) | two-stage Miller OTA (obuf's former small form), limits from its hand analysis | signed off: 17 corners pre- and post-layout (C and R+C), DRC clean, LVS match (17 devices), layout and netlist faults caught |
 | [bias](blocks/bias/README.md) | rppd current reference and a fine-interdigitated common-centroid mirror bank, single and double guard ring | signed off: both layouts DRC clean and LVS match, a Magic Tcl layout check (finger order, closed rings, taps), gradient and Monte Carlo benches, three planted faults caught |
 | icmon | ring-oscillator interconnect monitor: 1W1S and 1W2S rings, three aggressor modes, stage C, coupling C and switching R solved from the frequencies, against extraction | **not built** (issue 15; in the not-yet-met list) |

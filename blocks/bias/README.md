@@ -86,9 +86,14 @@ make -C blocks/bias signoff CORNERS=tt
 ```
 
 Views: `sch` (hand-written netlist), `c1`/`rc1` (bias_ring1 extracted, C and
-R+C), `c2`/`rc2` (bias_ring2). Post-layout corners: tt and the two ends of the
-reference current, which are also the ends of temperature and supply:
-ss_m40_3v0 (least) and ff_125_3v6 (most, worst compliance).
+R+C), `c2`/`rc2` (bias_ring2), each extracted on its corner's wiring
+(spec/corners.tcl: hrhc at ss and sf/fs hot, lrlc at ff, nominal at tt and
+sf/fs cold). Post-layout corners: the C views at all 17; the R+C views at tt,
+at each binding row's pre-layout worst corner (scripts/pexcorners.tcl, read from
+the pre-layout run: ss_m40_3v0, ss_m40_3v6, ff_m40_3v0, ff_125_3v6 as it stands)
+and at the two ends of the reference current, which are also the ends of
+temperature and supply: ss_m40_3v0 (least) and ff_125_3v6 (most, worst
+compliance). Each bench runs on R+C where a row it feeds is worst.
 
 ## Benches and second methods
 
@@ -128,7 +133,7 @@ for MN2, whose source sits 0.19 V up, is too strong); R was set to 148
 squares on the simulation, and the PVT band's limits use the hand's ratios
 to tt, which agree.
 
-## Measured (last run: 17 corners pre-layout, 4 extracted views at 3 corners)
+## Measured (issue 11's run: 17 corners pre-layout, 4 extracted views at 3 corners)
 
 | row | class | limit | worst | at | verdict |
 |---|---|---|---|---|---|
@@ -179,6 +184,11 @@ simple core does.
 - Guard rings are drawn by the script: a 0.36 um diffusion frame 1.0 um from
   the fingers (the thesis's spacing), 0.16 um taps every ~1 um under a
   continuous Metal1 frame, tied to the rail at both corners of the bus side.
+  Each tap's centre is put on the grid first: with its edges snapped one by
+  one, two taps of bias_ring1's P-side N+ ring came out 0.160 x 0.155 um
+  (Cnt.a), which the GDS writer leaves without a cut. The kit's Magic DRC
+  (the second DRC engine, issue 14) found them; KLayout saw no rule broken,
+  and the layout check, which counts contacts in the .mag file, passed.
   The double version nests the other polarity 1.3 um outside (NW.e1 and
   NW.f1, 0.62 um each, inside ThickGateOx), the NMOS row's outer N+ ring in a
   frame of nwell; each outer ring is tied by Metal2 stubs to a tie line.

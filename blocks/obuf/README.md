@@ -98,15 +98,16 @@ Makefile             make help
 make -C blocks/obuf size       # rewrite the netlist in runs/obuf/size, compare; hand vs tt simulation
 make -C blocks/obuf sim        # every bench at every corner (17), Monte Carlo at tt: runs/obuf/sim/sch/
 make -C blocks/obuf layout     # Magic: runs/obuf/layout/obuf.{mag,gds}, area.txt
-make -C blocks/obuf drc        # kit KLayout DRC, full deck, --no_density only
-make -C blocks/obuf lvs        # kit KLayout LVS (device counts, parameters) and Netgen
+make -C blocks/obuf drc        # kit KLayout DRC, full deck, --no_density only; the kit's Magic DRC beside it
+make -C blocks/obuf lvs        # kit KLayout LVS (device counts, parameters) and Netgen: both must match
 make -C blocks/obuf width      # the load current's wiring against the kit's current-density rules
-make -C blocks/obuf pex        # Magic extraction: obuf_c.spice (C, flat, fingers merged), obuf_rc.spice (flat R+C)
-make -C blocks/obuf postsim    # the benches on both extracted views at the five post-layout corners and where the gain margin is least
+make -C blocks/obuf pex        # Magic extraction: obuf_c.spice (C, flat, fingers merged), obuf_rc.spice (flat R+C), each also on the hrhc and lrlc wiring
+make -C blocks/obuf postsim    # C view: the post-layout rows' benches at all 17 corners, MC at tt; R+C: where pexcorners.tcl says
 make -C blocks/obuf check      # spec table and the not-yet-met list: runs/obuf/report.md
 make -C blocks/obuf xcheck     # every figure against its second method: runs/obuf/xcheck.md
 make -C blocks/obuf tstep      # every transient figure with its maximum step halved; the ringing benches against f20: runs/obuf/tstep.md
 make -C blocks/obuf prepost    # before and after layout, side by side: runs/obuf/prepost.md
+make -C blocks/obuf mutate     # report: each cross-check pair against its primary x2 and x0.5: runs/obuf/mutate.md
 make -C blocks/obuf faults     # the planted faults, each must be caught
 make -C blocks/obuf signoff CORNERS=tt
 ```
@@ -320,7 +321,10 @@ Metal3 tracks, one per net (A and B on rows of their own, the fold nodes with
 free rows beside them, OUT wide), the NMOS tier (bias, the NMOS pair, the
 cascode and sink rows, the class-AB control, XMNO), the VSS rail. Left: the
 bias rppd and the decoupling caps; right: the damping RCs and the two Miller
-caps on a 10 um Metal5 OUT bar.
+caps on a 10 um Metal5 OUT bar. A via area wider than one cut is painted at
+the extent of the cut array the GDS writer puts in it: the GDS is the same,
+and the kit's Magic DRC, which holds the via surround rules to the via area,
+then sees the metal's real surround of the cuts (issue 14: 1,202 boxes before).
 
 - Input pairs: interdigitated common centroid, two rows each (ABBA per row,
   mirrored between the rows), a dummy finger at both ends of each row; the
@@ -338,6 +342,7 @@ caps on a 10 um Metal5 OUT bar.
 | sign-off | result |
 |---|---|
 | KLayout DRC, full deck, --no_density | 0 errors |
+| Magic DRC (the kit's deck, drc(full)), second engine | 0 errors; 10 MIM.e boxes on the caps' own top-plate tabs, where Magic's deck is stricter than the written rule (spec/drc_magic.tcl) |
 | KLayout LVS | match, 61/61 devices (the deck's merged count), no warnings, no parameter mismatch |
 | Netgen | circuits match uniquely, no property errors |
 | metal width at 2.2 mA | pass |
@@ -348,31 +353,51 @@ View c is the C-only extraction, flat, each device's fingers merged into one
 instance (63 instances simulate as fast as the schematic; the hierarchical C
 view with 241 finger instances gave the same loop figures at tt within 0.1 %
 GBW, 0.2 deg and 0.1 dB); view rc is the R+C extraction, flat, every finger
-apart (~8x slower than the schematic, so it runs the benches of the rows it is
-held at). Both at tt and the four extreme corners, and the stability benches
-where the gain margin is least (ff_m40_3v0, ff_m40_3v6, tt);
-`runs/obuf/prepost.md` has every figure and its shift. The binding rows:
+apart (~8x slower than the schematic). Each is extracted on the nominal wiring
+and on the kit's hrhc and lrlc corners, and each corner runs on its own wiring
+(spec/corners.tcl: hrhc at ss and sf/fs hot, lrlc at ff, nominal at tt and
+sf/fs cold). The C view runs the post-layout rows' benches at all 17 corners
+and the offset and THD Monte Carlo at tt. The R+C view runs each binding row's
+bench at tt, at the speed extremes (ss_125_3v0, ff_m40_3v6) and where a row it
+feeds is worst before layout: `scripts/pexcorners.tcl` reads those corners from
+the pre-layout run when postsim starts (ring, whose figure sits at the
+simulator's floor, also runs where the gain margin is least). The checker holds
+each `*_pex` row where its bench ran, and fails a complete run whose extracted
+views did not run at a binding row's pre-layout worst corner.
+`runs/obuf/prepost.md` has every figure and its shift. The binding rows at the
+R+C corners (- : the bench does not run on R+C there):
 
-| corner | Iq uA sch/c/rc | DC gain dB | GBW MHz | PM deg | swing mV | THD dB |
+| corner (wiring) | Iq uA sch/c/rc | DC gain dB | GBW MHz | PM deg | swing mV | THD dB |
 |---|---|---|---|---|---|---|
-| tt | 166.0 / 166.0 / 166.3 | 95.8 / 95.9 / 96.0 | 8.36 / 8.28 / 8.27 | 71.9 / 67.6 / 67.2 | 57.5 / 57.5 / 71.9 | -111.4 / -111.0 / -109.8 |
-| ss_125_3v0 | 191.4 / 191.4 / 191.8 | 95.6 / 95.6 / 95.8 | 5.64 / 5.53 / 5.50 | 75.5 / 72.3 / 72.1 | 81.5 / 81.5 / 94.0 | -105.6 / -105.3 / -104.2 |
-| ff_m40_3v6 | 143.0 / 143.0 / 143.2 | 92.1 / 92.2 / 92.2 | 11.6 / 11.4 / 11.4 | 65.8 / 61.4 / 61.0 | 44.7 / 44.7 / 60.7 | -108.6 / -108.3 / -107.4 |
-| sf_125_3v6 | 199.3 / 199.3 / 199.6 | 88.1 / 88.2 / 88.3 | 8.12 / 8.02 / 8.03 | 71.9 / 68.3 / 67.9 | 86.0 / 86.0 / 101.2 | -102.0 / -101.8 / -101.1 |
-| fs_125_3v6 | 192.2 / 192.2 / 192.4 | 84.5 / 84.5 / 84.6 | 7.66 / 7.55 / 7.56 | 72.4 / 69.2 / 68.9 | 81.1 / 81.1 / 96.5 | -100.0 / -99.9 / -99.1 |
+| tt (nom) | 166.0 / 166.0 / 166.3 | 95.8 / 95.8 / 96.0 | 8.37 / 8.28 / 8.28 | 71.9 / 67.6 / 67.2 | 57.5 / 57.5 / 71.8 | -111.4 / -111.0 / -109.8 |
+| ss_125_3v0 (hrhc) | 191.4 / 191.4 / 191.3 | 95.6 / 95.6 / 95.8 | 5.65 / 5.52 / 5.45 | 75.5 / 71.9 / 71.7 | 81.5 / 81.5 / 102.0 | -105.6 / -105.2 / -103.5 |
+| ss_125_3v6 (hrhc) | 180.0 / 180.0 / - | 89.8 / 89.8 / - | 6.58 / 6.49 / - | 74.6 / 71.1 / - | 88.3 / 88.3 / 113.2 | -103.5 / -103.1 / - |
+| ff_m40_3v0 (lrlc) | 151.6 / 151.5 / - | 95.9 / 95.9 / 96.0 | 10.29 / 10.18 / 10.17 | 68.3 / 63.3 / 62.9 | 40.2 / 40.2 / - | -114.5 / -114.1 / - |
+| ff_m40_3v6 (lrlc) | 143.0 / 143.0 / 143.3 | 92.1 / 92.1 / 92.2 | 11.62 / 11.44 / 11.47 | 65.8 / 61.8 / 61.5 | 44.7 / 44.7 / 55.8 | -108.6 / -108.3 / -107.6 |
+| ff_125_3v0 (lrlc) | 224.3 / 224.3 / 224.9 | 92.3 / 92.3 / - | 9.68 / 9.58 / - | 68.4 / 64.1 / - | 71.7 / 71.7 / - | -102.6 / -102.5 / - |
+| ff_125_3v6 (lrlc) | 217.8 / 217.7 / - | 82.6 / 82.6 / 82.7 | 9.59 / 9.44 / 9.46 | 69.0 / 65.7 / 65.4 | 78.6 / 78.6 / - | -97.9 / -97.9 / -97.4 |
 
 | corner | gain margin dB sch/c/rc | PM at +-1 mA deg | ring mV |
 |---|---|---|---|
-| tt | 12.1 / 9.62 / 9.57 | 78.3 / 75.3 / 75.0 | 1.2e-5 / 2.8e-5 / 2.8e-5 |
-| ff_m40_3v0 | 8.89 / 8.23 / 8.18 | 75.3 / 69.6 / 69.0 | 2.5e-6 / 6.4e-6 / 5.7e-6 |
-| ff_m40_3v6 | 8.92 / 7.37 / 7.35 | 74.8 / 71.1 / 70.4 | 2.2e-6 / 6.1e-6 / 6.4e-6 |
+| tt | 12.09 / 9.62 / 9.57 | 78.3 / 75.3 / 75.0 | 1.2e-05 / 2.7e-05 / 2.7e-05 |
+| ss_125_3v0 | 13.71 / 12.71 / 12.47 | 80.3 / 76.4 / 75.9 | 2.4e-05 / 4.0e-05 / 3.6e-05 |
+| ss_125_3v6 | 12.95 / 10.56 / - | 77.6 / 74.5 / - | 4.0e-05 / 7.7e-05 / 8.4e-05 |
+| ff_m40_3v0 | 8.89 / 8.39 / 8.35 | 75.3 / 70.2 / 69.7 | 2.5e-06 / 5.9e-06 / 5.2e-06 |
+| ff_m40_3v6 | 8.92 / 7.49 / 7.48 | 74.8 / 71.4 / 70.9 | 2.2e-06 / 5.6e-06 / 5.7e-06 |
+| ff_125_3v6 | 9.90 / 8.48 / 8.46 | 73.7 / 70.6 / 70.2 | 5.0e-06 / 1.1e-05 / - |
 
 Wiring costs 3 to 5 deg of phase margin and 1 to 2.5 dB of gain margin (most
-of it on the output gates A and B); the output path's resistance adds 12 to
-16 mV of swing headroom in R+C. The post-layout offset Monte Carlo at tt (50
-draws, seed 12, view c): 1.40 mV against 1.29 mV before (the extracted view
-orders the devices, and so the draws, differently). gmcm reads the input
-devices' gm by name and does not run on the extracted views.
+of it on the output gates A and B); the output path's resistance adds 11 to
+25 mV of swing headroom in R+C (the most on the hrhc wiring: 113.2 mV at
+ss_125_3v6 against 150). The high-R, high-C wiring at ss_125_3v0 takes GBW
+from 5.50 (nominal wiring, issue 11) to 5.45 MHz on R+C; the low-R, low-C wiring
+at ff_m40_3v6 is the kind side for stability: its gain margin, 7.48 dB on R+C,
+is 0.12 dB better than on the hrhc wiring (measured, issue 14). The
+post-layout Monte Carlo at tt (50 draws, view c): offset sigma 1.40 mV
+against 1.29 mV before (the extracted view orders the devices, and so the
+draws, differently); THD under mismatch -62.7 dB against -62.4 dB before (a
+stretch miss, listed). gmcm reads the input devices' gm by name and does not
+run on the extracted views.
 
 ## Planted faults
 
