@@ -16,7 +16,8 @@
 #          and it is a mismatch as well
 #   width: REPORT (metal_width.tcl's) fails (metal_width_pass 0) on a narrow or
 #          few_cuts line holding the expected text
-#   lcheck: REPORT (layout_check.tcl's) has problems, one line holding the expected text
+#   lcheck: REPORT (layout_check.tcl's, or gds_rings.tcl's: the rings and taps
+#          read from the GDS stream) has problems, one line holding the expected text
 #   spec:  REPORT (check.tcl -verdicts) gives the expected <cell>.<row> "miss"
 #          with a number as its worst value (FAILED, CORNER or nothing: an error)
 # EXPECT is a file holding the expected text (the fault script wrote it), or for
@@ -65,14 +66,15 @@ switch -- $kind {
         if {!$caught} { set why "no narrow or few_cuts line naming '$exp' in a failed report" }
     }
     lcheck {
-        # the layout check (scripts/layout_check.tcl) found problems, one naming the expected text
-        if {![regexp -line {^lcheck_problems (\d+)} $rep -> np]} { error_out "$report holds no lcheck_problems count" }
+        # the layout check (scripts/layout_check.tcl, or its rings on the GDS
+        # stream, scripts/gds_rings.tcl) found problems, one naming the expected text
+        if {![regexp -line {^(?:lcheck|ring)_problems (\d+)} $rep -> np]} { error_out "$report holds no lcheck_problems (ring_problems) count" }
         if {$np > 0} {
             foreach l [split $rep \n] {
                 if {[string match "problem: *" $l] && [string first $exp $l] >= 0} { set caught 1; set why [string range $l 9 end]; break }
             }
         }
-        if {!$caught} { set why "no problem line naming '$exp' in lcheck_problems $np" }
+        if {!$caught} { set why "no problem line naming '$exp' among its $np problems" }
     }
     spec {
         set v none; set w ""

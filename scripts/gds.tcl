@@ -1,5 +1,6 @@
-# gds.tcl: a GDSII stream reader in plain Tcl (sourced by gds_bbox.tcl and
-# metal_width.tcl; no Magic, no KLayout, so it is an independent reading).
+# gds.tcl: a GDSII stream reader in plain Tcl (sourced by gds_bbox.tcl,
+# metal_width.tcl and gds_rings.tcl; no Magic, no KLayout, so it is an
+# independent reading).
 #
 #   gds::read FILE      -> fills, per cell name:
 #     gds::shapes(cell)  {layer datatype x1 y1 x2 y2 rect} per BOUNDARY, PATH, BOX:
@@ -8,6 +9,8 @@
 #     gds::texts(cell)   {string layer texttype x y}
 #     gds::refs(cell)    dicts of SREF/AREF: sname xy [cols rows] mag angle mirror
 #   gds::dbu             database unit in metres
+#   gds::flatten TOP LAYERS -> TOP's shapes of LAYERS ("layer/datatype") with
+#                        those of every cell it places, in TOP's coordinates
 # Errors (unreadable file) are raised as Tcl errors.
 namespace eval gds {
     variable dbu 1e-9
@@ -70,4 +73,65 @@ proc gds::read {file} {
             }
         }
     }
+}
+
+# gds::flatten TOP LAYERS -> the shapes of TOP and of every cell it places, in
+# TOP's coordinates, as {layer datatype x1 y1 x2 y2 rect}; LAYERS: the
+# "layer/datatype" names kept. Placements: mirror about x, then a rotation by a
+# multiple of 90 degrees, then the move; an AREF places every element. Another
+# rotation or a magnification is an error (nothing here draws one).
+proc gds::flatten {top layers} {
+    variable shapes
+    if {![info exists shapes($top)]} { error "no cell $top in the stream" }
+    array set memo {}
+    return [flatten_cell $top $layers memo]
+}
+proc gds::flatten_cell {cell layers memoName} {
+    variable shapes; variable refs
+    upvar 1 $memoName memo
+    if {[info exists memo($cell)]} { return $memo($cell) }
+    if {![info exists shapes($cell)]} { error "cell $cell placed but not in the stream" }
+    set out [lmap s $shapes($cell) { expr {"[lindex $s 0]/[lindex $s 1]" in $layers ? $s : [continue]} }]
+    foreach r $refs($cell) {
+        set sub [flatten_cell [dict get $r sname] $layers memo]
+        set a [expr {round([dict get $r angle]) % 360}]
+        if {abs([dict get $r angle] - round([dict get $r angle])) > 1e-9 || $a % 90 || abs([dict get $r mag] - 1.0) > 1e-9} {
+            error "placement of [dict get $r sname] in $cell: rotation [dict get $r angle], magnification [dict get $r mag] not supported"
+        }
+        set xy [dict get $r xy]
+        if {[dict get $r kind] eq "sref"} {
+            set origins [list [lrange $xy 0 1]]
+        } else {
+            lassign $xy x0 y0 xc yc xr yr
+            set nc [dict get $r cols]; set nr [dict get $r rows]
+            set origins {}
+            for {set i 0} {$i < $nc} {incr i} {
+                for {set j 0} {$j < $nr} {incr j} {
+                    lappend origins [list [expr {$x0 + $i * ($xc - $x0) / $nc + $j * ($xr - $x0) / $nr}] \
+                                          [expr {$y0 + $i * ($yc - $y0) / $nc + $j * ($yr - $y0) / $nr}]]
+                }
+            }
+        }
+        foreach o $origins {
+            lassign $o ox oy
+            foreach s $sub {
+                lassign $s l dt x1 y1 x2 y2 rect
+                set pts {}
+                foreach {x y} [list $x1 $y1 $x2 $y2] {
+                    if {[dict get $r mirror]} { set y [expr {-$y}] }
+                    switch $a {
+                        0   { lappend pts $x $y }
+                        90  { lappend pts [expr {-$y}] $x }
+                        180 { lappend pts [expr {-$x}] [expr {-$y}] }
+                        270 { lappend pts $y [expr {-$x}] }
+                    }
+                }
+                lassign $pts p1 q1 p2 q2
+                lappend out [list $l $dt [expr {min($p1, $p2) + $ox}] [expr {min($q1, $q2) + $oy}] \
+                                         [expr {max($p1, $p2) + $ox}] [expr {max($q1, $q2) + $oy}] $rect]
+            }
+        }
+    }
+    set memo($cell) $out
+    return $out
 }

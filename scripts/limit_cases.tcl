@@ -21,6 +21,9 @@
 #   xcheck.<pair>.{high,low}.{inside,past}  secondary at 0.999 and 1.001 times the tolerance
 #                                    above and below the primary
 #   xcheck.<pair>.one_corner                only one corner past
+#   xcheck.<pair>.floor.{inside,past}       (a pair that stands for a figure at
+#                                    its floor) that figure at 0.999 times its bound
+#                                    everywhere, and at 1.001 times it in one cell
 # Every other cell of a case holds its limit (spec) or 100 for both sides (pairs).
 # A case file is plain lines, read by tests/limit_cases.tcl:
 #   gate spec|xcheck     fill             set <source> <cell|*> <value>
@@ -131,9 +134,19 @@ if {$opt(-xcheck) ne ""} {
             }
         }
         if {[step_file [lindex [split $prim .] 0]] ne ""} continue
+        set po [lindex $p 6]
+        if {[dict exists $po floor]} {
+            lassign [dict get $po floor] fs fb
+            set fhead "# $id: stands for $fs at its floor, within +-$fb"
+            set fcell "[lindex [held $po views {sch}] end]/[lindex [held $po corners $cornerlist] end]"
+            write_case xcheck.$id.floor.inside [list $fhead "gate xcheck" fill \
+                "set $fs * [num [expr {0.999 * $fb}]]" "expect exit 0" "expect verdict $id agree"]
+            write_case xcheck.$id.floor.past [list $fhead "gate xcheck" fill \
+                "set $fs $fcell [num [expr {1.001 * $fb}]]" "expect exit 1" "expect verdict $id disagree"]
+        }
         set pc [held [lindex $p 6] corners $cornerlist]
         if {[llength $pc] < 2} continue
-        set xone "[lindex $xviews 0]/[lindex $pc end]"
+        set xone "[lindex [held [lindex $p 6] views {sch}] 0]/[lindex $pc end]"
         write_case xcheck.$id.one_corner [list $head "gate xcheck" fill \
             "set $sec $xone [num [expr {100.0 + 1.001 * $d}]]" "expect exit 1" "expect verdict $id disagree"]
     }

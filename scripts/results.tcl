@@ -6,8 +6,9 @@
 
 # sources "<step>.<name>" whose step is one of these are read from the file
 # beside it, not from the benches: one value per layout (lcheck: a block's
-# layout check, scripts/layout_check.tcl)
-set stepfile {drc drc/drc.txt magdrc drc/magdrc.txt lvs lvs/lvs.txt layout layout/area.txt gds layout/gds_area.txt lcheck lcheck/lcheck.txt}
+# layout check, scripts/layout_check.tcl; gdsring: its rings and taps read from
+# the GDS stream, scripts/gds_rings.tcl)
+set stepfile {drc drc/drc.txt magdrc drc/magdrc.txt lvs lvs/lvs.txt layout layout/area.txt gds layout/gds_area.txt lcheck lcheck/lcheck.txt gdsring lcheck/gdsring.txt}
 
 # The file of a layout step, relative to the run folder, or "" when the step is
 # a bench. A block with more than one layout of its netlist (bias: bias_ring1

@@ -20,14 +20,15 @@
 #   for a layout step (results.tcl's stepfile); opts a dict of views, corners,
 #   reason.
 # A pair: {id primary secondary abs|rel tolerance why ?opts?}, tolerance > 0,
-#   the sources as above, opts a dict of corners.
+#   the sources as above, opts a dict of corners, views (of xviews) and floor
+#   {SOURCE BOUND} (a figure of the primary's bench that the pair stands for).
 set tables_here [file dirname [file normalize [info script]]]
 source [file join $tables_here .. spec corners.tcl]
 source [file join $tables_here results.tcl]
 
 set table_units {% %/V MHz V dB deg errors mV match nV/rtHz ppm/K problems uA um2 us ns pF kOhm}
 set table_spec_keys {views corners reason worstof}
-set table_pair_keys {corners}
+set table_pair_keys {corners views floor}
 
 # the result names a deck writes: `echo "name ...` lines, in the deck and in the
 # .ctl files of its folder that it names (obuf's margins.ctl)
@@ -168,6 +169,20 @@ proc pairs_load {file} {
         if {[catch {dict size $opts}]} { lappend bad "$at: options '$opts' are not a dict (key value ...)"; continue }
         dict for {k v} $opts {
             if {$k ni $::table_pair_keys} { lappend bad "$at: option '$k' is not one of: $::table_pair_keys"; continue }
+            if {$k eq "views"} { foreach x $v { if {$x ni [dict get $d xviews]} { lappend bad "$at: view '$x' is not one of xviews ([dict get $d xviews])" } }; continue }
+            # floor {SOURCE BOUND}: the row's figure the pair stands for (at the
+            # simulator's floor), from the primary's own deck, and its bound
+            if {$k eq "floor"} {
+                lassign $v fs fb
+                if {[llength $v] != 2} { lappend bad "$at: floor '$v' is not {SOURCE BOUND}"; continue }
+                set w [table_source_bad $fs $benchdir]
+                if {$w ne ""} { lappend bad "$at: floor: $w"; continue }
+                if {[step_file [lindex [split $fs .] 0]] ne "" || [lindex [split $fs .] 0] ne [lindex [split $prim .] 0]} {
+                    lappend bad "$at: floor '$fs' is not from the primary's bench ([lindex [split $prim .] 0]): a pair stands for its own deck's figure at another stimulus"
+                }
+                if {![table_number $fb] || $fb <= 0} { lappend bad "$at: floor bound '$fb' is not a number above 0" }
+                continue
+            }
             foreach x $v { if {![dict exists $::corners $x]} { lappend bad "$at: corner '$x' is not in spec/corners.tcl ([join [dict keys $::corners] { }])" } }
         }
     }
@@ -186,7 +201,13 @@ proc bench_figures {blockdir} {
     set spec [file join $blockdir spec.tcl]
     set xc [file join $blockdir xcheck.tcl]
     if {[file exists $spec]} { foreach r [dict get [spec_load $spec] rows] { lappend srcs [lindex $r 2] } }
-    if {[file exists $xc]} { foreach p [dict get [pairs_load $xc] pairs] { lappend srcs [lindex $p 1] [lindex $p 2] } }
+    if {[file exists $xc]} {
+        foreach p [dict get [pairs_load $xc] pairs] {
+            lappend srcs [lindex $p 1] [lindex $p 2]
+            set o [lindex $p 6]
+            if {[dict exists $o floor]} { lappend srcs [lindex [dict get $o floor] 0] }
+        }
+    }
     foreach s $srcs {
         if {$s eq "-" || [step_file [lindex [split $s .] 0]] ne ""} continue
         lassign [split $s .] b n

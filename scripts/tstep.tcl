@@ -114,6 +114,14 @@ foreach p $pairs {
         if {[dict exists $tbenches [lindex [split $s .] 0]] && ![dict exists $figs $s]} { dict set figs $s [list $kind $tol $id $prim] }
     }
 }
+# a row's figure that sits at the simulator's floor: its pair's floor bound
+# (xcheck.tcl's floor option) is what a halved step may move it
+foreach p $pairs {
+    set po [lindex $p 6]
+    if {[llength $p] < 7 || ![dict exists $po floor]} continue
+    lassign [dict get $po floor] fs fb
+    if {[dict exists $tbenches [lindex [split $fs .] 0]] && ![dict exists $figs $fs]} { dict set figs $fs [list abs $fb [lindex $p 0] $fs] }
+}
 foreach r $rows {
     set s [lindex $r 2]
     if {[dict exists $tbenches [lindex [split $s .] 0]] && ![dict exists $figs $s]} {

@@ -8,7 +8,14 @@
 #   {id primary secondary abs|rel tolerance "why this tolerance" ?opts?}
 # abs: |secondary - primary| <= tolerance; rel: <= tolerance x |primary|.
 # opts is a dict; `corners` names the corners a pair is compared at (default:
-# all; the Monte Carlo pairs run at tt only).
+# all; the Monte Carlo pairs run at tt only), `views` the views (default: sch;
+# xviews lists every view asked for): in an extracted view a pair is compared
+# wherever its second method ran (at least once). `floor {SOURCE BOUND}`: the
+# pair stands for a row's figure SOURCE that sits at the simulator's floor,
+# which no second method can reproduce: the pair compares the same deck at a
+# stimulus where the figure is measurable, and at every cell it compares,
+# SOURCE must be a number within +-BOUND (else the cell disagrees: the figure
+# is measurable there and needs a second method of its own).
 # Every pair is compared in every view and corner asked for (layout pairs once);
 # a missing or failed side, or a bench at the wrong corner, is a disagreement.
 # Exit 0 when every pair agrees everywhere, 1 otherwise, 2 on bad input.
@@ -82,27 +89,49 @@ foreach p $pairs {
         set cells [list [list layout {*}$sources]]
     } else {
         set opts [lindex $p 6]
+        # views: the views the pair is compared in (default sch). In the
+        # schematic view at every corner of `corners`; in an extracted view
+        # wherever its second method ran there (an extracted view runs a second
+        # method where its primary bites), and at least once
+        set pv [expr {[dict exists $opts views] ? [dict get $opts views] : {sch}}]
         set pc [expr {[dict exists $opts corners] ? [dict get $opts corners] : [dict keys $corners]}]
-        foreach c $pc {
-            if {![dict exists $corners $c]} { puts "xcheck ERROR: pair $id names corner $c, not in the corner table"; exit 2 }
-        }
+        set sb [lindex [split $sec .] 0]
         set cells {}
-        foreach col $cols {
-            if {[lindex [split $col /] 1] ni $pc} continue
-            lappend cells [list $col [result_value $res($col) $prim] [result_value $res($col) $sec]]
+        foreach v $pv {
+            if {$v ni $want_views} continue
+            set some 0
+            foreach c $want_corners {
+                set col $v/$c
+                if {$v eq "sch" ? $c ni $pc : ![dict exists $res($col) $sb.status]} continue
+                incr some
+                set fl [expr {[dict exists $opts floor] ? [result_value $res($col) [lindex [dict get $opts floor] 0]] : ""}]
+                lappend cells [list $col [result_value $res($col) $prim] [result_value $res($col) $sec] $fl]
+            }
+            if {!$some} { lappend cells [list $v/- - -] }
         }
     }
     set verdict [expr {[llength $cells] ? "agree" : "not asked"}]
     set worst ""; set wat ""
     set shown [dict create]
+    set fbound [expr {[llength $p] > 6 && [dict exists [lindex $p 6] floor] ? [lindex [dict get [lindex $p 6] floor] 1] : ""}]
+    set floorbad {}
     foreach c $cells {
-        lassign $c label a b
+        lassign $c label a b fl
         incr ncmp
         if {![string is double -strict $a] || ![string is double -strict $b]} {
             set verdict disagree
             set worst $a/$b; set wat $label
             dict set shown $label "$a / $b !"
             lappend cellv "$id $label disagree"
+            continue
+        }
+        # the row's figure the pair stands for must be at its floor here
+        if {$fbound ne "" && (![string is double -strict $fl] || abs($fl) > $fbound)} {
+            set verdict disagree
+            set worst "floor $fl"; set wat $label
+            dict set shown $label "[fmt $a] / [fmt $b] (floor figure [fmt $fl]) !"
+            lappend cellv "$id $label disagree"
+            lappend floorbad "$label: [lindex [dict get [lindex $p 6] floor] 0] $fl"
             continue
         }
         set lim [expr {$kind eq "rel" ? $tol * abs($a) : $tol}]
@@ -114,6 +143,7 @@ foreach p $pairs {
         lappend cellv "$id $label [expr {$ok ? {agree} : {disagree}}]"
     }
     if {$verdict eq "disagree"} { lappend bad "$id: $prim and $sec disagree beyond $kind $tol" }
+    if {[llength $floorbad]} { lappend bad "$id: the figure it stands for is off its floor (beyond $fbound), measurable: it needs a second method of its own: [join [lrange $floorbad 0 3] {, }]" }
     if {[string is double -strict $worst]} { set worst [format %.2f $worst] }
     lappend summary "| $id | $prim | $sec | $kind $tol | [llength $cells] | $worst | $wat | $verdict |"
     lappend detail [list $id $shown]
@@ -140,7 +170,10 @@ foreach d $detail {
 }
 lappend out ""
 lappend out "Tolerances and why:"
-foreach p $pairs { lappend out "- [lindex $p 0] ([lindex $p 3] [lindex $p 4]): [lindex $p 5]" }
+foreach p $pairs {
+    set fl [expr {[llength $p] > 6 && [dict exists [lindex $p 6] floor] ? ", stands for [lindex [dict get [lindex $p 6] floor] 0] at its floor (within +-[lindex [dict get [lindex $p 6] floor] 1])" : ""}]
+    lappend out "- [lindex $p 0] ([lindex $p 3] [lindex $p 4]$fl): [lindex $p 5]"
+}
 lappend out ""
 lappend out "xcheck: [llength $pairs] pairs, $ncmp comparisons, views {$want_views}, corners {$want_corners}"
 foreach b $bad { lappend out "xcheck FAIL: $b" }

@@ -46,7 +46,12 @@ proc build {case dir block} {
         foreach r $rows { if {[lindex $r 2] ne "-"} { dict set fill [lindex $r 2] [lindex $r 4] } }
     } else {
         set views $xviews
-        foreach p $pairs { dict set fill [lindex $p 1] 100; dict set fill [lindex $p 2] 100 }
+        foreach p $pairs {
+            dict set fill [lindex $p 1] 100; dict set fill [lindex $p 2] 100
+            # the figure a pair stands for at its floor: at 0, on it
+            set o [lindex $p 6]
+            if {[dict exists $o floor]} { dict set fill [lindex [dict get $o floor] 0] 0 }
+        }
     }
     set layout [dict create]
     foreach v $views {

@@ -10,15 +10,20 @@ RINGS   := 1 2
 CELLMK   = $(MAKE) --no-print-directory -f $(BLOCK)/cell.mk
 # benches at every corner; grad runs on the gradient view (gradient.tcl)
 BENCHES ?= op sweep startup grad
-# second methods for every figure (xcheck.tcl pairs them); schematic view
-XBENCHES ?= optran smallsig startup_iq gradlin
-# local-mismatch Monte Carlo (fixed seed, 50 draws) and its hand sum, at tt only
-MCBENCHES ?= mc pelgrom
+# second methods for every figure (xcheck.tcl pairs them); they see only the
+# pins, so postsim runs them on the extracted views too, where their primaries run
+XBENCHES ?= optran smallsig startup_iq gradlin ratioac
+# local-mismatch Monte Carlo (fixed seed, 50 draws: the row; 200: the pair) and
+# its hand sum, at tt only
+MCBENCHES ?= mc200 mc pelgrom
 MCCORNERS := $(filter tt,$(CORNERS))
 # post-layout: the benches on the C views of both layouts at every corner, on
 # the R+C views where scripts/pexcorners.tcl says (read from the pre-layout run
-# when postsim starts), each on its corner's wiring; the Monte Carlo at tt
-RCPLAN      = $(shell $(TCLSH) $(TOP)/scripts/pexcorners.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -benches "$(PEXBENCHES)" -corners "$(CORNERS)")
+# when postsim starts), each on its corner's wiring; the Monte Carlo and its
+# Pelgrom sum at tt. The second methods (xcheck.tcl's pairs compared in the
+# view) where their primaries run on the R+C views: pexcorners.tcl -pairs adds
+# them to a view's plan (on the C views: only them, the benches run everywhere)
+PLAN        = $(TCLSH) $(TOP)/scripts/pexcorners.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -corners "$(CORNERS)" -pairs $(BLOCK)/xcheck.tcl
 PEXBENCHES ?= op sweep startup
 GRAD_SCH := $(RUN)/grad/bias_grad.spice
 
@@ -39,7 +44,7 @@ hand: ## hand analysis from the netlist sizes (the limits' basis), each figure h
 	$(need_kit)
 	$(TCLSH) $(BLOCK)/hand.tcl -netlist $(BLOCK)/netlist/$(CELL).spice -results $(RUN)/sim/sch/tt/results.txt
 
-layout: ## Magic builds bias_ring1 and bias_ring2 and the layout check reads them back: runs/bias/ring<N>/{layout,lcheck}
+layout: ## Magic builds bias_ring1 and bias_ring2, the layout check reads them back, its second method reads their rings from the GDS: runs/bias/ring<N>/{layout,lcheck}
 	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r layout lcheck || exit 1; done
 
 png: ## pictures of both layouts (needs ImageMagick's convert): blocks/bias/bias_ring<N>.png
@@ -54,15 +59,17 @@ lvs: ## KLayout LVS of both layouts vs CDL from the one netlist (+ netgen), devi
 pex: ## Magic C and R+C extraction of both layouts; the benches' views and the gradient view: runs/bias/ring<N>/pex/
 	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r views || exit 1; done
 
-postsim: ## the benches on both extracted views of both layouts: C (c1 c2) at every corner, R+C (rc1 rc2) at tt, each binding row's pre-layout worst corner and the speed extremes, each on its corner's wiring; Monte Carlo at tt
+postsim: ## the benches on both extracted views of both layouts: C (c1 c2) at every corner, R+C (rc1 rc2) at tt, each binding row's pre-layout worst corner and the speed extremes, each on its corner's wiring, the second methods where their primaries run on R+C; Monte Carlo and Pelgrom at tt
 	$(need_kit)
-	$(TCLSH) $(TOP)/scripts/pexcorners.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -benches "$(PEXBENCHES)" -corners "$(CORNERS)" -why 1
+	$(PLAN) -benches "$(PEXBENCHES)" -view rc1 -why 1
 	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r views > /dev/null || exit 1; done
 	@fail=0; for r in $(RINGS); do for v in c rc; do \
-	  if [ $$v = c ]; then g="grad"; gn="grad $(RUN)/ring$$r/pex/bias_c%EXT%_grad.spice"; cs="$(CORNERS)"; b="$(PEXBENCHES) grad"; p=""; else g=""; gn=""; cs=""; b=""; p='$(RCPLAN)'; fi; \
+	  if [ $$v = c ]; then gn="grad $(RUN)/ring$$r/pex/bias_c%EXT%_grad.spice gradlin $(RUN)/ring$$r/pex/bias_c%EXT%_grad.spice"; \
+	    cs="$(CORNERS)"; b="$(PEXBENCHES) grad"; p=$$($(PLAN) -benches "$(PEXBENCHES) grad" -view c$$r -added 1) || exit 1; \
+	  else gn=""; cs=""; b=""; p=$$($(PLAN) -benches "$(PEXBENCHES)" -view rc$$r) || exit 1; fi; \
 	  $(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view $$v$$r -jobs $(JOBS) \
 	    -netlist $(RUN)/ring$$r/pex/bias_$$v%EXT%.spice -corners "$$cs" -benches "$$b" -plan "$$p" \
-	    -bench_netlist "$$gn" -also "mc" -also_corners "$(MCCORNERS)" -replace 1 -out $(RUN)/sim || fail=1; \
+	    -bench_netlist "$$gn" -also "mc pelgrom" -also_corners "$(MCCORNERS)" -replace 1 -out $(RUN)/sim || fail=1; \
 	done; done; exit $$fail
 
 # Planted faults (tests/cases/faults/bias/*.tcl, each applied to a copy of one
@@ -70,13 +77,13 @@ postsim: ## the benches on both extracted views of both layouts: C (c1 c2) at ev
 fault_lcheck_swap: ## planted fault: an IN1A and an IN1B finger trade drains (bias_ring1); the layout check must report the pattern and grad_pex miss at tt
 	@$(CELLMK) CELL=bias_ring1 fault_swap
 
-fault_lcheck_ring_gap: ## planted fault: a slot cut in the NMOS bank's P+ ring diffusion, in both versions (bias_ring1, bias_ring2); the layout check must report it open, with the place
+fault_lcheck_ring_gap: ## planted fault: a slot cut in the NMOS bank's P+ ring diffusion, in both versions (bias_ring1, bias_ring2); the layout check and its GDS reading must report it open, with the place
 	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r fault_ring_gap || exit 1; done
 
-fault_lcheck_tap: ## planted fault: one tap of the PMOS bank's N+ ring removed (bias_ring1); the layout check must report too few taps
+fault_lcheck_tap: ## planted fault: one tap of the PMOS bank's N+ ring removed (bias_ring1); the layout check and its GDS reading must report too few taps
 	@$(CELLMK) CELL=bias_ring1 fault_tap
 
-fault_lcheck_limits: ## the layout check at its limits: a tap gap just inside and just past 1.5 um, a ring bridged by one grid step, cut by one, a piece of the wrong implant (tests/cases/bias/lcheck/)
+fault_lcheck_limits: ## the layout check and its GDS reading at their limits: a tap gap just inside and just past 1.5 um, a ring bridged by one grid step, cut by one, a piece of the wrong implant; a tap without its cut in the stream (the GDS reading) (tests/cases/bias/lcheck/)
 	@$(CELLMK) CELL=bias_ring1 lcheck_limits
 
 faults: fault_lcheck_swap fault_lcheck_ring_gap fault_lcheck_tap fault_lcheck_limits ## all planted faults; each must be caught

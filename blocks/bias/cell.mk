@@ -24,7 +24,10 @@ lvs pex: $(NETLIST)
 $(GDS): $(BLOCK)/layout/pattern.tcl
 
 # the layout check (scripts/layout_check.tcl) on a copy of the drawn cell:
-# runs/bias/ring<N>/lcheck/lcheck.txt (lcheck_problems) and fingers.txt
+# runs/bias/ring<N>/lcheck/lcheck.txt (lcheck_problems) and fingers.txt; and
+# its second method, the rings and taps read from the GDS stream
+# (scripts/gds_rings.tcl): lcheck/gdsring.txt (ring_problems; xcheck lcheck<N>)
+GDSRING = $(TCLSH) $(S)/gds_rings.tcl -gds $(1)/$(CELL).gds -cell $(CELL) -pattern $(PATTERN) -rings $(RING) -out $(2)/gdsring.txt > $(2)/gdsring.log 2>&1
 lcheck: $(GDS)
 	$(need_kit)
 	rm -rf $(RUN)/lcheck && mkdir -p $(RUN)/lcheck
@@ -32,7 +35,11 @@ lcheck: $(GDS)
 	cd $(RUN)/lcheck && CELL=$(CELL) RINGS=$(RING) PATTERN=$(BLOCK)/layout/pattern.tcl \
 	  $(MAGICB) $(S)/layout_check.tcl > lcheck.log 2>&1; rc=$$?; \
 	  grep '^lcheck:' lcheck.log | sed 's/^lcheck: /lcheck $(CELL): /'; \
-	  test -s lcheck.txt || { tail -5 lcheck.log; exit 1; }; exit $$rc
+	  test -s lcheck.txt || { tail -5 lcheck.log; exit 1; }; \
+	  $(call GDSRING,$(LAY),$(RUN)/lcheck); rg=$$?; \
+	  grep '^gds_rings: \(  \|ring_problems\)' gdsring.log | sed 's/^gds_rings: /gdsring $(CELL): /'; \
+	  test $$rg -le 1 -a -s gdsring.txt || { tail -5 gdsring.log; exit 1; }; \
+	  test $$rc -eq 0 -a $$rg -eq 0
 
 # the views the benches run on after extraction (the subcircuit named bias,
 # as the benches call it): runs/bias/ring<N>/pex/bias_{c,rc}.spice, the
@@ -60,6 +67,12 @@ define fault_lcheck
 	mkdir -p $(FDIR)/lcheck && cp $(FDIR)/layout/*.mag $(FDIR)/lcheck/
 	-$(call LCHECK,$(FDIR)/lcheck)
 	$(TCLSH) $(S)/fault_verdict.tcl $(1) lcheck $(FDIR)/lcheck/lcheck.txt $(FDIR)/layout/expect.txt
+endef
+# the changed layout's GDS stream read by gds_rings.tcl (the second method of
+# the rings and taps): it must report the same problem
+define fault_gdsring
+	-$(call GDSRING,$(FDIR)/layout,$(FDIR)/lcheck)
+	$(TCLSH) $(S)/fault_verdict.tcl $(1) lcheck $(FDIR)/lcheck/gdsring.txt $(FDIR)/layout/expect.txt
 endef
 # KLayout LVS on the changed layout, for information: these faults keep every
 # device and net, so it still matches (why the layout check exists)
@@ -93,14 +106,16 @@ fault_swap: $(GDS) $(NETLIST)
 
 fault_ring_gap: $(GDS) $(NETLIST)
 	$(call fault_lcheck,ring_gap)
+	$(call fault_gdsring,ring_gap)
 	$(call fault_lvs_info,ring_gap)
 
 fault_tap: $(GDS)
 	$(call fault_lcheck,tap)
+	$(call fault_gdsring,tap)
 
 # tests/cases/bias/lcheck/<case>.tcl: a change just inside or just past one of
 # the check's limits; its first "# expect:" line says pass or the problem text
 lcheck_limits: $(GDS)
 	$(need_kit)
 	$(TCLSH) $(BLOCK)/lcheck_cases.tcl -cases $(TOP)/tests/cases/bias/lcheck -layout $(LAY) -out $(RUN)/lcases \
-	  -cell $(CELL) -rings $(RING) -pattern $(PATTERN) -magic "$(MAGICB)" -scripts $(S)
+	  -cell $(CELL) -rings $(RING) -pattern $(PATTERN) -magic "$(MAGICB)" -scripts $(S) -tclsh $(TCLSH)

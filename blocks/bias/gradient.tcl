@@ -11,11 +11,19 @@
 # X<name> of the netlist (the hand-written one, or Magic's hierarchical C
 # extraction, where each finger is a call of its device cell) gets its gate
 # through a source
-#     V<name> <gate>_<name> <gate> dc {s*grad*1e-3*(x - xc)} ac {s*gac*1e-3*(x - xc)}
+#     V<name> <gate>_<name> <gate> dc {s*1e-3*(grad*(x - xc) + gq*(x - xc)^2)}
+#                                  ac {s*gac*1e-3*(x - xc)}
 # s = -1 for NMOS (a higher threshold: less gate drive), +1 for PMOS; xc: the
-# middle of the row; grad, gac in mV per um (.param, 0 here; the benches set
-# them). A linear threshold gradient along the row: a common centroid cancels
-# it in every ratio to first order, a finger out of place does not. The source
+# middle of the row; grad, gac in mV per um, gq in mV per um^2 (.param, 0 here;
+# the benches set them). A linear threshold gradient along the row: a common
+# centroid cancels it in every ratio to first order, a finger out of place does
+# not. A quadratic one (a bow about the row's middle) it does not cancel: each
+# device moves by its fingers' mean (x - xc)^2, written here as .param q2_<array><device>
+# (um^2) for the hand sums of bench/gradlin.spice, with each device's count of
+# fingers (.param nf_<array><device>). The leftmost finger of each device (the
+# device the layout check found, by its drain) has a second source in series,
+# VPR<array><device> (dc 0): gradlin moves it up and down to read that
+# finger's gm/Id and curvature from its output pin's current alone. The source
 # is a bench element (an ideal offset that stands for the process gradient);
 # the netlist signed off is the view itself, without it.
 set here [file dirname [file normalize [info script]]]
@@ -29,13 +37,14 @@ set pitch_pre 5.2
 
 proc slurp {fn} { set f [open $fn]; set t [read $f]; close $f; return $t }
 
-# fingers: name -> {array x}
+# fingers: name -> {array x device} (the device: the layout check's, found by
+# the drain net; before layout the pattern's letter)
 set fx [dict create]
 if {$opt(-fingers) ne ""} {
     foreach l [split [slurp $opt(-fingers)] \n] {
         if {[lindex $l 0] ne "finger"} continue
         lassign $l - key pos inst d x
-        dict set fx $inst [list $key $x]
+        dict set fx $inst [list $key $x $d]
     }
 } else {
     dict for {key spec} $bank_arrays {
@@ -43,11 +52,20 @@ if {$opt(-fingers) ne ""} {
         set i 0
         foreach d $bank_pattern {
             dict incr n $d
-            dict set fx $key$d[dict get $n $d] [list $key [expr {$i * $pitch_pre}]]
+            dict set fx $key$d[dict get $n $d] [list $key [expr {$i * $pitch_pre}] $d]
             incr i
         }
     }
 }
+# the probe finger of each device: its leftmost finger
+set probe [dict create]
+dict for {inst v} $fx {
+    lassign $v key x d
+    if {$d eq "X"} continue
+    if {![dict exists $probe $key$d] || $x < [lindex [dict get $probe $key$d] 1]} { dict set probe $key$d [list $inst $x] }
+}
+set probes [dict create]
+dict for {dev v} $probe { dict set probes [lindex $v 0] $dev }
 # row centres
 set lo [dict create]; set hi [dict create]
 dict for {inst v} $fx {
@@ -71,11 +89,12 @@ foreach l [split $text \n] {
 }
 set out {}
 set done 0
+set m2 [dict create]
 foreach l [split $text \n] {
     set w [regexp -all -inline {\S+} $l]
     set name [string range [lindex $w 0] 1 end]
     if {![string match -nocase x* [lindex $w 0]] || ![dict exists $fx $name]} { lappend out $l; continue }
-    lassign [dict get $fx $name] key x
+    lassign [dict get $fx $name] key x d
     set model [dict get $bank_arrays $key model]
     set s [expr {[string match *nmos $model] ? -1 : 1}]
     set dx [format %.4f [expr {$x - ([dict get $lo $key] + [dict get $hi $key]) / 2.0}]]
@@ -90,15 +109,32 @@ foreach l [split $text \n] {
         set gi [expr {1 + [lsearch -exact [dict get $ports $def] [dict get $gport $def]]}]
     }
     set g [lindex $w $gi]
-    lset w $gi ${g}_$name
-    lappend out [join $w " "]
-    lappend out "V$name ${g}_$name $g dc {$s*grad*1e-3*($dx)} ac {$s*gac*1e-3*($dx)}"
+    if {[dict exists $probes $name]} {
+        # the probe finger: VPR<device> between its gate and the gradient's source
+        lset w $gi ${g}_${name}_pr
+        lappend out [join $w " "]
+        lappend out "VPR[dict get $probes $name] ${g}_${name}_pr ${g}_$name dc 0"
+    } else {
+        lset w $gi ${g}_$name
+        lappend out [join $w " "]
+    }
+    lappend out "V$name ${g}_$name $g dc {$s*1e-3*(grad*($dx) + gq*($dx)*($dx))} ac {$s*gac*1e-3*($dx)}"
     incr done
+    # the second moment of each device's positions (the hand sum of gradlin)
+    if {$d ne "X"} { dict lappend m2 $key$d [expr {$dx * $dx}] }
 }
 if {$done != [dict size $fx]} { puts stderr "gradient: $done of [dict size $fx] fingers found in $opt(-netlist)"; exit 1 }
 set f [open $opt(-out) w]
 puts $f "* gradient view written by blocks/bias/gradient.tcl from [file tail $opt(-netlist)][expr {$opt(-fingers) ne {} ? " and [file tail $opt(-fingers)]" : { and pattern.tcl}}]; do not edit"
-puts $f ".param grad=0 gac=0"
+puts $f ".param grad=0 gac=0 gq=0"
+# each device's mean (x - xc)^2 over its fingers, um^2: the quadratic profile
+# gq (x - xc)^2 moves a device by -gm/Id gq q2 (gradlin's hand sum)
+puts $f "* mean (x - xc)^2 of each device's fingers (um^2), for the hand sum of bench/gradlin.spice"
+dict for {dev v} $m2 {
+    set sum 0.0
+    foreach q $v { set sum [expr {$sum + $q}] }
+    puts $f [format ".param q2_%s=%.6g nf_%s=%d" $dev [expr {$sum / [llength $v]}] $dev [llength $v]]
+}
 puts $f [join $out \n]
 close $f
 puts "gradient: $opt(-out) ($done fingers)"

@@ -7,7 +7,7 @@ CORNERS ?= $(ALLCORNERS)
 # benches at every corner, and their second methods (xcheck.tcl pairs them);
 # the slow ones first (runbench starts the runs in this order)
 BENCHES ?= ring step thd loadstep loop op swing psrr cmrr noise gmcm linestep startup
-XBENCHES ?= stepfd thdfft ol loadstep_ss loadstep_tr linestep_ss startup_iq noisesum iqtran swingcl pelgrom gmcm_fd
+XBENCHES ?= steptr stepfd thdfour thdfft ol loadstep_ss loadstep_tr linestep_ss startup_iq noisesum iqtran swingcl pelgrom gmcm_fd
 # local-mismatch Monte Carlo (fixed seeds, 50 draws) at tt only
 MCBENCHES ?= mc thdmc thdqs
 MCCORNERS := $(filter tt,$(CORNERS))
@@ -19,15 +19,21 @@ MCCORNERS := $(filter tt,$(CORNERS))
 # and at the speed extremes (scripts/pexcorners.tcl reads them from the
 # pre-layout run when postsim starts: the corners follow the design).
 PEXBENCHES := ring step thd loop op swing
-PEXMC      := mc thdmc
+PEXMC      := mc thdmc thdqs
 RCBENCHES  := ring thd loop swing op
-RCPLAN      = $(shell $(TCLSH) $(TOP)/scripts/pexcorners.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -benches "$(RCBENCHES)" -corners "$(CORNERS)")
+# the second methods (xcheck.tcl's pairs compared in the view) where their
+# primaries' rows bite: on the C view at the R+C plan's corners (the primaries
+# run everywhere there), on the R+C view at tt (one R+C run of a second method
+# costs eight schematic ones)
+PLAN        = $(TCLSH) $(TOP)/scripts/pexcorners.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -corners "$(CORNERS)" -pairs $(BLOCK)/xcheck.tcl
+CPLAN       = $(shell $(PLAN) -benches "$(PEXBENCHES)" -view c -added 1)
+RCPLAN      = $(shell $(PLAN) -benches "$(RCBENCHES)" -view rc -pairs_at tt)
 PEX_C_MERGE := 1
 # the load current the output and supply wiring must carry (metal_width.tcl):
 # 2 mA into 2 kOhm at the rails plus 20 pF x the slew rate (~5.5 V/us), rounded up
 WIDTH_OPTS := -current 2.2 -nets "VDD VSS OUT"
 # the benches that must resolve a ring: their step is held to 1/(20 loop.f20_mhz)
-TSTEP_F20 := ring step
+TSTEP_F20 := ring step steptr
 # the committed picture: 4 px per um keeps a 230 um wide cell's PNG small
 PNG_PX_PER_UM := 4
 
@@ -50,10 +56,10 @@ sim: ## pre-layout benches and their second methods at CORNERS (default: every c
 	  -netlist $(BLOCK)/netlist/$(CELL).spice -corners "$(CORNERS)" -benches "$(BENCHES) $(XBENCHES)" \
 	  -also "$(MCBENCHES)" -also_corners "$(MCCORNERS)" -out $(RUN)/sim
 
-postsim: pex ## the post-layout rows' benches on the C view at every corner (with the Monte Carlo at tt), the binding rows' on the R+C view at tt, each binding row's pre-layout worst corner and the speed extremes; each on its corner's wiring
-	$(TCLSH) $(TOP)/scripts/pexcorners.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -benches "$(RCBENCHES)" -corners "$(CORNERS)" -why 1
+postsim: pex ## the post-layout rows' benches on the C view at every corner (with the Monte Carlo at tt), the binding rows' on the R+C view at tt, each binding row's pre-layout worst corner and the speed extremes; the second methods where their primaries bite (R+C: tt); each on its corner's wiring
+	$(PLAN) -benches "$(RCBENCHES)" -view rc -pairs_at tt -why 1
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view c -jobs $(JOBS) \
-	  -netlist $(RUN)/pex/$(CELL)_c%EXT%.spice -corners "$(CORNERS)" -benches "$(PEXBENCHES)" \
+	  -netlist $(RUN)/pex/$(CELL)_c%EXT%.spice -corners "$(CORNERS)" -benches "$(PEXBENCHES)" -plan "$(CPLAN)" \
 	  -also "$(PEXMC)" -also_corners "$(MCCORNERS)" -replace 1 -out $(RUN)/sim
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view rc -jobs $(JOBS) \
 	  -netlist $(RUN)/pex/$(CELL)_rc%EXT%.spice -corners "" -benches "" -plan "$(RCPLAN)" -replace 1 -out $(RUN)/sim

@@ -5,7 +5,8 @@ BLOCK   := $(CURDIR)
 RUN     := $(RUNS)/$(CELL)
 CORNERS ?= $(ALLCORNERS)
 BENCHES ?= op loop
-# second methods for every figure (xcheck.tcl pairs them); schematic view only
+# second methods for every figure (xcheck.tcl pairs them), on every view: they
+# see only the pins
 XBENCHES ?= ol iqtran
 
 .DEFAULT_GOAL := help
@@ -19,9 +20,9 @@ sim: ## pre-layout benches and their second methods at CORNERS (default: every c
 
 postsim: pex ## the same benches on the extracted views (c and rc)
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view c \
-	  -netlist $(RUN)/pex/$(CELL)_c%EXT%.spice -corners "$(CORNERS)" -benches "$(BENCHES)" -replace 1 -out $(RUN)/sim -jobs $(JOBS)
+	  -netlist $(RUN)/pex/$(CELL)_c%EXT%.spice -corners "$(CORNERS)" -benches "$(BENCHES) $(XBENCHES)" -replace 1 -out $(RUN)/sim -jobs $(JOBS)
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view rc \
-	  -netlist $(RUN)/pex/$(CELL)_rc%EXT%.spice -corners "$(CORNERS)" -benches "$(BENCHES)" -replace 1 -out $(RUN)/sim -jobs $(JOBS)
+	  -netlist $(RUN)/pex/$(CELL)_rc%EXT%.spice -corners "$(CORNERS)" -benches "$(BENCHES) $(XBENCHES)" -replace 1 -out $(RUN)/sim -jobs $(JOBS)
 
 hand: ## hand analysis from the netlist sizes, each figure held within 2x (6 dB, 10 deg) of the typical simulation
 	$(need_kit)

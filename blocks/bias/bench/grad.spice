@@ -6,6 +6,7 @@
 * chosen so that one finger out of place moves a ratio well past the limit
 * while the common centroid holds it. Outputs at VDD/2 as in op. Figure: the
 * shift of each ratio error from grad = 0 to grad = 0.05, in %; the worst.
+* gradq_pct: the same under a quadratic profile (below), for the cross-check.
 .include corner.inc
 .include dut.inc
 .include meta.inc
@@ -48,7 +49,31 @@ echo "g11n_pct $&s11n" >> results.txt
 echo "g12n_pct $&s12n" >> results.txt
 echo "g11p_pct $&s11p" >> results.txt
 echo "g12p_pct $&s12p" >> results.txt
+* 2) the pair's stimulus: a quadratic profile gq (x - xc)^2, gq = 0.002 mV/um^2
+*    (1.6 mV at the row's ends; the linear one: 1.4 mV), which the centroid
+*    does not cancel: each device moves by its fingers' mean (x - xc)^2 (B
+*    farther out than C: r11 moves ~0.3 %). Signed shifts, the worst by
+*    magnitude with its sign; gradlin sums the same by hand over the positions
 alterparam grad=0
+alterparam gq=0.002
+reset
+op
+let q11n = (i(vn2)/i(vn1)/op1.r11n0 - 1)*100
+let q12n = (i(vn3)/(2*i(vn1))/op1.r12n0 - 1)*100
+let q11p = (i(vp2)/i(vp1)/op1.r11p0 - 1)*100
+let q12p = (i(vp3)/(2*i(vp1))/op1.r12p0 - 1)*100
+let qw = q11n
+foreach q q12n q11p q12p
+  if abs($q) > abs(qw)
+    let qw = $q
+  end
+end
+echo "gradq_pct $&qw" >> results.txt
+echo "q11n_pct $&q11n" >> results.txt
+echo "q12n_pct $&q12n" >> results.txt
+echo "q11p_pct $&q11p" >> results.txt
+echo "q12p_pct $&q12p" >> results.txt
+alterparam gq=0
 reset
 .include meta.ctl
 .endc

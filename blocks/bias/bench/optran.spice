@@ -1,4 +1,5 @@
-* optran: second method for iref and comp, by transients instead of DC.
+* optran: second method for iref (and the row's iref_dev_pct) and comp, by
+* transients instead of DC.
 * 1) iref: VDD ramped from 0 in 10 us, every node from 0 V (uic): IN1A
 *    averaged over 60..80 us, the state start-up reaches, not the DC
 *    solver's. Outputs follow the supply at VDD/2.
@@ -73,7 +74,10 @@ foreach o vp1 vp2 vp3
   end
 end
 setplot const
+* the row iref's figure from the same late average: |I - 5 uA| / 5 uA, %
+let dev = abs(iref - 5)/5*100
 echo "iref_ua $&iref" > results.txt
+echo "iref_dev_pct $&dev" >> results.txt
 echo "comp_v $&comp" >> results.txt
 .include meta.ctl
 .endc

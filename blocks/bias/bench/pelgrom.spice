@@ -1,7 +1,7 @@
 * pelgrom: second method for mc.sigma_pct: the mirror ratios' sigma from
-* Pelgrom's law with the kit's mismatch coefficients and the op's gm/id of
-* the bank's output fingers (no random draw). Per finger (W, L: one finger,
-* the kit draws every finger on its own):
+* Pelgrom's law with the kit's mismatch coefficients and the gm/Id of the
+* bank's output fingers at the operating point (no random draw). Per finger
+* (W, L: one finger, the kit draws every finger on its own):
 *   s_f^2 = (gm/id k_vt)^2/(W L) + k_u^2/(W L) + (s_W/W)^2 + (s_L/L)^2
 * (k_vt: delvto, k_u: factuo, W L in um^2; s_W = s_L = 3 nm absolute; the L
 * term taken as a current-factor term, 0.08 % at L = 4 um against ~1.5 % from
@@ -9,6 +9,13 @@
 * one array: the root sum of their two devices (the diode is common to both
 * and drops out). r11 = B/C: B, C 2 fingers each; r12 = D/(2 B): D 4, B 2.
 * The worst of the four ratios, in %.
+* gm/Id of each output from the pins and the arrays' gate nets (nd, pd: labelled
+* in the layout, the same name in every view), not from device names: 1 V AC
+* on VDD at 1 Hz moves the reference current and with it the gate nets; each
+* NMOS output held at a fixed voltage, each PMOS output at a fixed distance
+* below VDD (the same operating point, VDD/2), so only its gate moves:
+* gm/Id = Re(i_out)/I_out over Re(v(nd)) (NMOS), over 1 - Re(v(pd)) (PMOS,
+* source on VDD). It runs on the extracted views as on the schematic.
 .include corner.inc
 .include dut.inc
 .include meta.inc
@@ -23,29 +30,44 @@ VKVTN kvtn 0 {sg13g2_hv_nmos_delvto_mm}
 VKUN  kun  0 {sg13g2_hv_nmos_factuo_mm}
 VKWN  kwn  0 {sg13g2_hv_nmos_dw_mm}
 VKLN  kln  0 {sg13g2_hv_nmos_dl_mm}
-VDD vdd 0 {vdd}
+VDD vdd 0 dc {vdd} ac 1
 VN1 n1 0 {vdd/2}
 VN2 n2 0 {vdd/2}
 VN3 n3 0 {vdd/2}
-VP1 p1 0 {vdd/2}
-VP2 p2 0 {vdd/2}
-VP3 p3 0 {vdd/2}
+VP1 p1 vdd {-vdd/2}
+VP2 p2 vdd {-vdd/2}
+VP3 p3 vdd {-vdd/2}
 X1 vdd 0 n1 n2 n3 p1 p2 p3 bias
 .control
 set num_threads=1
 op
+let i1 = i(vn1)
+let i2 = i(vn2)
+let i3 = i(vn3)
+let j1 = i(vp1)
+let j2 = i(vp2)
+let j3 = i(vp3)
+ac lin 1 1 1
+* gm/Id of each output (B: IN1A, C: IN1B, D: IN2; every finger of a device at
+* the same bias): its relative AC current over its gate's AC drive
+let vgn = real(v(x1.nd))
+let vgp = 1 - real(v(x1.pd))
+let gb = real(i(vn1))/op1.i1/vgn
+let gc = real(i(vn2))/op1.i2/vgn
+let gd = real(i(vn3))/op1.i3/vgn
+let hb = real(i(vp1))/op1.j1/vgp
+let hc = real(i(vp2))/op1.j2/vgp
+let hd = real(i(vp3))/op1.j3/vgp
+* back to the operating point's plot (the coefficients' sources are DC)
+setplot op1
+foreach g gb gc gd hb hc hd
+  let $g = ac1.$g
+end
 * finger sizes (um), as in the netlist: NMOS 2/4, PMOS 4/4
 let wn = 2
 let ln = 4
 let wp = 4
 let lp = 4
-* gm/id of one finger of each output (B, C, D; all fingers of a device alike)
-let gb = @n.x1.xnb1.nsg13_hv_nmos[gm]/@n.x1.xnb1.nsg13_hv_nmos[ids]
-let gc = @n.x1.xnc1.nsg13_hv_nmos[gm]/@n.x1.xnc1.nsg13_hv_nmos[ids]
-let gd = @n.x1.xnd1.nsg13_hv_nmos[gm]/@n.x1.xnd1.nsg13_hv_nmos[ids]
-let hb = @n.x1.xpb1.nsg13_hv_pmos[gm]/@n.x1.xpb1.nsg13_hv_pmos[ids]
-let hc = @n.x1.xpc1.nsg13_hv_pmos[gm]/@n.x1.xpc1.nsg13_hv_pmos[ids]
-let hd = @n.x1.xpd1.nsg13_hv_pmos[gm]/@n.x1.xpd1.nsg13_hv_pmos[ids]
 * per-finger variance of dI/I (dimensionless)
 let geon = v(kun)^2/(wn*ln) + (v(kwn)*1e6/wn)^2 + (v(kln)*1e6/ln)^2
 let geop = v(kup)^2/(wp*lp) + (v(kwp)*1e6/wp)^2 + (v(klp)*1e6/lp)^2

@@ -2,7 +2,8 @@
 * 1) psens: small signal at the corner's supply instead of the 3.0..3.6 V secant: 1 V AC on
 *    VDD at 1 Hz, each output held as in sweep (NMOS 1.65 V above VSS, PMOS
 *    1.65 V below VDD, so its AC follows VDD); |Re(i_out)| / I_out, % per V;
-*    the worst output.
+*    the worst output (psens_signed_pct_v: signed, Re(i_out) / I_out, + when
+*    the current's magnitude rises with VDD, as sweep's).
 * 2) tc: three operating points at -40, 27 and 125 C set by `option temp`
 *    (not a temperature sweep): (max - min) / (I(27) x 165 K), ppm/K, of IN1A.
 .include corner.inc
@@ -30,30 +31,24 @@ let i0p3 = i(vp3)
 ac lin 1 1 1
 setplot const
 let psens = 0
+let psig = 0
 setplot ac1
-let s1 = abs(real(i(vn1)))/abs(op1.i0n1)*100
-let s2 = abs(real(i(vn2)))/abs(op1.i0n2)*100
-let s3 = abs(real(i(vn3)))/abs(op1.i0n3)*100
-let s4 = abs(real(i(vp1)))/abs(op1.i0p1)*100
-let s5 = abs(real(i(vp2)))/abs(op1.i0p2)*100
-let s6 = abs(real(i(vp3)))/abs(op1.i0p3)*100
+* each output signed: Re(i) / I is d|I|/|I| per volt whichever way the pin's
+* current flows (+ when its magnitude rises with VDD, as sweep)
+let s1 = real(i(vn1))/op1.i0n1*100
+let s2 = real(i(vn2))/op1.i0n2*100
+let s3 = real(i(vn3))/op1.i0n3*100
+let s4 = real(i(vp1))/op1.i0p1*100
+let s5 = real(i(vp2))/op1.i0p2*100
+let s6 = real(i(vp3))/op1.i0p3*100
 let ps = s1
-if s2 > ps
-  let ps = s2
+foreach s s2 s3 s4 s5 s6
+  if abs($s) > abs(ps)
+    let ps = $s
+  end
 end
-if s3 > ps
-  let ps = s3
-end
-if s4 > ps
-  let ps = s4
-end
-if s5 > ps
-  let ps = s5
-end
-if s6 > ps
-  let ps = s6
-end
-let const.psens = ps
+let const.psens = abs(ps)
+let const.psig = ps
 * 2) temperature by separate operating points
 option temp=-40
 op
@@ -81,6 +76,7 @@ end
 let tcbox = (hi - lo)/op3.ib/165*1e6
 option temp=$&op1.tcorner
 echo "psens_pct_v $&const.psens" > results.txt
+echo "psens_signed_pct_v $&const.psig" >> results.txt
 echo "tc_ppm $&tcbox" >> results.txt
 .include meta.ctl
 .endc

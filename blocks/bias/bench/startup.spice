@@ -25,9 +25,11 @@ op
 let iop = i(vn1)
 let vtop = v(vdd)
 * 1) 1 us ramp, 10 us after it
-* time step: 1/50 of the 1 us supply ramp (the beta multiplier starts within
-* ~0.1 us after it); the slow ramp below: 2 us, 1/500 of 1 ms
-tran 20n 11u uic
+* time step: the decay after the ramp that the figure measures has tau 44 ns
+* (ff_m40) to 60 ns (ss_125): 4 ns, a tenth of the fastest (20 ns moved the
+* figure 2.4 % at ff_125_3v0, 4 ns -> 2 ns 0.2 %); the slow ramp below: 2 us,
+* 1/500 of 1 ms, tracked quasi-statically (0 at every corner)
+tran 4n 11u 0 4n uic
 let e = abs(i(vn1)/op1.iop - 1)
 meas tran tf when e=0.01 fall=last
 meas tran eend max e from=6u to=11u

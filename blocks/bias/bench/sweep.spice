@@ -3,7 +3,8 @@
 *    above VSS and the PMOS outputs 1.65 V below VDD (each output at a fixed
 *    distance from its own rail, as a user's diode holds it): the change of
 *    each output current over the 0.6 V, per volt, in % of its value at 3.3 V;
-*    the worst output.
+*    the worst output (psens_signed_pct_v: its signed figure, + when the
+*    current's magnitude rises with VDD).
 * 2) temperature coefficient of IN1A (the reference as delivered), box method
 *    over -40..125 C: (max - min) / (I(27 C) x 165 K), ppm/K.
 * 3) output compliance: each output swept towards its rail from 1.65 V; the
@@ -25,15 +26,19 @@ set num_threads=1
 * figures are kept in the const plot (every analysis opens a plot of its own)
 setplot const
 let psens = 0
+let psig = 0
 let comp = 0
 let tcbox = 0
-* 1) supply
+* 1) supply: each output signed (its current magnitude up with VDD: +), the
+*    worst by magnitude; psens is its magnitude (the row), psens_signed keeps
+*    the sign for the cross-check (smallsig: the same convention)
 dc vdd 3.0 3.6 0.3
 foreach o vn1 vn2 vn3 vp1 vp2 vp3
   let ii = abs(i($o))
-  let s = abs(ii[2] - ii[0])/ii[1]/0.6*100
-  if s > const.psens
-    let const.psens = s
+  let s = (ii[2] - ii[0])/ii[1]/0.6*100
+  if abs(s) > const.psens
+    let const.psens = abs(s)
+    let const.psig = s
   end
 end
 * 2) temperature, 5 K steps (27 C: between points 13 and 14, 25 and 30 C)
@@ -63,6 +68,7 @@ foreach o vp1 vp2 vp3
 end
 setplot const
 echo "psens_pct_v $&psens" > results.txt
+echo "psens_signed_pct_v $&psig" >> results.txt
 echo "tc_ppm $&tcbox" >> results.txt
 echo "comp_v $&comp" >> results.txt
 .include meta.ctl

@@ -51,6 +51,8 @@ let load_droop_mv = 1e3*max(d1, d2)
 let load_settle_us = 1e6*max(ts1, ts2)
 let load_droop_on_mv = 1e3*d1
 let load_droop_off_mv = 1e3*d2
+let load_settle_on_us = 1e6*ts1
+let load_settle_off_us = 1e6*ts2
 * not settled within the window: make a measurement fail so the run fails.
 * Also when the last 1.5 us of a half are not all inside the band: an output
 * that keeps ringing can have every sample outside 1 mV after some time, and
@@ -78,6 +80,8 @@ echo "load_settle_us $&tran1.load_settle_us" >> results.txt
 echo "load_reg_mv $&dc1.load_reg_mv" >> results.txt
 echo "load_droop_on_mv $&tran1.load_droop_on_mv" >> results.txt
 echo "load_droop_off_mv $&tran1.load_droop_off_mv" >> results.txt
+echo "load_settle_on_us $&tran1.load_settle_on_us" >> results.txt
+echo "load_settle_off_us $&tran1.load_settle_off_us" >> results.txt
 echo "load_droop_lin_mv $&load_droop_lin_mv" >> results.txt
 echo "load_reg_lin_mv $&dc1.load_reg_lin_mv" >> results.txt
 echo "load_tail_mv $&tran1.load_tail_mv" >> results.txt

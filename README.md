@@ -83,8 +83,9 @@ scripts/            tables.tcl (reads and checks spec.tcl and xcheck.tcl), kit.t
                     runbench.tcl (benches over corners, in parallel), check.tcl (spec checker),
                     xcheck.tcl (figures against their second method), limit_cases.tcl (writes the
                     limit cases from the tables), kitcorner.tcl, results.tcl, lint_netlist.tcl,
-                    gds.tcl (a GDS stream reader) with gds_bbox.tcl (area) and metal_width.tcl
-                    (current density on the drawn wiring), layout_check.tcl (finger order and guard
+                    gds.tcl (a GDS stream reader) with gds_bbox.tcl (area), metal_width.tcl
+                    (current density on the drawn wiring) and gds_rings.tcl (guard rings and taps
+                    on the stream: the layout check's second method), layout_check.tcl (finger order and guard
                     rings on the drawn geometry), prepost.tcl (before/after layout), fault_spec.tcl,
                     tstep.tcl (transient figures with the time step halved),
                     runner_speed.tcl, and the layout-flow scripts
@@ -102,7 +103,7 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | gate | script | cases |
 |---|---|---|
 | spec rows (binding and stretch), worst of views and corners | `scripts/check.tcl` | `tests/cases/limits/<block>/spec.*`, written by `scripts/limit_cases.tcl` from `spec.tcl`; a test shows the committed cases equal what the script writes now |
-| cross-checks (each figure by a second method, within a stated tolerance) | `scripts/xcheck.tcl` | `tests/cases/limits/<block>/xcheck.*`, from `xcheck.tcl` the same way |
+| cross-checks (each figure by a second method, within a stated tolerance, in every view its row is held at; a row at the simulator's floor by its deck at a stimulus where it is measurable, the figure itself held within a stated floor: the pair's `floor` option) | `scripts/xcheck.tcl` | `tests/cases/limits/<block>/xcheck.*` (`xcheck.<pair>.floor.{inside,past}` for the floor), from `xcheck.tcl` the same way |
 | bench ran at its corner (temperature, supply, MOS/RES/CAP sections) | `scripts/check.tcl` with `spec/meta.*` | `tests/cases/check/` |
 | not-yet-met list (new miss binding or stretch, listed row now met, unknown row listed) | `scripts/check.tcl` | `tests/cases/check/` (`stretch_unlisted`, `stretch_listed_met` beside `stretch_listed`; each case names the reason the checker must give) |
 | the list against the brief (an item not built and not listed, a built item listed, an entry naming nothing, an out-of-reach row without three attempts, an entry under another group than its own or a group missing) and the release gate (refuses anything but out-of-reach rows) | `tests/list.tcl`, `scripts/release.tcl` | `tests/cases/list/`, `tests/cases/release/` |
@@ -110,7 +111,7 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | DRC report (one violation, zero, cut short, not a report, missing) | `scripts/drc_report.tcl` | `tests/cases/drc/` |
 | LVS report (counts off by one, a side zero, empty layout, property warning, a W mismatch in the cross-reference, fingers combined as the deck combines them) | `scripts/lvs_report.tcl` | `tests/cases/lvs/` |
 | load-current wiring against the kit's current densities | `scripts/metal_width.tcl` | `make -C blocks/obuf width`: the drawn 1.2 um paths pass at 2.40 mA and fail at 2.41 mA; the fault `fault_width_neck` |
-| layout check: finger order, closed guard rings, taps per side | `scripts/layout_check.tcl` | `tests/cases/bias/` (a tap gap of 1.495 and 1.505 um, a 5 nm bridge and cut, a wrong implant), `make -C blocks/bias fault_lcheck_limits` |
+| layout check: finger order, closed guard rings, taps per side; the rings and taps again on the GDS stream (the second method, pairs `lcheck1`, `lcheck2`) | `scripts/layout_check.tcl`, `scripts/gds_rings.tcl` | `tests/cases/bias/` (a tap gap of 1.495 and 1.505 um, a 5 nm bridge and cut, a wrong implant: both; a tap whose cut the stream lost: the GDS reading), `make -C blocks/bias fault_lcheck_limits`; the planted tap and ring-gap faults caught by both |
 | netlist lint (V I E G F H B S W R C L, .model, .include, foreign or nested subcircuit) | `scripts/lint_netlist.tcl` | `tests/cases/lint/` |
 | spec rows held at every view and corner they name (a bench that did not run there is a hole, a miss) | `scripts/check.tcl` | `tests/cases/limits/<block>/spec.*.hole`, `tests/cases/check/hole` |
 | spec against the brief (figures, senses, client rows at exactly the client's figure, every row of every block at the limit it was first committed with in `spec/frozen.tcl`, either direction fails; a reason for every limit that is not the client's; the milestone note only confirms, sets or tightens; the stretch rows the brief names exist); corner table (PVT, RES/CAP pairing) | `tests/brief.tcl` | `tests/cases/brief/` (a hair above and below each client figure; eased, tightened and at-frozen rows of obuf, ota2, bias; an easing note) |
@@ -119,7 +120,7 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | DRC with the antenna rules | `scripts/drc_report.tcl` | `tests/cases/drc/antenna_zero.xml`, `antenna_one.xml` |
 | DRC by a second engine: the kit's Magic deck (`drc(full)`) on the .mag files beside KLayout on the GDS; the rules where Magic's deck is stricter than the written rule are recorded one by one with the rule's page and the reason (`spec/drc_magic.tcl`: MIM.e only); both engines 0, held equal by a cross-check pair | `scripts/mag_drc.tcl`, `xcheck.tcl` pair `drc` | the planted spacing fault must be named by both engines (`fault_drc_spacing` of obuf and ota2); `tests/cases/limits/<block>/xcheck.drc*` |
 | LVS by two engines: KLayout's deck and Netgen on Magic's extraction, both must match (the step fails on either), held equal by a pair | `scripts/lvs_report.tcl`, `xcheck.tcl` pair `lvs` | every planted LVS fault must fail both (`fault_lvs_*`: `netgen_match 0` in the verdict) |
-| post-layout where it bites: the C view at every corner, the R+C view at tt, each binding row's pre-layout worst corner and the speed extremes (`scripts/pexcorners.tcl` reads them from the pre-layout run); the `*_pex` rows held where their bench ran; a complete check fails when a view did not run at a binding row's worst corner | `scripts/check.tcl`, `scripts/pexcorners.tcl` | `tests/cases/check/pex_at_worst`, `pex_not_at_worst`; `tests/cases/limits/<block>/spec.*_pex.worst_not_run` |
+| post-layout where it bites: the C view at every corner, the R+C view at tt, each binding row's pre-layout worst corner and the speed extremes (`scripts/pexcorners.tcl` reads them from the pre-layout run; with `-pairs` each second method goes where its primary goes, so the pairs compare in the extracted views too); the `*_pex` rows held where their bench ran; a complete check fails when a view did not run at a binding row's worst corner | `scripts/check.tcl`, `scripts/pexcorners.tcl` | `tests/cases/check/pex_at_worst`, `pex_not_at_worst`; `tests/cases/limits/<block>/spec.*_pex.worst_not_run` |
 | each extracted view on its corner's wiring (spec/corners.tcl pairs the kit's Magic extraction styles with the PVT corners: ss and sf/fs hot with high R and C, ff with low, tt and sf/fs cold nominal); each run records the wiring it ran on, another corner's (or none) is a miss | `scripts/check.tcl`, `scripts/runbench.tcl` (`%EXT%`), `tests/brief.tcl` (the pairing) | `tests/cases/check/wiring_right`, `wiring_wrong`, `wiring_none` |
 | a planted fault is caught only when the check it names ran to its end and reported the planted miss; a crash, a failed bench, a report cut short is an error | `scripts/fault_verdict.tcl`, `scripts/fault_spec.tcl` | `tests/cases/faults/verdict/` (each kind caught, missed, cut short), `tests/cases/lvs/crash`, `tests/cases/faults/broken.spice` (benches that fail): `tests/fault_cases.tcl` |
 | no kit, or a kit missing a file the flow needs (`scripts/kit.tcl` holds the list) | every kit step, `.ci/setup` | `tests/nokit.tcl` (no kit, an empty kit; `.ci/setup` says nokit once) |

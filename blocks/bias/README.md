@@ -51,18 +51,20 @@ Supply current 41.7 uA at tt with every output loaded.
 netlist/bias.spice   hand-written netlist (the one source; CDL for LVS and both layouts' names come from it)
 layout/pattern.tcl   the finger order and the arrays, as data in one place
 layout/bias.tcl      Magic layout script, ring style from the cell name (bias_ring1, bias_ring2)
-bench/*.spice        benches: op sweep startup grad mc; second methods optran smallsig startup_iq gradlin pelgrom
+bench/*.spice        benches: op sweep startup grad mc; second methods optran smallsig startup_iq ratioac gradlin mc200 pelgrom
+bench/mc.ctl         the Monte Carlo loop and statistics, shared by mc (50 draws) and mc200 (200)
 spec.tcl, xcheck.tcl the spec table and the cross-check pairs (data)
 hand.tcl             hand analysis from the netlist sizes (EKV, the L = 4 um devices' constants)
 gradient.tcl         the gradient view: a view's netlist with a threshold offset on every bank finger
 netcap.tcl           the bank nets' wiring capacitance from the C extraction (version comparison)
 rename.tcl           the netlist under a cell's name (LVS and the extracted views)
-lcheck_cases.tcl     runs the layout check's limit cases
+lcheck_cases.tcl     runs the layout check's limit cases (and its GDS reading's)
 cell.mk              mk/layout.mk for one of the two cells, plus the layout check and the faults
 Makefile             make help
 ```
 
-The layout check is `scripts/layout_check.tcl`; the planted faults are
+The layout check is `scripts/layout_check.tcl`, its second method for the
+rings and taps `scripts/gds_rings.tcl` (on the GDS stream); the planted faults are
 `tests/cases/faults/bias/*.tcl`, the layout check's limit cases
 `tests/cases/bias/lcheck/`, the spec rows' and pairs' limit cases
 `tests/cases/limits/bias/` (written by `scripts/limit_cases.tcl`).
@@ -73,12 +75,12 @@ The layout check is `scripts/layout_check.tcl`; the planted faults are
 make -C blocks/bias lint        # kit devices only in the netlist
 make -C blocks/bias sim         # benches at 17 corners, Monte Carlo at tt: runs/bias/sim/sch/
 make -C blocks/bias hand        # hand analysis beside the typical simulation
-make -C blocks/bias layout      # both cells and the layout check: runs/bias/ring<N>/{layout,lcheck}/
+make -C blocks/bias layout      # both cells, the layout check and its GDS reading: runs/bias/ring<N>/{layout,lcheck}/
 make -C blocks/bias png         # the pictures above (ImageMagick's convert)
 make -C blocks/bias drc         # KLayout DRC, full deck, --no_density only, both cells
 make -C blocks/bias lvs         # KLayout LVS vs CDL from the one netlist, counts; netgen beside it
 make -C blocks/bias pex         # Magic C and R+C extraction, the benches' views, the gradient view
-make -C blocks/bias postsim     # benches on c1 rc1 c2 rc2 at tt, ss_m40_3v0, ff_125_3v6; Monte Carlo at tt
+make -C blocks/bias postsim     # benches on c1 c2 (17 corners) and rc1 rc2 (the plan below), second methods where their primaries run on R+C; Monte Carlo and Pelgrom at tt
 make -C blocks/bias check       # spec table: runs/bias/report.md
 make -C blocks/bias xcheck      # second methods: runs/bias/xcheck.md
 make -C blocks/bias faults      # the planted faults and the layout check's limit cases
@@ -93,25 +95,58 @@ at each binding row's pre-layout worst corner (scripts/pexcorners.tcl, read from
 the pre-layout run: ss_m40_3v0, ss_m40_3v6, ff_m40_3v0, ff_125_3v6 as it stands)
 and at the two ends of the reference current, which are also the ends of
 temperature and supply: ss_m40_3v0 (least) and ff_125_3v6 (most, worst
-compliance). Each bench runs on R+C where a row it feeds is worst.
+compliance). Each bench runs on R+C where a row it feeds is worst. The
+second methods (every one sees only the pins, the gradient view's own
+sources, or the labelled gate nets nd and pd) run on all four extracted views
+where their primaries run on R+C (`pexcorners.tcl -pairs xcheck.tcl`: optran,
+ratioac with op; smallsig, optran with sweep; startup_iq with startup; gradlin
+with grad on c1 c2; a bench added so brings the primary of every pair it is the
+second of, e.g. sweep where optran runs for iref: tt, ss_m40_3v0, ss_m40_3v6,
+ff_m40_3v0, ff_125_3v6), pelgrom with mc at tt, and every pair is compared in
+every view its row is held at.
 
 ## Benches and second methods
 
 | figure | bench | second method | tolerance |
 |---|---|---|---|
 | reference current IN1A | op: DC, outputs at VDD/2 | optran: late average after a 10 us supply ramp from 0 V (uic) | 1 % |
-| supply sensitivity | sweep: DC VDD 3.0 -> 3.6 V, outputs 1.65 V from their rails, worst output, %/V | smallsig: 1 V AC on VDD at 1 Hz | 25 % |
+| its deviation from 5 uA (the row iref) | op | optran, the same late average | 5 % |
+| supply sensitivity, signed, and its magnitude (the row) | sweep: DC VDD 3.0 -> 3.6 V, outputs 1.65 V from their rails, worst output, %/V | smallsig: 1 V AC on VDD at 1 Hz | 25 % |
 | temperature coefficient | sweep: DC temperature sweep, box -40..125 C | smallsig: three ops at -40, 27, 125 C | 2 % |
 | compliance | sweep: each output swept to its rail, 5 % loss | optran: one slow transient ramp of all outputs | 30 mV |
-| start-up | startup: 1 us and 1 ms ramps, IN1A within 1 % | startup_iq: supply current within 2 % | 0.2 us |
-| ratio under gradient | grad: two ops, gradient off and on | gradlin: the gradient as AC magnitudes (linear) | 0.005 %-points |
-| mismatch sigma | mc: 50 draws, seed 17, the kit's mismatch sections | pelgrom: the kit's coefficients and the op's gm/Id | 30 % |
+| start-up | startup: 1 us and 1 ms ramps, IN1A within 1 % | startup_iq: the VSS pin's current within 1 % | 20 % |
+| ratio with the outputs moved apart (the row, at equal voltages, is at the simulator's floor and held there) | op: a second DC op, IN1B +0.3, IN2 -0.15, IP1B -0.2, IP2 +0.1 V | ratioac: each output's AC conductance at the middle of its move, times the move | 3 % |
+| ratio under the linear gradient (the row: the centroid's second-order rest) | grad: two ops, gradient off and on | gradlin: AC first order plus the hand sum k/2 g^2 <(x - xc)^2>, k = I''/I and gm/Id of each device from one finger's gate moved +-10 mV (a probe source in the gradient view) | 2 % |
+| ratio under a quadratic profile | grad: two ops, profile off and on | gradlin: hand sum -gm/Id gq <(x - xc)^2> | 1 % |
+| mismatch sigma | mc: 50 draws, seed 17, the kit's mismatch sections | pelgrom: the kit's coefficients, gm/Id of each output at its pin against its gate net (1 V AC on VDD) | 30 % |
+| the same, r11 NMOS (catches a lost sqrt(2)) | mc200: 200 draws, seed 17, mc's code | pelgrom | 16 % |
+| layout check's problems (each cell) | layout_check.tcl on the .mag files | gds_rings.tcl: the rings and taps on the GDS stream | equal |
 | area (each cell) | Magic's box | the GDS stream (scripts/gds_bbox.tcl) | 2 % |
 
+Every pair but the Monte Carlo one at 200 draws is compared in every view
+its row is held at (sch, c1, rc1, c2, rc2; the gradient pairs on sch, c1, c2).
+The ratio row sits at the simulator's floor at equal voltages: runbench's
+1e-12 S from every node to ground (rshunt) adds 1.65 pA to each output, once
+to IN2 and twice to 2 x IN1A, so |D/(2B) - 1| = 1.05e-5..2.36e-5 % (sch and
+C views; R+C 1e-8..2e-7 %) and B/C - 1 is exactly 0: no second method could
+reproduce it or catch its factor 2. The ratio pair compares the same op deck
+with the outputs moved apart, where channel-length modulation (what the row's
+limit is about) makes every ratio measurable, and holds the row's own figure
+under 1e-4 % wherever it compares (its `floor` option): a real ratio error
+there would fail the cross-check.
+
 Reasons and the differences seen are in `xcheck.tcl`; the last run agreed
-everywhere (105 comparisons; the largest: compliance 13 mV at ss_m40_3v6,
-supply sensitivity 17 % at ff_m40_3v6, both from what the two methods differ
-in by design).
+everywhere (352 comparisons over the five views; the largest, as a fraction
+of the tolerance: supply sensitivity 0.70 (17 %) at sch/ff_m40_3v6, start-up
+0.70 (14 %) at sch/ff_m40_3v6, mc_sigma 0.48 at c1/tt (its 50 draws), compliance
+0.46 (14 mV) at rc2/ss_m40_3v6, ratio 0.19 (0.57 %), the gradient pairs 0.20
+and 0.00, all from what the two methods differ in by design). In the
+extracted views (worst of the four): psens 0.51, startup 0.40, comp 0.46,
+ratio 0.19, tc 0.02, the gradient pairs 0.20 and 0.00 (c1 c2), mc_sigma
+0.48/0.10/0.05/0.13 (c1 rc1 c2 rc2: another 50-draw sample in each). Each pair catches its primary doubled and halved at every view and
+corner it compares (`make mutate`: 0 missed); the signed ones (psens, grad,
+ratio) a flipped sign; mc_sigma200 a lost sqrt(2), which mc_sigma, at the
+row's 50 draws (10 % standard error), cannot.
 
 ## Hand analysis against simulation (tt)
 
@@ -188,7 +223,8 @@ simple core does.
   one, two taps of bias_ring1's P-side N+ ring came out 0.160 x 0.155 um
   (Cnt.a), which the GDS writer leaves without a cut. The kit's Magic DRC
   (the second DRC engine, issue 14) found them; KLayout saw no rule broken,
-  and the layout check, which counts contacts in the .mag file, passed.
+  and the layout check, which counts contacts in the .mag file, passed; its
+  second method on the GDS stream (gds_rings.tcl) now sees such a tap lost.
   The double version nests the other polarity 1.3 um outside (NW.e1 and
   NW.f1, 0.62 um each, inside ThickGateOx), the NMOS row's outer N+ ring in a
   frame of nwell; each outer ring is tied by Metal2 stubs to a tie line.
@@ -230,12 +266,34 @@ slot that leaves a 5 nm bridge passes, a 5 nm cut through the ring is
 reported open with its place; a 0.3 um piece of the P+ ring drawn N+ (the
 diffusion whole, the implant not) is reported open.
 
+Its second method for the rings and taps, `scripts/gds_rings.tcl`, reads the
+GDS stream (scripts/gds.tcl, plain Tcl: no Magic, no KLayout), the data the
+mask shop gets: each array's row from the placements of its model's device
+cells, its gates from their GatPoly; tie diffusion as the masks make it,
+Activ with pSD over it P+, without N+, on a grid of the shapes' own edges;
+the rings, their closure (the same flood), and the Cont cuts under Metal1 on
+each ring's diffusion per side, no stretch over 1.5 um without one
+(runs/bias/ring<N>/lcheck/gdsring.txt, `ring_problems`; the pair lcheck<N>
+holds the two counts equal). It does not read the finger order (the wiring)
+or the rail. Last run: the same boxes and the same counts per side as the
+layout check, 0 problems in both cells. Both checks name the planted tap and
+ring-gap faults and pass or report every limit case above; one more case,
+`tap_cut_lost`, draws a tap's contact 0.160 x 0.155 um (what once happened to
+two taps of bias_ring1): the layout check counts the .mag tile and passes (it
+is not asked), the GDS reading finds no cut there and reports 1.975 um of the
+side without a tap.
+
 ## Mismatch and gradient
 
 - Monte Carlo: the kit's `*_mismatch` sections draw every finger on its own;
   seed 17, 50 draws; sigma of B/C and D/2B, NMOS and PMOS. The draws follow
   each netlist's device order, so each view is another sample of the same
-  spread (the 50-draw sigma has a 10 % standard error).
+  spread (the 50-draw sigma has a 10 % standard error). Pelgrom's sum
+  (pelgrom) is within 0.6 % of 1000 draws (r11 NMOS 1.470 %, 109 s), so the
+  cross-check's disagreement is the draws' own: 50 draws cannot hold a
+  tolerance under 0.17, which catching a lost sqrt(2) needs; mc200 (the same
+  code, mc.ctl, 200 draws, 5.0 %: 25 s against mc's 8 s, sch at tt only) holds
+  0.16.
 - Gradient: `gradient.tcl` puts a source in every bank finger's gate,
   dVt = 0.05 mV/um x (x - middle of the row) (NMOS: less gate drive, PMOS the
   same sign of threshold), x the finger's position: the pattern's before
@@ -248,7 +306,17 @@ diffusion whole, the implant not) is reported open.
   0.05 mV/um is 3.2 mV over the 64 um row, a stress far above a real wafer
   gradient, chosen so that one finger out of place shows plainly. The common
   centroid cancels it to first order (0.0007 % left); one B and one C finger
-  traded moves r11 by 0.30 % (the swap fault).
+  traded moves r11 by 0.30 % (the swap fault). The same sources carry a
+  quadratic profile, 0.002 mV/um^2 x (x - middle)^2 (1.6 mV at the row's
+  ends), which the centroid does not cancel (each device moves by its
+  fingers' mean (x - middle)^2: B's 331 um^2 against C's 61, r11 0.32 % at tt);
+  the gradient pair compares it with the hand sum over the positions
+  (gradient.tcl writes each device's mean, gradlin takes gm/Id from a probe
+  source in series with one finger's gate of each device, moved +-10 mV, read
+  at the device's output pin): 0.2 % apart at every corner. The row's own
+  figure, the linear gradient's second-order rest, is held to the same hand
+  sum's second order, k/2 (0.05 mV/um)^2 <(x - xc)^2> with k = I''/I from the
+  same probe (plus the AC first order, 0 on the centroid): 3e-5 apart.
 
 ## The two versions side by side
 
@@ -281,9 +349,9 @@ for a difference our tools cannot quantify.
 | fault | change (scripted, in a run folder) | caught by | last run |
 |---|---|---|---|
 | fault_lcheck_swap | NB1 (IN1A) and NC1 (IN1B) trade drain vias (bias_ring1) | layout check: pattern; grad_pex misses on the extraction at tt | caught: positions 2 and 4 found C and B; grad_pex 0.303 % (limit 0.05); LVS still matches (20/20) |
-| fault_lcheck_ring_gap | a 0.3 um slot in the NMOS row's P+ ring diffusion, in bias_ring1 and in bias_ring2 | layout check: ring open, with its place | caught in both: bottom side, x 25.790..26.090 (at y 22.990 and 25.450); LVS still matches |
-| fault_lcheck_tap | one tap of the PMOS row's N+ ring removed (bias_ring1) | layout check: too few taps | caught: top side, 1.975 um without a tap at x 24.610..26.585 |
-| fault_lcheck_limits | the layout check's five limit cases | each as expected | 5 of 5 |
+| fault_lcheck_ring_gap | a 0.3 um slot in the NMOS row's P+ ring diffusion, in bias_ring1 and in bias_ring2 | layout check and its GDS reading: ring open, with its place | caught by both in both cells: bottom side, x 25.790..26.090 (at y 22.990 and 25.450); LVS still matches |
+| fault_lcheck_tap | one tap of the PMOS row's N+ ring removed (bias_ring1) | layout check and its GDS reading: too few taps | caught by both: top side, 1.975 um without a tap at x 24.610..26.585 |
+| fault_lcheck_limits | the limit cases: five for both checks, one (a tap without its cut in the stream) for the GDS reading | each as expected | 11 of 11 verdicts |
 
 ## CI time
 
@@ -292,3 +360,19 @@ with other work): 113 to 136 s over two runs (last: sim 30 s, DRC of both
 cells 29 s, postsim 29 s, LVS 11 s, faults 26 s, extraction 6 s, layout and
 its check 5 s), plus bias's 142 limit cases in the shared limit_cases test
 (~6 s).
+
+Since then (measured one run at a time on one core, the machine shared): the
+start-up benches' 4 ns step (the decay they measure has tau 44..60 ns; 20 ns
+moved the figure 2.4 %) costs startup 0.7 -> 1.8 s and startup_iq 0.7 ->
+1.7 s a corner (+36 s of CPU over the 17 corners), mc200's 200 draws 25..28 s
+at tt (mc: 8..9 s), the gradient bench's third op 0.08 s a corner: sim on two
+cores 61 -> 78 s here. 162 limit cases now.
+
+The second methods on the extracted views (measured one target at a time on
+two cores, `taskset -c 6,7`, JOBS=2, the machine shared, against the same
+targets before the change): postsim 115 -> 171 s (its ngspice runs' CPU
+200 -> 309 s, most of it startup_iq on the four views at its four corners;
+the extraction of both cells is in both), sim 128 -> 139 s of CPU (ratioac,
+gradlin's probes), faults 32 -> 38 s (the GDS reading of the faults and the
+limit cases, one more Magic limit case), the shared limit-cases test
+57 -> 89 s (the bias pairs' cases fill five views now: 192 cases).

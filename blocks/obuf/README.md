@@ -118,31 +118,71 @@ make -C blocks/obuf signoff CORNERS=tt
 |---|---|---|
 | op | Iq, unity gain at VDD/2 | iqtran: supply current late in a transient from 0 V |
 | loop | loop gain by double injection with no load current and sourcing and sinking 1 mA: DC gain, GBW, PM and gain margin over every crossing (margins.ctl; each 0 dB crossing listed, xing_*), closed-loop peaking, f20 (the highest frequency with the loop gain above -20 dB) | ol: open loop, the loop closed for DC only, its own crossing search |
-| ring | late peak-to-peak 1.5 us after a 2 mV kick at +-1 mA, 0.3 ns steps | step's late window (another kick, another window) |
-| step | overshoot of a 10 mV step at 0 and +-1 mA, 0.3 ns steps | stepfd: the step response built from the closed-loop AC response (sine integral), no time axis |
+| ring | late peak-to-peak 1.5 us after a 2 mV kick at +-1 mA, 0.3 ns steps; the same 0.1 us after the kick (early_*), where a stable buffer's response is measurable | early: stepfd, the kick built from the closed-loop AC response (sine integral), no time axis; late: step's late window (another kick, another window), for the limit cycle |
+| step | overshoot of a 10 mV step at 0 and +-1 mA (each load too), 0.3 ns steps | steptr: three buffers, one per load, in one trapezoidal transient, final levels from the DC operating point (the 10 mV step is not small-signal at the cold corners, see below) |
 | swing | headroom to each rail into 2 kOhm, open loop, 100 mV overdrive | swingcl: closed-loop gain of -10 driven past the rails |
-| thd | 1 kHz, 2.5 Vpp, unity gain, 2 kOhm || 20 pF, coherent DFT bins | thdfft: ngspice fft on 4 periods |
+| thd | 1 kHz, 2.5 Vpp, unity gain, 2 kOhm || 20 pF, coherent DFT bins | thdfour: ngspice fourier over 10 periods, a transient of its own (trapezoidal, 12.5 us) |
 | psrr, cmrr | 1 kHz, closed loop | ol: ratios of open-loop gains |
 | noise | input-referred at 1 kHz (.noise) | noisesum: hand sum of device noise |
 | gmcm | gm of both pairs over 0..VDD (gm spread) | gmcm_fd: finite differences on copies |
 | mc | offset, 50 draws, seed 12 (tt) | pelgrom: kit coefficients and the op's gm |
 | thdmc | THD under mismatch, 50 draws, seed 21 (tt) | thdqs: quasi-static THD on the same draws |
-| loadstep | 0 -> 1 mA -> 0: droop, settling, regulation | loadstep_ss (droop, linear), loadstep_tr (settling) |
+| loadstep | 0 -> 1 mA -> 0: droop, settling (each edge and the worse), regulation | loadstep_tr: each edge alone from its own op (droop, settling); loadstep_ss: the 10 uA step from Re Zout (linear) |
 | linestep | 0.3 V supply step: output deviation | linestep_ss (linear, both edges) |
-| startup | VDD from 0 in 1 us and in 1 ms: time to within 10 mV of VDD/2 | startup_iq: supply current |
+| startup | VDD from 0 in 1 us and in 1 ms: time to within 10 mV of VDD/2 | startup_iq: load current within 5 uA (10 mV / 2 kOhm) of its op value |
 
 Every bench includes `spec/meta.inc` and ends with `spec/meta.ctl` (the
 corner it ran at, held against the corner table by the checker). The
 tolerances are in `xcheck.tcl`.
 
 Every transient bench states in a comment the fastest dynamics it must see and
-the maximum step that follows: 0.3 ns for ring and step (a twentieth of the
+the maximum step that follows: 0.3 ns for ring, step and steptr (a twentieth of the
 period at loop.f20_mhz, at most ~143 MHz at any corner), 2 ns for the load step
 (10 ns edges), 20 ns for the 1 us supply edge, 0.5 us for THD (its tenth
-harmonic). `make tstep` holds ring's and step's step against f20 of every
+harmonic), 12.5 us for thdfour (trapezoidal, an eighth of the tenth harmonic's
+period: the largest step that holds, 0.14 dB at most with it halved; 16 us moved
+THD by 0.49 dB). `make tstep` holds ring's, step's and steptr's step against f20 of every
 corner run and reruns every transient figure with the maximum step halved, at
 tt and at the corner where the figure is worst: no figure may move by more than
 its cross-check tolerance (none moves by more than 0.2 % today).
+
+### Overshoot and ringing: their second methods
+
+The overshoot of the 10 mV step was held against the same step built from the
+closed-loop AC response (stepfd, sine integral) within 1 point: too wide to see
+a factor of 2 at 0.1 to 1.7 %, and the two were too far apart for a tighter
+one (0.94 vs 1.69 % at ss_m40_3v0, 2.37 vs 1.61 % at ff_m40_3v6). The cause is
+physical: the 10 mV step is not small-signal at the cold corners. A 1 mV step
+in the same deck overshoots 0.96 % at ss_m40_3v0 and 2.32 % at ff_m40_3v6, as
+the AC-built response does. At ss_m40_3v0 the nonlinearity is on the PMOS
+pair's side (input at 1.1 V, the PMOS pair alone: 1.83 against 1.00 %; at
+1.9 V, the NMOS pair: 0.57 against 0.61 %); at ff_m40_3v6 the step crosses the
+pairs' hand-over, where the small-signal overshoot itself falls from 2.39 to
+1.92 % over the step's 10 mV. A falling step reads otherwise (2.38 % at
+ff_m40_3v6, 0.77 % at ss_m40_3v0). Two smaller faults went too: meas keeps 7
+digits (on OUT, 1 uV: 9 % of the least per-load overshoot, 0.11 %), so step
+reads OUT - MID; and the AC-built step took H(0) w1 t for the part of the
+integral below its sweep, 0.1 % of the step high at 1 us, as large as the
+least overshoots. The spec row's figure stays the 10 mV step's; its second
+method is a transient built otherwise (steptr: three buffers, one per load, in
+one trapezoidal transient, final levels from the DC operating point at the
+step's top, the peak by vecmax), within 0.21 % at 16 corners and 1.8 % at
+ff_m40_3v6, gear's own error at 0.3 ns on the 28 MHz ring there (trap, and gear
+at 0.15 ns, both read 1.59 %). The pairs hold the worst load and each load
+(rel 0.05).
+
+The ring row's figure, the peak-to-peak 1.5 us after the kick, sits at the
+simulator's floor (1e-6 to 1e-4 mV) on a stable buffer, and so does step's late
+window, its second method: no factor of 2 can be seen there. The ring bench
+now also reads the same peak-to-peak 0.1..0.4 us after the kick (early_*, the
+same two runs, window ends on breakpoints): 3 to 23 uV. stepfd builds that kick
+(2 mV in 5 ns, the ramp as a factor on H) from the closed-loop AC response and
+takes the same window: within 1.0 % at 14 corners, 2.4 to 5.3 % at the cold
+3.0 V corners, where 2 mV is not quite small-signal (a 0.2 mV kick agrees
+within 0.6 %). The pairs ring, ring_src and ring_snk hold it (rel 0.10). On the
+landed netlist (ff_m40_3v0, sinking) the window reads 9.2 mV against the linear
+0.35 mV. The late pair (ring_late) stays for the limit cycle and gives ring_mv
+its time-step tolerance.
 
 ## Hand analysis against simulation (tt)
 
