@@ -29,8 +29,8 @@ tstep: ## every transient figure rerun with its maximum time step halved at tt a
 	$(TCLSH) $(TOP)/scripts/tstep.tcl -block $(BLOCK) -cell $(CELL) -run $(RUN) -jobs $(JOBS) \
 	  -f20 "$(TSTEP_F20)" -report $(RUN)/tstep.md
 
-# a report, not a gate yet (issue 14 fixes the pairs it shows weak): each
-# cross-check pair against its primary doubled and halved
-mutate: ## report: each cross-check pair against its primary x2 and x0.5 at every cell it compares (dB: +-6.02 dB): runs/<block>/mutate.md
+# the pairs' power: each cross-check pair against its primary doubled and
+# halved must disagree at every cell it compares
+mutate: ## each cross-check pair against its primary x2 and x0.5 must disagree at every cell it compares (dB: +-6.02 dB): runs/<block>/mutate.md
 	$(need_kit)
-	-$(TCLSH) $(TOP)/scripts/mutate.tcl -pairs $(BLOCK)/xcheck.tcl -run $(RUN) -corners "$(CORNERS)" -report $(RUN)/mutate.md
+	$(TCLSH) $(TOP)/scripts/mutate.tcl -pairs $(BLOCK)/xcheck.tcl -run $(RUN) -corners "$(CORNERS)" -report $(RUN)/mutate.md

@@ -114,6 +114,10 @@ pex: $(GDS) ## Magic extraction: runs/CELL/pex/CELL_c.spice (C) and CELL_rc.spic
 	  || { grep -h mag_pex: $(RUN)/pex/$$n/extract.log; exit 1; }; \
 	done
 	$(TCLSH) $(S)/pex_pins.tcl $(CELL) $(NETLIST) $(foreach n,$(PEX_VIEWS),$(n)=$(RUN)/pex/$(CELL)_$(n).spice)
+	@# merged C views: the devices under their schematic names (a second method
+	@# that reads a device by name runs there too: obuf's Pelgrom sum)
+	$(if $(filter 1,$(PEX_C_MERGE)),for n in $(filter c%,$(PEX_VIEWS)); do \
+	  $(TCLSH) $(S)/pex_names.tcl $(CELL) $(NETLIST) $(RUN)/pex/$(CELL)_$$n.spice || exit 1; done)
 
 # Planted faults: a scripted change to a copy of the layout in its own run
 # folder (tests/cases/faults/$(CELL)/<name>.tcl); the target passes only when the

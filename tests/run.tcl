@@ -30,18 +30,18 @@ set tclsh [info nameofexecutable]
 # wrote: hand reads the typical sim, drc/lvs/pex the layout, postsim the
 # extraction, check and xcheck every result), then its planted faults (fault_*,
 # in make help's order). Expected text in the output, where exit 0 is not enough.
-set order {lint size sim hand layout drc lvs width pex postsim check xcheck tstep}
-set expect_text {hand {hand PASS} check {check PASS} xcheck {xcheck PASS} tstep {tstep PASS}}
+set order {lint size sim hand layout drc lvs width pex postsim check xcheck mutate tstep}
+set expect_text {hand {hand PASS} check {check PASS} xcheck {xcheck PASS} mutate {mutate PASS} tstep {tstep PASS}}
 # targets that are not tests: aggregates of the tests above, the picture
 # (needs ImageMagick, which no test needs), housekeeping
 # prepost is a report (before and after layout, side by side) with no verdict:
 # written at the end for the log, never counted as a test
-set not_tests {help clean faults signoff png prepost mutate}
+set not_tests {help clean faults signoff png prepost}
 # every block has these; a block with a layout also has the physical ones
-set must_all {lint sim check xcheck tstep}
+set must_all {lint sim check xcheck mutate tstep}
 set must_layout {layout drc lvs pex postsim}
 # tests that need no kit (the others fail with "nokit" when it is missing)
-set kitfree_pat {nokit gate_cases hand_cases list *.targets *.lint}
+set kitfree_pat {nokit gate_cases hand_cases list pairs *.targets *.lint}
 
 set blocks [lmap mk [lsort [glob blocks/*/Makefile]] {file tail [file dirname $mk]}]
 
@@ -80,6 +80,7 @@ set tests [list \
     hand_cases    "$tclsh tests/hand_cases.tcl" "" \
     fault_cases   "$tclsh tests/fault_cases.tcl" "" \
     list          "$tclsh tests/list.tcl" "" \
+    pairs         "$tclsh tests/pairs.tcl" "" \
 ]
 foreach b $blocks {
     set help($b) {}
@@ -155,7 +156,7 @@ foreach {name cmd expect} $tests {
     }
     # the fault lines and sign-off summaries are worth reading in the CI log
     foreach line [split $out \n] {
-        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|tstep cases:|tstep (PASS|FAIL)|hand cases:|hand (PASS|FAIL)|input cases:|fault cases:|list:|not applicable:|release|brief:|xcheck:|gds_bbox:|lint:|targets:|metal_width_pass|size:)} $line]} {
+        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|tstep cases:|tstep (PASS|FAIL)|hand cases:|hand (PASS|FAIL)|input cases:|fault cases:|list:|pairs:|not applicable:|release|brief:|xcheck:|gds_bbox:|lint:|targets:|metal_width_pass|size:)} $line]} {
             puts "    $line"
         }
     }
@@ -165,11 +166,10 @@ foreach {name cmd expect} $tests {
 # left by an earlier run is not shown), and the not-yet-met list
 if {![llength $argv]} { set ran_blocks $blocks }
 foreach b $ran_blocks {
-    foreach {report what} [list runs/$b/report.md "spec table" runs/$b/xcheck.md "cross-check table" runs/$b/tstep.md "time-step table" runs/$b/prepost.md "before/after layout table" runs/$b/mutate.md "mutation table (a report)"] {
+    foreach {report what} [list runs/$b/report.md "spec table" runs/$b/xcheck.md "cross-check table" runs/$b/tstep.md "time-step table" runs/$b/prepost.md "before/after layout table" runs/$b/mutate.md "mutation table"] {
         # a block without the step (no prepost: no layout yet) has nothing to show
         if {[file tail $report] eq "prepost.md" && "prepost" ni $::help($b)} continue
         if {[file tail $report] eq "prepost.md"} { catch {exec make -s --no-print-directory -C blocks/$b prepost > /dev/null 2>@1} }
-        if {[file tail $report] eq "mutate.md"} { catch {exec make -s --no-print-directory -C blocks/$b mutate > /dev/null 2>@1} }
         if {[file exists $report] && [file mtime $report] >= $t0} {
             set f [open $report]; puts "\n[read $f]"; close $f
         } else {

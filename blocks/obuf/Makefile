@@ -19,7 +19,7 @@ MCCORNERS := $(filter tt,$(CORNERS))
 # and at the speed extremes (scripts/pexcorners.tcl reads them from the
 # pre-layout run when postsim starts: the corners follow the design).
 PEXBENCHES := ring step thd loop op swing
-PEXMC      := mc thdmc thdqs
+PEXMC      := mc thdmc thdqs pelgrom
 RCBENCHES  := ring thd loop swing op
 # the second methods (xcheck.tcl's pairs compared in the view) where their
 # primaries' rows bite: on the C view at the R+C plan's corners (the primaries

@@ -65,7 +65,7 @@ set pairs {
      "the brief's FFT THD bench (accept.benches): ngspice's fft of the same kind of transient on 4 periods, linearized to 2^12 points (0.98 us steps); not independent of thd (the same stimulus and solver; thdfour is the second method), kept so that the client's FFT figure is shown beside the DFT one; a factor 2 in the harmonics is 6 dB"}
     {vos_sigma mc.vos_sigma_mv       pelgrom.vos_sigma_mv    rel 0.30
      "50-draw Monte Carlo (seed 12) vs Pelgrom from the kit's mismatch coefficients (delvto, factuo per sqrt(W L m); W and L 3 nm absolute, dI/dL from copies) and the op's gm and id of the pairs, sinks and top mirror; a 50-draw sigma has a 10 % standard error, 0.3 is three of them; a factor 2 is 50/100 %, a lost sqrt(2) in the hand sum 29/41 %"
-     {corners {tt}}}
+     {corners {tt} views {sch c}}}
     {thd_mc    thdmc.thd_mc_db       thdqs.thd_mc_db         abs 0.5
      "transient DFT per draw vs quasi-static THD from a DC sweep over one period of the sine in phase, on the same 50 draws (seed 21; the pair thd_mc_draws shows they are the same): not the same deck, no time axis at all; a factor 2 is 6 dB; the worst draw and mean + 3 sigma (thd_mc takes the larger) differ by 1.8 dB at tt, so a min taken for the max is caught"
      {corners {tt} views {sch c}}}

@@ -20,15 +20,15 @@ make test                          # all tests: every block at every corner of s
 ```
 
 `make test` (`tests/run.tcl`) runs the block-independent tests once (`nokit`,
-`gate_cases`, `checker_cases`, `input_cases`, `limit_cases`, `tstep_cases`, `hand_cases`, `fault_cases`, and `brief`
+`gate_cases`, `checker_cases`, `input_cases`, `limit_cases`, `tstep_cases`, `hand_cases`, `fault_cases`, `list`, `pairs`, and `brief`
 last) and, for every
 folder in `blocks/`, one test per make target the block has, in the flow's
 order: `<block>.lint`, `.size`, `.sim`, `.hand`, `.layout`, `.drc`, `.lvs`,
-`.width`, `.pex`, `.postsim`, `.check`, `.xcheck`, `.tstep`, then its planted
+`.width`, `.pex`, `.postsim`, `.check`, `.xcheck`, `.mutate`, `.tstep`, then its planted
 faults (`<block>.fault_*`); `prepost` (before and after layout) is a report
 written at the end for the log, not a test. `<block>.targets`
 fails when a block's `make help` lists a target no test runs, lacks one every
-block must have (lint, sim, check, xcheck, tstep, a fault; and drc, lvs, pex,
+block must have (lint, sim, check, xcheck, mutate, tstep, a fault; and drc, lvs, pex,
 postsim once it has a layout), or is missing from
 the root Makefile's `BLOCKS`. `tclsh tests/run.tcl 'ota2.*'` runs the tests
 whose names match. `JOBS=N` caps the ngspice runs at once for a block that
@@ -80,6 +80,7 @@ scripts/            tables.tcl (reads and checks spec.tcl and xcheck.tcl), kit.t
                     steps.tcl (a step at a time, the closing table), header.tcl (report heads),
                     mag_drc.tcl (Magic DRC, the second engine), pexcorners.tcl (the R+C corners
                     from the pre-layout run), mutate.tcl (each pair against its primary x2, x0.5),
+                    pex_names.tcl (the merged C view's devices under their schematic names),
                     runbench.tcl (benches over corners, in parallel), check.tcl (spec checker),
                     xcheck.tcl (figures against their second method), limit_cases.tcl (writes the
                     limit cases from the tables), kitcorner.tcl, results.tcl, lint_netlist.tcl,
@@ -124,6 +125,8 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | each extracted view on its corner's wiring (spec/corners.tcl pairs the kit's Magic extraction styles with the PVT corners: ss and sf/fs hot with high R and C, ff with low, tt and sf/fs cold nominal); each run records the wiring it ran on, another corner's (or none) is a miss | `scripts/check.tcl`, `scripts/runbench.tcl` (`%EXT%`), `tests/brief.tcl` (the pairing) | `tests/cases/check/wiring_right`, `wiring_wrong`, `wiring_none` |
 | a planted fault is caught only when the check it names ran to its end and reported the planted miss; a crash, a failed bench, a report cut short is an error | `scripts/fault_verdict.tcl`, `scripts/fault_spec.tcl` | `tests/cases/faults/verdict/` (each kind caught, missed, cut short), `tests/cases/lvs/crash`, `tests/cases/faults/broken.spice` (benches that fail): `tests/fault_cases.tcl` |
 | no kit, or a kit missing a file the flow needs (`scripts/kit.tcl` holds the list) | every kit step, `.ci/setup` | `tests/nokit.tcl` (no kit, an empty kit; `.ci/setup` says nokit once) |
+| every spec row of every block has a second method in every view it is held at (a pair with the row's figure on one side, compared in that view; a row at the simulator's floor by a pair at a measurable stimulus that holds the row's figure at its floor, the `floor` option) | `tests/pairs.tcl` | the test itself, over every block's tables |
+| each pair against its primary doubled and halved (a figure in dB: +-6.02 dB) must disagree at every view and corner it compares (the test `<block>.mutate`) | `scripts/mutate.tcl` | every block's pairs; a figure at 0 (a DRC count) is shown on its planted fault |
 | spec and pair tables checked as they load: columns, class, cmp, numeric limit and client, unit, a source whose bench exists and echoes it, option keys, views and corners | `scripts/tables.tcl` (every script that reads a table) | `tests/cases/tables/` (each kind of bad row and pair beside a good table), through `check.tcl` and `xcheck.tcl` too: `tests/input_cases.tcl` |
 | a result made from another netlist or bench (each bench run records its files and their CRCs and its corner: `<bench>.made`) is stale, a miss that says so; a result with no record is one too | `scripts/check.tcl`, `scripts/xcheck.tcl` (`results.tcl`) | `tests/cases/check/` (`stale_netlist`, `stale_bench`, `no_made`, `made_other_corner`) |
 | unknown corners, views and benches stop a run before anything is deleted, listing the valid ones; a partial run keeps the other benches' results; one run at a time per run folder (a second stops at once, `busy:`); a bench that wrote no number for a figure its tables read is a failed run; a check or cross-check that stops leaves no report | `scripts/runbench.tcl`, `scripts/jobs.tcl`, `check.tcl`, `xcheck.tcl` | `tests/input_cases.tcl` on the toy block `tests/cases/input/toyblk` |

@@ -436,7 +436,11 @@ is 0.12 dB better than on the hrhc wiring (measured, issue 14). The
 post-layout Monte Carlo at tt (50 draws, view c): offset sigma 1.40 mV
 against 1.29 mV before (the extracted view orders the devices, and so the
 draws, differently); THD under mismatch -62.7 dB against -62.4 dB before (a
-stretch miss, listed). gmcm reads the input devices' gm by name and does not
+stretch miss, listed). The merged C view's devices carry their schematic names
+(scripts/pex_names.tcl matches them by model, terminals, L and total width), so
+the Pelgrom sum, which reads XMN1, XMP1, XMN7 and XMP7, runs on it too: 1.18 mV
+against the Monte Carlo's 1.40 mV at c/tt (1.18 against 1.29 before layout).
+gmcm reads the input devices' gm by name and does not
 run on the extracted views.
 
 ## Planted faults
