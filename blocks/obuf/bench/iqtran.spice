@@ -23,9 +23,11 @@ CL out 0 20p
 set num_threads=1
 * uic: start from all nodes at 0 (without it the tran op is taken at the DC
 * values, i.e. already running, and the route would be the op's own)
-* time step: the supply ramps in 10 us and the current is read late, settled:
-* 100 ns, 1/100 of the ramp
-tran 100n 60u 0 100n uic
+* time step: the supply ramps in 10 us and the current is read late, settled,
+* but the bias loop snaps on during the ramp in ns: 20 ns (at 100 ns the R+C
+* view, whose element order differs from one extraction to the next, ran into
+* a too-small step at tt on one of them; 20 ns ran on both)
+tran 100n 60u 0 20n uic
 meas tran iavg avg i(vdd) from=40u to=60u
 meas tran iearly avg i(vdd) from=30u to=40u
 meas tran vout_end find v(out) at=60u
