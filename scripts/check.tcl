@@ -3,9 +3,11 @@
 #
 #   tclsh check.tcl -spec blocks/X/spec.tcl -run runs/X -notmet spec/not-yet-met.txt
 #                   [-report runs/X/report.md] [-verdicts FILE] [-views "sch c rc"] [-corners "tt ss ff"]
-#                   [-kitmodels DIR] [-allcorners "..."]
+#                   [-kitmodels DIR] [-allcorners "..."] [-generated DIR]
 # -allcorners: the corners that make a run complete (default: every corner of
 # spec/corners.tcl; the checker's own tests hold a toy run to three).
+# -generated: a folder whose files count as generated beside runs/ (each must
+# carry its record, FILE.made; the checker's own tests name a case's run).
 #
 # A row is {id class source cmp limit client unit cond ?opts?}; opts is a dict:
 #   views   the views the row is held at (default: the spec's `views`)
@@ -34,8 +36,9 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. spec corners.tcl]
 source [file join $here kitcorner.tcl]
 source [file join $here results.tcl]
-array set opt [list -report "" -verdicts "" -views "" -corners "" -allcorners "" -kitmodels [kit_models_dir]]
+array set opt [list -report "" -verdicts "" -views "" -corners "" -allcorners "" -kitmodels [kit_models_dir] -generated ""]
 foreach {k v} $argv { set opt($k) $v }
+if {$opt(-generated) ne ""} { lappend made_gen_roots [file normalize $opt(-generated)] }
 # the report and verdicts of an earlier run go first: a check that stops
 # (bad input, a crash) leaves none behind to be read as this run's
 foreach k {-report -verdicts} { if {$opt($k) ne ""} { file delete $opt($k) } }
@@ -145,8 +148,15 @@ foreach row $rows {
     } else {
         lassign [split $source .] step key
         if {[step_file $step] ne ""} {
-            set d [read_kv [file join $opt(-run) [step_file $step]]]
-            if {[dict exists $d $key]} {
+            set sf [file join $opt(-run) [step_file $step]]
+            set d [read_kv $sf]
+            # a layout step's report made from other files than the tree's
+            # (an older netlist, a layout drawn for one) is stale, a miss
+            set why [record_stale $sf]
+            if {$why ne "" && [dict exists $d $key]} {
+                set cells [list [list layout STALE]]
+                if {[lsearch -exact $corner_bad "$step ([step_file $step]): $why"] < 0} { lappend corner_bad "$step ([step_file $step]): $why" }
+            } elseif {[dict exists $d $key]} {
                 set value [lindex [dict get $d $key] 0]
                 set cells [list [list layout [expr {[string is double -strict $value] ? $value : "FAILED"}]]]
             } else {

@@ -46,6 +46,9 @@ if {$opt(-netlist) ne ""} {
     set f [open $out/$opt(-cell).spice w]; puts -nonewline $f [join $lines \n]; close $f
 }
 
+# the changed copy's record: what it was made from (the check follows it)
+made_write $out/$opt(-cell).spice [expr {$opt(-netlist) ne "" ? [list [file normalize $opt(-netlist)]] : [list $src]}]
+
 set tclsh [info nameofexecutable]
 # the benches' exit code says nothing here: a failed run is an error below, not a catch
 catch {exec $tclsh $here/runbench.tcl -block $opt(-block) -cell $opt(-cell) -view sch \

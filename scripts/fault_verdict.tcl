@@ -9,11 +9,17 @@
 #   drc:   REPORT (drc.txt, written by drc_report.tcl only from whole report
 #          databases) lists a rule whose name starts with the expected one
 #   lvs:   REPORT (lvs.txt) says the deck reached its verdict (lvs_compared 1)
-#          and that it is a mismatch (lvs_match 0) while both sides still have
-#          devices, equal in number (the fault is caught by the comparison, not
-#          by a lost device); expected "parameter": a device parameter mismatch too;
-#          and, when the report holds Netgen's lines, Netgen reached its verdict
-#          and it is a mismatch as well
+#          and, when the report holds Netgen's lines, Netgen reached its verdict;
+#          then by the expected word:
+#          mismatch: the deck's mismatch (lvs_match 0) while both sides still
+#            have devices, equal in number (the fault is caught by the
+#            comparison, not by a lost device), and Netgen's mismatch too;
+#          parameter: the same with a device parameter (W, L) mismatch;
+#          parameter_klayout: the deck's parameter mismatch (lvs_pass 0) while
+#            Netgen matches (a size inside the Netgen setup's tolerance, past
+#            the deck's exact compare);
+#          ports: both engines match (pins by name) and the port order does
+#            not (lvs_ports 0, lvs_pass 0)
 #   width: REPORT (metal_width.tcl's) fails (metal_width_pass 0) on a narrow or
 #          few_cuts line holding the expected text
 #   lcheck: REPORT (layout_check.tcl's, or gds_rings.tcl's: the rings and taps
@@ -21,11 +27,17 @@
 #   spec:  REPORT (check.tcl -verdicts) gives the expected <cell>.<row> "miss"
 #          with a number as its worst value (FAILED, CORNER or nothing: an error)
 # EXPECT is a file holding the expected text (the fault script wrote it), or for
-# spec the row itself.
+# spec the row itself. An expectation that is missing, empty or (lvs) not one
+# of its words is an error of the fault test: with nothing planted to look for,
+# a miss of any kind would say nothing about the fault.
 lassign $argv name kind report expfile
 proc slurp {fn} { set f [open $fn r]; set t [read $f]; close $f; return $t }
 proc error_out {why} { puts "fault $::name: ERROR, not a catch ($why)"; exit 2 }
-set exp [expr {$kind eq "spec" ? $expfile : [string trim [slurp $expfile]]}]
+if {$kind ni {drc lvs width lcheck spec}} { puts stderr "fault_verdict: kind drc|lvs|width|lcheck|spec"; exit 2 }
+if {$kind ne "spec" && ![file isfile $expfile]} { error_out "no expectation file '$expfile'" }
+set exp [expr {$kind eq "spec" ? [string trim $expfile] : [string trim [slurp $expfile]]}]
+if {$exp eq ""} { error_out "the expectation [expr {$kind eq {spec} ? {(the row)} : "in $expfile"}] is empty: there is no planted miss to look for" }
+if {$kind eq "lvs" && $exp ni {mismatch parameter parameter_klayout ports}} { error_out "the lvs expectation '$exp' is none of mismatch, parameter, parameter_klayout, ports" }
 if {![file exists $report]} { error_out "no report $report: the check did not run to its end" }
 set rep [slurp $report]
 set caught 0; set why ""
@@ -45,14 +57,28 @@ switch -- $kind {
         if {!$lvs_compared} { error_out "the LVS deck did not reach its verdict (a crash or a log cut short)" }
         set np 0
         regexp -line {^lvs_param_mismatch (\d+)} $rep -> np
-        set caught [expr {$lvs_match == 0 && $devices_layout > 0 && $devices_layout == $devices_schematic}]
-        set why "lvs_match $lvs_match, devices $devices_layout/$devices_schematic, parameter mismatches $np"
-        if {$exp eq "parameter" && $np == 0} { set caught 0 }
-        # the second engine, Netgen, must see the fault too
+        set ngm ""; set ports ""; set pass ""
         if {[regexp -line {^netgen_match (\d+)} $rep -> ngm]} {
             if {![regexp -line {^netgen_compared 1} $rep]} { error_out "Netgen did not reach its verdict" }
-            if {$ngm} { set caught 0 }
-            append why ", netgen_match $ngm"
+        }
+        regexp -line {^lvs_ports ([01])} $rep -> ports
+        regexp -line {^lvs_pass ([01])} $rep -> pass
+        set counts [expr {$devices_layout > 0 && $devices_layout == $devices_schematic}]
+        set why "lvs_match $lvs_match, devices $devices_layout/$devices_schematic, parameter mismatches $np[expr {$ngm ne {} ? ", netgen_match $ngm" : {}}][expr {$ports ne {} ? ", lvs_ports $ports" : {}}]"
+        switch -- $exp {
+            mismatch - parameter {
+                # the second engine, Netgen, must see the fault too
+                set caught [expr {$lvs_match == 0 && $counts && $ngm ne "1"}]
+                if {$exp eq "parameter" && $np == 0} { set caught 0 }
+            }
+            parameter_klayout {
+                if {$ngm eq ""} { error_out "$report holds no netgen_match" }
+                set caught [expr {$np > 0 && $counts && $pass eq "0" && $ngm eq "1"}]
+            }
+            ports {
+                if {$ports eq "" || $ngm eq ""} { error_out "$report holds no lvs_ports or netgen_match" }
+                set caught [expr {$ports eq "0" && $pass eq "0" && $lvs_match == 1 && $ngm eq "1" && $counts}]
+            }
         }
     }
     width {

@@ -15,10 +15,19 @@
 #   netgen_compared 1|0    only with a netgen report: Netgen reached its verdict
 #   netgen_match 1|0       only with a netgen report: Netgen on Magic's extraction
 #                          against the same netlist (the second LVS engine)
-#   lvs_pass 1|0           the KLayout deck's verdict
+#   lvs_ports 1|0          only with a netgen report: the layout's port order
+#                          (the index of each pin label, as Magic's extraction
+#                          beside the report, CELL_lvs.spice, writes its
+#                          .subckt line) is the schematic's .subckt order. Both
+#                          engines match pins by name; the benches and any
+#                          parent instantiate the cell by position, so two
+#                          ports swapped in the .subckt line are another
+#                          circuit at its pins
+#   lvs_pass 1|0           the KLayout deck's verdict, and the port order
 # Pass needs: match, no warnings, equal non-zero device counts (the deck can
-# report a match on an empty layout); xcheck.tcl holds lvs_pass and
-# netgen_match equal. Exit 1 when either engine fails, 2 when files are missing.
+# report a match on an empty layout), the ports in the layout's order;
+# xcheck.tcl holds lvs_pass and netgen_match equal. Exit 1 when either engine
+# fails or the port order differs, 2 when files are missing.
 lassign $argv dir cell cdl out ngrep
 proc slurp {fn} { set f [open $fn r]; set t [read $f]; close $f; return $t }
 set log [file join $dir $cell.log]
@@ -126,6 +135,29 @@ if {[llength $db] == 1} {
     }
 }
 set ok [expr {$match && $warn == 0 && $nl > 0 && $nl == $ns && $np == 0}]
+# the port order: the schematic's .subckt CELL line against the layout's (Magic's
+# extraction for Netgen, whose .subckt line lists the pins by label index)
+proc subckt_pins {text cell} {
+    set lines {}
+    foreach l [split $text \n] {
+        if {[string index $l 0] eq "+" && [llength $lines]} { lset lines end "[lindex $lines end] [string range $l 1 end]" } else { lappend lines $l }
+    }
+    foreach l $lines {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" "$l "]} { return [lrange [regexp -all -inline {\S+} $l] 2 end] }
+    }
+    return {}
+}
+set ports ""
+if {$ngrep ne ""} {
+    set lext [file join [file dirname $ngrep] ${cell}_lvs.spice]
+    if {![file exists $lext]} { puts stderr "lvs_report: missing $lext (the layout's port order)"; exit 2 }
+    set pl [subckt_pins [slurp $lext] $cell]
+    set ps [subckt_pins [slurp $cdl] $cell]
+    if {![llength $pl] || ![llength $ps]} { puts stderr "lvs_report: no .subckt $cell in [expr {[llength $pl] ? $cdl : $lext}]"; exit 2 }
+    set ports [expr {$pl eq $ps}]
+    if {!$ports} { puts "lvs_report: port order differs: layout {$pl}, schematic {$ps} (both engines match pins by name; a parent connects them by position)" }
+    set ok [expr {$ok && $ports}]
+}
 set compared [expr {[string match {*Netlists match*} $logs] || [string match -nocase {*netlists don't match*} $logs]}]
 set lines [list "lvs_match $match" "lvs_compared $compared" "lvs_warnings $warn" "devices_layout $nl" "devices_schematic $ns" "lvs_param_mismatch $np"]
 # the schematic's element lines before combination (fingers drawn as devices of their own)
@@ -137,7 +169,7 @@ if {$ngrep ne ""} {
         set ng [expr {[string match {*Circuits match uniquely*} $t] && ![string match {*Property errors*} $t]}]
         set ngc [string match {*Final result:*} $t]
     }
-    lappend lines "netgen_compared $ngc" "netgen_match $ng"
+    lappend lines "netgen_compared $ngc" "netgen_match $ng" "lvs_ports $ports"
 }
 lappend lines "lvs_pass $ok"
 set o [open $out w]; puts $o [join $lines \n]; close $o

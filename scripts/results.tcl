@@ -113,25 +113,91 @@ proc made_line {corner files} {
     return [list $corner {*}$::made_line_cache($files)]
 }
 # "" when the record holds (its corner, each file with its CRC, the bench's deck
-# among them), else why not
+# among them, and the records of the generated files it names), else why not
 proc made_stale {bench made corner} {
     if {$made eq ""} { return "no record of what it was made from" }
     set files [lrange $made 1 end]
     if {[lindex $made 0] ne $corner} { return "made at corner [lindex $made 0], filed under $corner" }
     if {[llength $files] < 2 || [llength $files] % 2} { return "record of what it was made from is malformed" }
     set deck 0
-    foreach {path crc} $files {
-        if {[file tail $path] eq "$bench.spice"} { set deck 1 }
-        # (cached: thousands of records name the same few files)
-        if {![info exists ::made_seen($path)]} {
-            set full [expr {[file pathtype $path] eq "relative" ? [file join $::results_top $path] : $path}]
-            set ::made_seen($path) [expr {[file exists $full] ? [made_crc $full] : "gone"}]
-        }
-        if {$::made_seen($path) eq "gone"} { return "stale: $path, which it was made from, is gone" }
-        if {$::made_seen($path) != $crc} { return "stale: $path changed since the run" }
-    }
+    foreach {path crc} $files { if {[file tail $path] eq "$bench.spice"} { set deck 1 } }
+    set why [made_chain $files "the run"]
+    if {$why ne ""} { return $why }
     if {!$deck} { return "record of what it was made from names no $bench.spice" }
     return ""
+}
+
+# ---- generated files: each carries its own record, and records chain ----
+# Every file the flow generates (anything under runs/) that a result was made
+# from, or that a check reads, has a record beside it, <file>.made: one line
+# "made <file> <crc> ...", the files it was made from with their CRCs
+# (scripts/made.tcl writes it). A record holds when each file it names still
+# has its CRC and, where that file is generated too, its own record holds in
+# turn. So an LVS report made for an older netlist, a DRC report of a layout
+# drawn for one and a bench run on an extraction of that layout are all stale
+# when the netlist changes, though the report and the extraction did not.
+proc made_full {path} {
+    return [expr {[file pathtype $path] eq "relative" ? [file join $::results_top $path] : $path}]
+}
+if {![info exists made_gen_roots]} { set made_gen_roots [list $results_top/runs] }
+proc made_generated {path} {
+    set p [file normalize [made_full $path]]/
+    foreach r $::made_gen_roots { if {[string first $r/ $p] == 0} { return 1 } }
+    return 0
+}
+# the record of a file: its {file crc ...} list, or an error naming what is wrong
+proc made_record {path} {
+    set rec [made_full $path].made
+    set rel [made_rel [made_full $path]]
+    if {![file exists $rec]} { return -code error "no record of what $rel was made from" }
+    set f [open $rec]; set t [string trim [read $f]]; close $f
+    if {[lindex $t 0] ne "made" || [llength $t] < 3 || [llength $t] % 2 != 1} {
+        return -code error "the record of what $rel was made from is malformed"
+    }
+    return [lrange $t 1 end]
+}
+# "" when every {file crc} pair holds, down the chain of records; else why not.
+# `what` names the product whose record this is (for the message).
+proc made_chain {files what {depth 0}} {
+    if {$depth > 12} { return "stale: the records of what $what was made from go round in a loop" }
+    foreach {path crc} $files {
+        # (cached: thousands of records name the same few files)
+        if {![info exists ::made_seen($path)]} {
+            set full [made_full $path]
+            set ::made_seen($path) [expr {[file exists $full] ? [made_crc $full] : "gone"}]
+        }
+        if {$::made_seen($path) eq "gone"} { return "stale: $path, which $what was made from, is gone" }
+        if {$::made_seen($path) != $crc} { return "stale: $path changed since $what was made from it" }
+        # a generated file must itself still be what its own inputs make
+        if {[file exists [made_full $path].made] || [made_generated $path]} {
+            if {![info exists ::made_ok($path)]} {
+                if {[catch {made_record $path} rec]} {
+                    set ::made_ok($path) "stale: $rec"
+                } else {
+                    set ::made_ok($path) [made_chain $rec [made_rel [made_full $path]] [expr {$depth + 1}]]
+                }
+            }
+            if {$::made_ok($path) ne ""} { return $::made_ok($path) }
+        }
+    }
+    return ""
+}
+# A file a check reads (a layout step's report): "" when its record holds, down
+# the chain; else why not (no record at all is stale too)
+proc record_stale {file} {
+    set file [file normalize $file]
+    if {![file exists $file]} { return "" }
+    if {[catch {made_record $file} rec]} { return "stale: $rec" }
+    return [made_chain $rec [made_rel $file]]
+}
+# Write FILE.made: the files FILE was made from, with their CRCs, now
+proc made_write {file inputs} {
+    set l {}
+    foreach i $inputs {
+        if {![file isfile $i]} { return -code error "no [made_rel $i] to record as an input of [made_rel $file]" }
+        lappend l [made_rel $i] [zlib crc32 [set f [open $i rb]; set d [read $f]; close $f; set d]]
+    }
+    set f [open $file.made w]; puts $f "made $l"; close $f
 }
 # Each bench's record in one results dict. Returns {newdict complaints}: a stale
 # bench gets status "failed stale", so its figures are misses.

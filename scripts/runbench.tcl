@@ -85,6 +85,22 @@ foreach c [lsort -unique [concat $opt(-corners) $opt(-also_corners) [dict keys $
         if {![file exists [at_corner $nl $c]]} { lappend bad "no netlist [at_corner $nl $c] (at $c)" }
     }
 }
+# a post-layout view runs only on an extraction (scripts/pex_check.tcl): a
+# copy of the schematic would give the schematic's figures as post-layout ones
+if {$opt(-view) ne "sch"} {
+    source [file join $here pex_check.tcl]
+    set kind [expr {[string match rc* $opt(-view)] ? "rc" : "c"}]
+    foreach c [lsort -unique [concat $opt(-corners) $opt(-also_corners) [dict keys $opt(-plan)]]] {
+        if {![dict exists $corners $c]} continue
+        foreach nl [lsort -unique [concat [list $netlist] [dict values $opt(-bench_netlist)]]] {
+            set f [at_corner [file normalize $nl] $c]
+            if {![file exists $f] || [info exists checked($f)]} continue
+            set checked($f) 1
+            set why [pex_view_why $f $opt(-cell) $kind]
+            if {$why ne ""} { lappend bad "view $opt(-view): $f is not an extraction: $why" }
+        }
+    }
+}
 if {[llength $bad]} {
     foreach b [lsort -unique $bad] { puts "runbench: $b" }
     puts "runbench: nothing run, nothing deleted"

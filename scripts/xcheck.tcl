@@ -82,9 +82,16 @@ foreach p $pairs {
         set sources {}
         foreach s [list $prim $sec] {
             lassign [split $s .] st key
-            set d [read_kv [file join $opt(-run) [step_file $st]]]
+            set sf [file join $opt(-run) [step_file $st]]
+            set d [read_kv $sf]
             set x [expr {[dict exists $d $key] ? [lindex [dict get $d $key] 0] : "-"}]
-            lappend sources [expr {[string is double -strict $x] ? $x : "FAILED"}]
+            # a report made from other files than the tree's is stale
+            set why [record_stale $sf]
+            if {$why ne "" && $x ne "-"} {
+                set x STALE
+                if {"$st ([step_file $st]): $why" ni $bad} { lappend bad "$st ([step_file $st]): $why" }
+            }
+            lappend sources [expr {[string is double -strict $x] || $x eq "STALE" ? $x : "FAILED"}]
         }
         set cells [list [list layout {*}$sources]]
     } else {

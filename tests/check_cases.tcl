@@ -25,8 +25,12 @@ foreach dir [lsort [glob -type d $cases/*]] {
     # a case may name a spec of its own (file `spec`: spec_c.tcl, with an extracted view)
     set spec spec.tcl
     if {[file exists $dir/spec]} { set f [open $dir/spec]; set spec [string trim [read $f]]; close $f }
+    # a case may name a folder of its run whose files count as generated (file
+    # `generated`): each must then carry its record
+    set gen {}
+    if {[file exists $dir/generated]} { set f [open $dir/generated]; set gen [list -generated $dir/[string trim [read $f]]]; close $f }
     set rc [catch {exec $tclsh $root/scripts/check.tcl -spec $cases/$spec -run $dir/run \
-                   -notmet $dir/notmet.txt -allcorners {tt ss_125_3v0 ff_m40_3v6}} out]
+                   -notmet $dir/notmet.txt -allcorners {tt ss_125_3v0 ff_m40_3v6} {*}$gen} out]
     set got [expr {$rc ? [lindex $::errorCode 2] : 0}]
     set said [expr {$reason ne "" && [string first $reason $out] >= 0}]
     set ok [expr {$got eq $want && $said}]

@@ -2,7 +2,9 @@
 # to its end and reported the planted miss; a crash is an error, never a catch.
 #  1. scripts/fault_verdict.tcl on committed reports (tests/cases/faults/verdict/):
 #     for each kind (drc, lvs, width, lcheck, spec) a caught case, a missed one
-#     where it applies, and a check that did not run to its end: exit 0, 1, 2;
+#     where it applies, a check that did not run to its end, and an empty
+#     expectation (nothing planted to look for; lvs: a word it does not know):
+#     exit 0, 1, 2, 2 (a case's file `says` holds the reason it must give);
 #  2. the LVS deck crashed: scripts/lvs_report.tcl on a log that says only
 #     "Segmentation fault" (tests/cases/lvs/crash), then fault_verdict: exit 2;
 #  3. benches that fail: scripts/fault_spec.tcl on a netlist ngspice cannot read
@@ -31,6 +33,10 @@ foreach dir [lsort [glob -type d tests/cases/faults/verdict/*]] {
     set exp [string trim [slurp $dir/expect.txt]]
     set expfile [expr {$kind eq "spec" ? $exp : "$dir/expect.txt"}]
     lassign [run $tclsh scripts/fault_verdict.tcl [file tail $dir] $kind $dir/report.txt $expfile] rc out
+    # a case may name the reason the verdict must give (file `says`)
+    if {[file exists $dir/says] && [string first [string trim [slurp $dir/says]] $out] < 0} {
+        set rc "$rc without '[string trim [slurp $dir/says]]'"
+    }
     verdict [file tail $dir] $rc $want $out
 }
 # 2
@@ -40,7 +46,7 @@ file copy tests/cases/lvs/crash/klayout.log.txt $d/toy.log
 file copy tests/cases/lvs/crash/extracted.cir.txt $d/toy_extracted.cir
 file copy tests/cases/lvs/crash/schematic.cdl $d/toy.cdl
 run $tclsh scripts/lvs_report.tcl $d toy $d/toy.cdl $d/lvs.txt
-set f [open $d/expect.txt w]; puts $f ""; close $f
+set f [open $d/expect.txt w]; puts $f "mismatch"; close $f
 lassign [run $tclsh scripts/fault_verdict.tcl lvs_crash lvs $d/lvs.txt $d/expect.txt] rc out
 verdict "lvs_crash (lvs_report.tcl, then the verdict)" $rc 2 $out
 # 3

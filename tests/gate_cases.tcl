@@ -2,8 +2,10 @@
 # just inside and just past their limits. No kit needed: the cases are files.
 #   lint: tests/cases/lint/in_*.spice must fail (a forbidden element inside the
 #         block), bench_*.spice must pass (the same element in a bench);
-#   drc:  tests/cases/drc/*.xml through scripts/drc_report.tcl (expect.txt);
-#   lvs:  tests/cases/lvs/<case>/ through scripts/lvs_report.tcl (expect.txt).
+#   drc:  tests/cases/drc/*.xml through scripts/drc_report.tcl with a rule
+#         list standing for the kit's full deck (expect.txt);
+#   lvs:  tests/cases/lvs/<case>/ through scripts/lvs_report.tcl (expect.txt);
+#   pex:  tests/cases/pex/*.spice through scripts/pex_check.tcl (expect.txt).
 # Generated-suffix files (.lyrdb, .log, extracted .cir) are not committed, so
 # each case is copied under those names into runs/tests/gates/ first.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -48,12 +50,17 @@ foreach fn [lsort [glob tests/cases/lint/*.spice]] {
 
 # drc
 dict for {name e} [expects tests/cases/drc/expect.txt] {
-    lassign $e want count
+    lassign $e want count rules notfull
     set dir [file join $work drc $name]
     file mkdir $dir
     if {[file exists tests/cases/drc/$name.xml]} { file copy tests/cases/drc/$name.xml $dir/$name.lyrdb }
-    lassign [run $tclsh scripts/drc_report.tcl $dir $dir/drc.txt] got out
-    verdict drc/$name $got $want
+    if {[file exists tests/cases/drc/$name.2.xml]} { file copy tests/cases/drc/$name.2.xml $dir/$name.2.lyrdb }
+    lassign [run $tclsh scripts/drc_report.tcl $dir $dir/drc.txt tests/cases/drc/$rules] got out
+    verdict drc/$name $got $want "\n    $out"
+    if {$notfull eq "notfull" && [string first "not the kit's full deck" $out] < 0} {
+        puts "BAD  drc/$name: the report does not say the deck was not the kit's full deck\n    $out"
+        incr bad
+    }
     if {$count ne "-"} {
         set f [open $dir/drc.txt]; set t [read $f]; close $f
         if {![regexp -line {^drc_errors (\d+)$} $t -> c] || $c != $count} {
@@ -72,8 +79,27 @@ dict for {name e} [expects tests/cases/lvs/expect.txt] {
     foreach {from to} {klayout.log.txt toy.log extracted.cir.txt toy_extracted.cir schematic.cdl toy.cdl xref.lvsdb.txt toy.lvsdb} {
         if {[file exists $src/$from]} { file copy $src/$from $dir/$to }
     }
-    lassign [run $tclsh scripts/lvs_report.tcl $dir toy $dir/toy.cdl $dir/lvs.txt] got out
+    # with Netgen's report: the layout's port order beside it (Magic's extraction)
+    set ng {}
+    if {[file exists $src/netgen.out.txt]} {
+        file mkdir $dir/netgen
+        file copy $src/netgen.out.txt $dir/netgen/netgen.out
+        if {[file exists $src/toy_lvs.spice]} { file copy $src/toy_lvs.spice $dir/netgen/toy_lvs.spice }
+        set ng [list $dir/netgen/netgen.out]
+    }
+    lassign [run $tclsh scripts/lvs_report.tcl $dir toy $dir/toy.cdl $dir/lvs.txt {*}$ng] got out
     verdict lvs/$name $got $want "\n    $out"
 }
-puts "gate cases: $n run (lint, drc, lvs), $bad bad"
+# pex: is a post-layout view an extraction (scripts/pex_check.tcl)
+set f [open tests/cases/pex/expect.txt]
+foreach l [split [read $f] \n] {
+    if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+    lassign $l file kind want text
+    set view [expr {$kind eq "rc" ? "rc" : "c"}]
+    lassign [run $tclsh scripts/pex_check.tcl toy $view=tests/cases/pex/$file] got out
+    verdict "pex/$file ($kind)" $got $want "\n    $out"
+    if {[string first $text $out] < 0} { puts "BAD  pex/$file ($kind): no '$text' in\n    $out"; incr bad }
+}
+close $f
+puts "gate cases: $n run (lint, drc, lvs, pex), $bad bad"
 exit [expr {$bad ? 1 : 0}]

@@ -91,6 +91,8 @@ proc build {case dir block} {
         set fn [file join $dir [step_file $step]]
         set old [expr {[file exists $fn] ? [slurp $fn] : ""}]
         spit $fn "$old$key $val\n"
+        # made from the block's own netlist, as it is now (the check follows the record)
+        made_write $fn [list blocks/$block/netlist/$block.spice]
     }
     spit [file join $dir notmet.txt] "# empty list\n"
     return $gate
@@ -98,6 +100,7 @@ proc build {case dir block} {
 
 set bad 0
 set ncase 0
+set todo {}
 # the total, for the progress lines ("[k/n] block case ok": tests/run.tcl shows every 50th)
 set ntotal [llength [glob -nocomplain tests/cases/limits/*/*.case]]
 foreach specfile [lsort [glob blocks/*/spec.tcl]] {
@@ -117,51 +120,85 @@ foreach specfile [lsort [glob blocks/*/spec.tcl]] {
             if {[slurp $gen/$c] ne [slurp $committed/$c]} { puts "BAD  $block/$c differs from the generator's"; incr bad }
         }
     }
-    # 2. each committed case through its gate
+    # 2. each committed case through its gate: the trees built here, the gates
+    # run below, as many at once as there are cores (each gate one process)
     foreach case [lsort [glob -nocomplain -directory $committed *.case]] {
         set name [file rootname [file tail $case]]
         set dir [file join $work $block $name]
         set gate [build $case $dir $block]
         set vf [file join $dir verdicts.txt]
         if {$gate eq "spec"} {
-            set rc [catch {exec $tclsh scripts/check.tcl -spec $specfile -run $dir -notmet $dir/notmet.txt \
-                               -verdicts $vf -kitmodels $models} out]
+            set cmd [list $tclsh scripts/check.tcl -spec $specfile -run $dir -notmet $dir/notmet.txt \
+                         -verdicts $vf -kitmodels $models]
         } else {
-            set rc [catch {exec $tclsh scripts/xcheck.tcl -pairs blocks/$block/xcheck.tcl -run $dir \
-                               -verdicts $vf -kitmodels $models} out]
+            set cmd [list $tclsh scripts/xcheck.tcl -pairs blocks/$block/xcheck.tcl -run $dir \
+                         -verdicts $vf -kitmodels $models]
         }
-        set got_exit [expr {$rc ? [lindex $::errorCode 2] : 0}]
-        if {$got_exit eq ""} { set got_exit 1 }
-        set got [dict create]
-        if {[file exists $vf]} {
-            foreach l [split [slurp $vf] \n] {
-                if {$l eq ""} continue
-                set id [lindex [split [lindex $l 0] .] end]
-                dict set got $id [lrange $l 1 end]
-            }
-        }
-        set why {}
-        foreach l [split [slurp $case] \n] {
-            if {[lindex $l 0] ne "expect"} continue
-            lassign $l - what a b
-            switch -- $what {
-                exit    { if {$got_exit != $a} { lappend why "exit $got_exit, want $a" } }
-                verdict { set g [expr {[dict exists $got $a] ? [lindex [dict get $got $a] 0] : "none"}]
-                          if {$g ne $b} { lappend why "$a verdict $g, want $b" } }
-                worst   { set g [expr {[dict exists $got $a] ? [lindex [dict get $got $a] 1] : ""}]
-                          if {![string is double -strict $g] || abs($g - $b) > 1e-9 * max(1.0, abs($b))} {
-                              lappend why "$a worst '$g', want $b" } }
-            }
-        }
-        incr ncase
-        if {[llength $why]} {
-            puts "\[$ncase/$ntotal\] BAD  $block/$name ($gate): [join $why {; }]"
-            incr bad
-        } else {
-            puts "\[$ncase/$ntotal\] $block/$name ok"
-        }
-        flush stdout
+        lappend todo [list $block $name $case $gate $vf $cmd]
     }
+}
+
+# the gates, N at once; each one's exit code when it ends
+proc gate_start {} {
+    global queue running slots
+    while {$running < $slots && [llength $queue]} {
+        set item [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        set ch [open "|[list {*}[lindex $item 5] 2>@1]" r]
+        fconfigure $ch -blocking 0
+        fileevent $ch readable [list gate_read $ch [lindex $item 4]]
+        incr running
+    }
+    if {!$running && ![llength $queue]} { set ::gates_done 1 }
+}
+proc gate_read {ch key} {
+    global running exitof
+    read $ch
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set rc [catch {close $ch}]
+    set exitof($key) [expr {$rc ? ([lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : 1) : 0}]
+    incr running -1
+    gate_start
+}
+set slots [expr {[info exists ::env(JOBS)] && [string is integer -strict $::env(JOBS)] && $::env(JOBS) > 0 ? $::env(JOBS) : 0}]
+if {!$slots && [catch {set slots [string trim [exec nproc]]}]} { set slots 2 }
+set queue $todo
+set running 0
+if {[llength $queue]} { gate_start; vwait ::gates_done }
+
+foreach item $todo {
+    lassign $item block name case gate vf
+    set got_exit $exitof($vf)
+    set got [dict create]
+    if {[file exists $vf]} {
+        foreach l [split [slurp $vf] \n] {
+            if {$l eq ""} continue
+            set id [lindex [split [lindex $l 0] .] end]
+            dict set got $id [lrange $l 1 end]
+        }
+    }
+    set why {}
+    foreach l [split [slurp $case] \n] {
+        if {[lindex $l 0] ne "expect"} continue
+        lassign $l - what a b
+        switch -- $what {
+            exit    { if {$got_exit != $a} { lappend why "exit $got_exit, want $a" } }
+            verdict { set g [expr {[dict exists $got $a] ? [lindex [dict get $got $a] 0] : "none"}]
+                      if {$g ne $b} { lappend why "$a verdict $g, want $b" } }
+            worst   { set g [expr {[dict exists $got $a] ? [lindex [dict get $got $a] 1] : ""}]
+                      if {![string is double -strict $g] || abs($g - $b) > 1e-9 * max(1.0, abs($b))} {
+                          lappend why "$a worst '$g', want $b" } }
+        }
+    }
+    incr ncase
+    if {[llength $why]} {
+        puts "\[$ncase/$ntotal\] BAD  $block/$name ($gate): [join $why {; }]"
+        incr bad
+    } else {
+        puts "\[$ncase/$ntotal\] $block/$name ok"
+    }
+    flush stdout
 }
 puts "limit cases: $ncase run, $bad bad"
 exit [expr {$bad ? 1 : 0}]

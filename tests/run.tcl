@@ -38,7 +38,7 @@ set expect_text {hand {hand PASS} check {check PASS} xcheck {xcheck PASS} mutate
 # written at the end for the log, never counted as a test
 set not_tests {help clean faults signoff png prepost}
 # every block has these; a block with a layout also has the physical ones
-set must_all {lint sim check xcheck mutate tstep}
+set must_all {lint sim hand check xcheck mutate tstep}
 set must_layout {layout drc lvs pex postsim}
 # tests that need no kit (the others fail with "nokit" when it is missing)
 set kitfree_pat {nokit gate_cases hand_cases list pairs *.targets *.lint}
@@ -102,6 +102,9 @@ foreach b $blocks {
         if {[string match fault_* $t]} { lappend tests $b.$t "make -C blocks/$b $t" "caught" }
     }
 }
+# the cases handed over with the issues (tests/fixtures/cases), each on a copy
+# of the repository that takes the blocks' run folders: after the blocks
+lappend tests handed_cases "$tclsh tests/handed_cases.tcl" ""
 # the brief reads obuf's bench results: after the blocks
 lappend tests brief "$tclsh tests/brief.tcl" ""
 
@@ -156,7 +159,7 @@ foreach {name cmd expect} $tests {
     }
     # the fault lines and sign-off summaries are worth reading in the CI log
     foreach line [split $out \n] {
-        if {[regexp {^(fault |drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|tstep cases:|tstep (PASS|FAIL)|hand cases:|hand (PASS|FAIL)|input cases:|fault cases:|list:|pairs:|not applicable:|release|brief:|xcheck:|gds_bbox:|lint:|targets:|metal_width_pass|size:)} $line]} {
+        if {[regexp {^(fault |ok   c-|BAD  c-|handed cases:|drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|tstep cases:|tstep (PASS|FAIL)|hand cases:|hand (PASS|FAIL)|input cases:|fault cases:|list:|pairs:|not applicable:|release|brief:|xcheck:|gds_bbox:|lint:|targets:|metal_width_pass|size:)} $line]} {
             puts "    $line"
         }
     }

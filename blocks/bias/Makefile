@@ -29,12 +29,14 @@ GRAD_SCH := $(RUN)/grad/bias_grad.spice
 
 .DEFAULT_GOAL := help
 .PHONY: help lint hand sim layout png drc lvs pex postsim check xcheck faults signoff clean \
-        fault_lcheck_swap fault_lcheck_ring_gap fault_lcheck_tap fault_lcheck_limits
+        fault_lcheck_swap fault_lcheck_ring_gap fault_lcheck_tap fault_lcheck_limits \
+        fault_lvs_ports fault_lvs_w_past fault_lvs_l_past
 
 sim: ## pre-layout benches and their second methods at CORNERS (default: every corner), Monte Carlo at tt
 	$(need_kit)
 	@mkdir -p $(RUN)/grad
 	$(TCLSH) $(BLOCK)/gradient.tcl -netlist $(BLOCK)/netlist/$(CELL).spice -out $(GRAD_SCH)
+	@$(TCLSH) $(TOP)/scripts/made.tcl $(GRAD_SCH) $(BLOCK)/netlist/$(CELL).spice
 	$(TCLSH) $(TOP)/scripts/runbench.tcl -block $(BLOCK) -cell $(CELL) -view sch -jobs $(JOBS) \
 	  -netlist $(BLOCK)/netlist/$(CELL).spice -corners "$(CORNERS)" -benches "$(BENCHES) $(XBENCHES)" \
 	  -also "$(MCBENCHES)" -also_corners "$(MCCORNERS)" \
@@ -86,7 +88,18 @@ fault_lcheck_tap: ## planted fault: one tap of the PMOS bank's N+ ring removed (
 fault_lcheck_limits: ## the layout check and its GDS reading at their limits: a tap gap just inside and just past 1.5 um, a ring bridged by one grid step, cut by one, a piece of the wrong implant; a tap without its cut in the stream (the GDS reading) (tests/cases/bias/lcheck/)
 	@$(CELLMK) CELL=bias_ring1 lcheck_limits
 
-faults: fault_lcheck_swap fault_lcheck_ring_gap fault_lcheck_tap fault_lcheck_limits ## all planted faults; each must be caught
+# the LVS step's own damages (mk/layout.mk), on bias_ring1: the netlist is the
+# same for both layouts, which differ in their rings only
+fault_lvs_ports: ## planted fault: two ports (IN1A, IN1B) swapped in a copy of the netlist's .subckt line (bias_ring1 as drawn); LVS must fail on the port order
+	@$(CELLMK) CELL=bias_ring1 fault_lvs_ports
+
+fault_lvs_w_past: ## planted fault: the first device's W x1.012 in a copy of the netlist (bias_ring1), just past the Netgen setup's 1 %; both LVS engines must flag it
+	@$(CELLMK) CELL=bias_ring1 fault_lvs_w_past
+
+fault_lvs_l_past: ## planted fault: the first device's L x1.012 in a copy of the netlist (bias_ring1), just past the Netgen setup's 1 %; both LVS engines must flag it
+	@$(CELLMK) CELL=bias_ring1 fault_lvs_l_past
+
+faults: fault_lcheck_swap fault_lcheck_ring_gap fault_lcheck_tap fault_lcheck_limits fault_lvs_ports fault_lvs_w_past fault_lvs_l_past ## all planted faults; each must be caught
 
 # the main job's steps, in order (scripts/signoff.tcl runs them one at a time)
 SIGNOFF := lint sim layout drc lvs postsim check xcheck

@@ -20,7 +20,8 @@ include $(TOP)/mk/layout.mk
 $(NETLIST): $(BLOCK)/netlist/bias.spice
 	@mkdir -p $(RUN)
 	$(TCLSH) $(BLOCK)/rename.tcl $< bias $(CELL) $@
-lvs pex: $(NETLIST)
+	@$(MADE) $@ $<
+lvs pex fault_lvs_ports fault_lvs_w_past fault_lvs_l_past: $(NETLIST)
 $(GDS): $(BLOCK)/layout/pattern.tcl
 
 # the layout check (scripts/layout_check.tcl) on a copy of the drawn cell:
@@ -39,6 +40,7 @@ lcheck: $(GDS)
 	  $(call GDSRING,$(LAY),$(RUN)/lcheck); rg=$$?; \
 	  grep '^gds_rings: \(  \|ring_problems\)' gdsring.log | sed 's/^gds_rings: /gdsring $(CELL): /'; \
 	  test $$rg -le 1 -a -s gdsring.txt || { tail -5 gdsring.log; exit 1; }; \
+	  for f in lcheck.txt fingers.txt gdsring.txt; do $(MADE) $$f $(LAYOUT) $(PATTERN) || exit 1; done; \
 	  test $$rc -eq 0 -a $$rg -eq 0
 
 # the views the benches run on after extraction (the subcircuit named bias,
@@ -49,8 +51,10 @@ lcheck: $(GDS)
 views: pex lcheck
 	for n in $(PEX_VIEWS); do \
 	  $(TCLSH) $(BLOCK)/rename.tcl $(RUN)/pex/$(CELL)_$$n.spice $(CELL) bias $(RUN)/pex/bias_$$n.spice || exit 1; \
+	  $(MADE) $(RUN)/pex/bias_$$n.spice $(RUN)/pex/$(CELL)_$$n.spice || exit 1; \
 	  case $$n in c*) $(TCLSH) $(BLOCK)/gradient.tcl -netlist $(RUN)/pex/bias_$$n.spice -fingers $(RUN)/lcheck/fingers.txt \
-	    -out $(RUN)/pex/bias_$${n}_grad.spice || exit 1;; esac; \
+	    -out $(RUN)/pex/bias_$${n}_grad.spice || exit 1; \
+	    $(MADE) $(RUN)/pex/bias_$${n}_grad.spice $(RUN)/pex/bias_$$n.spice $(RUN)/lcheck/fingers.txt || exit 1;; esac; \
 	done
 	$(TCLSH) $(BLOCK)/netcap.tcl $(RUN)/pex/bias_c.spice bias $(RUN)/pex/netcap.txt
 
@@ -97,6 +101,9 @@ fault_swap: $(GDS) $(NETLIST)
 	$(TCLSH) $(BLOCK)/rename.tcl $(SW)/pex/$(CELL)_c.spice $(CELL) bias $(SW)/pex/bias_c.spice
 	$(TCLSH) $(BLOCK)/gradient.tcl -netlist $(SW)/pex/bias_c.spice -fingers $(SW)/lcheck/fingers.txt \
 	  -out $(SW)/pex/bias_c_grad.spice
+	$(MADE) $(SW)/lcheck/fingers.txt $(SW)/layout/$(CELL).gds $(SW)/layout/$(CELL).mag $(PATTERN)
+	$(MADE) $(SW)/pex/bias_c.spice $(SW)/layout/$(CELL).gds $(SW)/layout/$(CELL).mag $(NETLIST)
+	$(MADE) $(SW)/pex/bias_c_grad.spice $(SW)/pex/bias_c.spice $(SW)/lcheck/fingers.txt
 	-$(TCLSH) $(S)/runbench.tcl -block $(BLOCK) -cell bias -view c$(RING) -jobs $(JOBS) -netlist $(SW)/pex/bias_c%EXT%.spice \
 	  -corners tt -benches grad -bench_netlist "grad $(SW)/pex/bias_c%EXT%_grad.spice" -out $(SW)/sim > /dev/null
 	-$(TCLSH) $(S)/check.tcl -spec $(BLOCK)/spec.tcl -run $(SW) -notmet $(TOP)/spec/not-yet-met.txt \

@@ -38,7 +38,7 @@ TSTEP_F20 := ring step steptr
 PNG_PX_PER_UM := 4
 
 .DEFAULT_GOAL := help
-.PHONY: help size lint sim postsim width prepost check xcheck faults signoff clean \
+.PHONY: help size hand lint sim postsim width prepost check xcheck faults signoff clean \
         fault_spec_wpo fault_spec_ring fault_spec_landed fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short \
         fault_lvs_finger_drop fault_width_neck
 
@@ -49,6 +49,15 @@ size: ## sizing as code: size.tcl rewrites the netlist in runs/obuf/size, must e
 	  && echo "size: netlist/$(CELL).spice is what size.tcl writes" \
 	  || { diff $(BLOCK)/netlist/$(CELL).spice $(RUN)/size/obuf.spice | head -20; \
 	       echo "size FAIL: netlist/$(CELL).spice differs from size.tcl's (run: tclsh size.tcl -write)"; exit 1; }
+
+hand: ## hand analysis (size.tcl's predictions) held to the typical simulation: each figure within 2x (6 dB, 10 deg), scripts/handcheck.tcl
+	$(need_kit)
+	$(TCLSH) $(BLOCK)/size.tcl -results $(RUN)/sim/sch/tt/results.txt -check
+	@# and it fails on a results file that lacks a figure it holds (thd)
+	@mkdir -p $(RUN)/size && grep -v '^thd\.thd_db ' $(RUN)/sim/sch/tt/results.txt > $(RUN)/size/results_no_thd.txt
+	@! $(TCLSH) $(BLOCK)/size.tcl -results $(RUN)/size/results_no_thd.txt -check > $(RUN)/size/no_thd.log 2>&1 \
+	  || { echo "hand: the check passed without the THD figure"; exit 1; }
+	@grep -q 'thd (thd.thd_db)' $(RUN)/size/no_thd.log && echo "hand: without the THD figure the check fails, naming it"
 
 sim: ## pre-layout benches and their second methods at CORNERS (default: every corner), Monte Carlo at tt
 	$(need_kit)
@@ -78,6 +87,10 @@ prepost: ## every figure before and after layout, side by side with the shift: r
 	$(TCLSH) $(TOP)/scripts/prepost.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -corners "$(CORNERS)" \
 	  -report $(RUN)/prepost.md
 
+# every device group's guard ring checked on the drawn layout (mk/layout.mk)
+RING_CHECK := 1
+# the group of a unit is its block, the first part of its name (NO_XMNO_0_1)
+RING_GROUP := ^([A-Z0-9]+)_
 include $(TOP)/mk/layout.mk
 
 # The client's first planted fault: the output PMOS cut to a quarter of its
@@ -108,7 +121,7 @@ fault_spec_landed: ## the netlist landed before issue 11 (it oscillates): ring a
 	  -row "ring gain_margin" -benches "loop ring" -corners "ff_m40_3v0" -out $(RUN)/faults/spec_landed
 
 # Layout faults (tests/cases/faults/obuf/*.tcl, each in its own run folder)
-fault_drc_spacing: $(GDS) ## planted fault: a 2 um stretch of the INP track dragged to 0.15 um from the INN track; KLayout DRC must name M3.b
+fault_drc_spacing: $(GDS) $(DRC_RULES) ## planted fault: a 2 um stretch of the INP track dragged to 0.15 um from the INN track; KLayout DRC must name M3.b
 	$(call fault_drc,drc_spacing)
 
 fault_lvs_miller_open: $(GDS) ## planted fault: the Miller cap XCMA's tab cut; KLayout LVS must report a mismatch
@@ -126,7 +139,7 @@ fault_lvs_finger_drop: $(GDS) ## planted fault: one XMPO finger dropped; LVS mus
 fault_width_neck: $(GDS) ## planted fault: the OUT track necked to 0.4 um; the metal-width check must fail there
 	$(call fault_width,width_neck)
 
-faults: fault_spec_wpo fault_spec_ring fault_spec_landed fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short fault_lvs_finger_drop fault_width_neck ## all planted faults; each must be caught
+faults: fault_spec_wpo fault_spec_ring fault_spec_landed fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short fault_lvs_finger_drop fault_width_neck fault_lvs_ports fault_lvs_w_past fault_lvs_l_past ## all planted faults; each must be caught
 
 # the main job's steps, in order (scripts/signoff.tcl runs them one at a time)
 SIGNOFF := lint sim drc lvs width postsim check xcheck tstep prepost

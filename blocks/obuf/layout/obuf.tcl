@@ -64,6 +64,10 @@ namespace eval obuf {
     variable shapes {}; # planned rects {layer net x1 y1 x2 y2 tier}
     variable cells {};  # planned gencells {kind inst params x y tier}
     variable labels {}; # pins {name idx layer x1 y1 x2 y2 tier}
+    # the layout's own port order (each pin label's index): the benches and any
+    # parent instantiate obuf by position, and LVS holds the netlist's .subckt
+    # line to this order, so it is not read from the netlist
+    variable portorder {VDD VSS INP INN OUT}
     variable dev;       # device name -> dict from the netlist
     variable unit;      # unit inst -> dict
     variable blk;       # block name -> dict
@@ -108,6 +112,8 @@ proc obuf::read_netlist {} {
         set dev($name) $d
     }
     if {![info exists pins] || [array size dev] == 0} { fail "no subckt obuf in $fn" }
+    variable portorder
+    if {[lsort $pins] ne [lsort $portorder]} { fail "the netlist's pins {$pins} are not the layout's {$portorder}" }
 }
 
 # ---- spatial index and the shapes drawn here -------------------------------
@@ -1311,7 +1317,7 @@ proc obuf::build {} {
     # N block under it (Metal2 is free in the channel)
     xs_gate
 
-    # pins in the order of .subckt obuf
+    # the pins, numbered in the layout's port order
     pinlabel VDD metal5 1.0 [expr {$yVDD + 0.5}] 3.0 [expr {$yVDD + 3.0}]
     pinlabel VSS metal5 1.0 [expr {$yVSS - 3.0}] 3.0 [expr {$yVSS - 0.5}]
     foreach n {INP INN} { pinlabel $n metal3 0.15 [expr {[track_y $n] - 0.15}] 0.75 [expr {[track_y $n] + 0.15}] }
@@ -1334,8 +1340,8 @@ proc obuf::side_spine {net x y y2 wide {v3 1}} {
     }
 }
 proc obuf::pinlabel {name layer x1 y1 x2 y2} {
-    variable labels; variable pins
-    lappend labels [list $name [expr {[lsearch $pins $name] + 1}] $layer $x1 $y1 $x2 $y2]
+    variable labels; variable portorder
+    lappend labels [list $name [expr {[lsearch $portorder $name] + 1}] $layer $x1 $y1 $x2 $y2]
 }
 proc obuf::xs_gate {} {
     variable blk; variable unit; variable shift

@@ -1,0 +1,1 @@
+toy layout (a stand-in: the checker reads only its CRC)

@@ -20,22 +20,23 @@ make test                          # all tests: every block at every corner of s
 ```
 
 `make test` (`tests/run.tcl`) runs the block-independent tests once (`nokit`,
-`gate_cases`, `checker_cases`, `input_cases`, `limit_cases`, `tstep_cases`, `hand_cases`, `fault_cases`, `list`, `pairs`, and `brief`
-last) and, for every
+`gate_cases`, `checker_cases`, `input_cases`, `limit_cases`, `tstep_cases`, `hand_cases`, `fault_cases`, `list`, `pairs`; after
+the blocks `handed_cases`, and `brief` last) and, for every
 folder in `blocks/`, one test per make target the block has, in the flow's
 order: `<block>.lint`, `.size`, `.sim`, `.hand`, `.layout`, `.drc`, `.lvs`,
 `.width`, `.pex`, `.postsim`, `.check`, `.xcheck`, `.mutate`, `.tstep`, then its planted
 faults (`<block>.fault_*`); `prepost` (before and after layout) is a report
 written at the end for the log, not a test. `<block>.targets`
 fails when a block's `make help` lists a target no test runs, lacks one every
-block must have (lint, sim, check, xcheck, mutate, tstep, a fault; and drc, lvs, pex,
+block must have (lint, sim, hand, check, xcheck, mutate, tstep, a fault; and drc, lvs, pex,
 postsim once it has a layout), or is missing from
 the root Makefile's `BLOCKS`. `tclsh tests/run.tcl 'ota2.*'` runs the tests
 whose names match. `JOBS=N` caps the ngspice runs at once for a block that
 takes it (default `nproc`).
 
 `.ci/setup` installs the Debian packages the flow calls when the machine lacks
-them (`tcl`, `make`, and the shell tools the Makefiles use) with `apt-get`, and
+them (`tcl`, `make`, the shell tools the Makefiles use, and `patch` and `git` for
+the handed cases) with `apt-get`, and
 checks the kit tools: ngspice 45, Magic 8.3, KLayout 0.30 with `$PYTHON_EXE`
 able to run the kit's `run_drc.py`, Netgen 1.5; a missing or other version is
 named and fails. Nothing here imports tcllib, so it is not installed. `.ci/run` is
@@ -89,11 +90,17 @@ scripts/            tables.tcl (reads and checks spec.tcl and xcheck.tcl), kit.t
                     on the stream: the layout check's second method), layout_check.tcl (finger order and guard
                     rings on the drawn geometry), prepost.tcl (before/after layout), fault_spec.tcl,
                     tstep.tcl (transient figures with the time step halved),
-                    runner_speed.tcl, and the layout-flow scripts
+                    made.tcl (the record of what a generated file was made from),
+                    drc_rules.tcl (the kit's full DRC deck's rule list), pex_check.tcl
+                    (a post-layout view is an extraction), lvs_damage.tcl (the LVS
+                    step's own damages), ring_check.tcl with rings.tcl (every device
+                    group's guard ring), runner_speed.tcl, and the layout-flow scripts
 blocks/<block>/     netlist/<block>.spice, bench/*.spice, spec.tcl, xcheck.tcl, Makefile, README.md,
                     layout/<block>.tcl once laid out; the hand analysis: obuf/size.tcl (sizing as
                     code, writes the netlist and obuf/milestone-1.md), ota2/hand.tcl
-tests/run.tcl       the test list; tests/cases/ (our inputs), tests/fixtures/ (taken from elsewhere)
+tests/run.tcl       the test list; tests/cases/ (our inputs), tests/fixtures/ (taken from elsewhere: the
+                    brief, and the cases handed over with the issues, fixtures/cases/, which
+                    tests/handed_cases.tcl runs on copies of the repository)
 runs/               every generated file (git-ignored): run folders, GDS, reports
 ```
 
@@ -110,25 +117,30 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | the list against the brief (an item not built and not listed, a built item listed, an entry naming nothing, an out-of-reach row without three attempts, an entry under another group than its own or a group missing) and the release gate (refuses anything but out-of-reach rows) | `tests/list.tcl`, `scripts/release.tcl` | `tests/cases/list/`, `tests/cases/release/` |
 | a transient bench resolves what it measures: the ringing benches' step against 1/(20 f20) of every corner run, every transient figure rerun with its maximum step halved at tt and its worst corner, held within its cross-check tolerance | `scripts/tstep.tcl` | `tests/cases/tstep/` (a figure moved 0.999 and 1.001 of its tolerance up and down, a halved run with no figure, a 1 ns step at 0.999 and 1.001 of 1/(20 f20)); the test `<block>.tstep`; the landed obuf netlist, which the 2 ns ring bench passed, fails ring and gain margin (`fault_spec_landed`) |
 | DRC report (one violation, zero, cut short, not a report, missing) | `scripts/drc_report.tcl` | `tests/cases/drc/` |
-| LVS report (counts off by one, a side zero, empty layout, property warning, a W mismatch in the cross-reference, fingers combined as the deck combines them) | `scripts/lvs_report.tcl` | `tests/cases/lvs/` |
+| DRC ran the kit's full deck: every rule category the kit's deck declares on a reference layout with the sign-off's options (`--no_density --antenna`: its antenna and extra rules in, density out), written by `scripts/drc_rules.tcl` with its own call into `runs/kit/drc_rules.txt`, must be declared in each sign-off and fault report; a deck run with part of it skipped (`--no_feol`, `--no_beol`, `--table`, `--disable_extra_rules` ...) fails as "not the kit's full deck" and writes no report; Magic's engine must have run `drc(full)` | `scripts/drc_report.tcl` (RULES), `scripts/drc_rules.tcl`, `mk/layout.mk` | `tests/cases/drc/` (`deck_full`, `deck_two_files` pass; `deck_no_feol`, `deck_no_antenna`, `one_deck_short`: one category of three missing; a rule list absent, empty, garbled); the handed case `c-drc-deck` |
+| LVS report (counts off by one, a side zero, empty layout, property warning, a W mismatch in the cross-reference, fingers combined as the deck combines them; the port order: the layout's, from the index of each pin label as Magic's extraction writes the `.subckt` line, must be the netlist's, since both engines match pins by name and the benches and parents connect by position) | `scripts/lvs_report.tcl` (`lvs_ports`) | `tests/cases/lvs/` (`ports_same`; `ports_swapped` two signal pins, `ports_rails_swapped` the rails; `ports_no_layout_order` an error) |
+| the LVS step damaged on a copy of the netlist, the layout as drawn (CI, every laid-out cell): two ports swapped in the `.subckt` line (`fault_lvs_ports`), one device's W and one's L x1.012, just past the Netgen setup's 1 % (`fault_lvs_w_past`, `fault_lvs_l_past`: both engines must flag the parameter); at the limits (ota2 `fault_lvs_limits`): W and L x1.008, inside Netgen's 1 % (Netgen matches), and W + 5 nm, one grid step: the KLayout deck compares W and L exactly and fails the step on each | `scripts/lvs_damage.tcl`, `mk/layout.mk` (`fault_lvs_netlist`), `scripts/fault_verdict.tcl` (`ports`, `parameter`, `parameter_klayout`) | the targets named; `tests/cases/faults/verdict/lvs_ports_*`, `lvs_param_*`; the handed case `c-lvs-ports` |
 | load-current wiring against the kit's current densities | `scripts/metal_width.tcl` | `make -C blocks/obuf width`: the drawn 1.2 um paths pass at 2.40 mA and fail at 2.41 mA; the fault `fault_width_neck` |
+| guard rings of every device group of obuf and ota2, on the drawn layout as the layout step builds it: the innermost ring of the well's polarity (P+ round NMOS, N+ round PMOS), closed, taps along every side (1.5 um at most without one), on its rail; the layout step fails and names the group (the kit's DRC and LVS do not see a ring without taps) | `scripts/ring_check.tcl` with `scripts/rings.tcl` (the ring rules the bank's layout check uses too) | the handed case `c-obuf-ring` (obuf's NO ring without its taps: "block NO: 0 guard rings found"); the ring rules' limit cases are the bank's (next row). Not yet: a second method for these rings (the GDS reading below covers the bias bank only) |
 | layout check: finger order, closed guard rings, taps per side; the rings and taps again on the GDS stream (the second method, pairs `lcheck1`, `lcheck2`) | `scripts/layout_check.tcl`, `scripts/gds_rings.tcl` | `tests/cases/bias/` (a tap gap of 1.495 and 1.505 um, a 5 nm bridge and cut, a wrong implant: both; a tap whose cut the stream lost: the GDS reading), `make -C blocks/bias fault_lcheck_limits`; the planted tap and ring-gap faults caught by both |
 | netlist lint (V I E G F H B S W R C L, .model, .include, foreign or nested subcircuit) | `scripts/lint_netlist.tcl` | `tests/cases/lint/` |
 | spec rows held at every view and corner they name (a bench that did not run there is a hole, a miss) | `scripts/check.tcl` | `tests/cases/limits/<block>/spec.*.hole`, `tests/cases/check/hole` |
 | spec against the brief (figures, senses, client rows at exactly the client's figure, every row of every block at the limit it was first committed with in `spec/frozen.tcl`, either direction fails; a reason for every limit that is not the client's; the milestone note only confirms, sets or tightens; the stretch rows the brief names exist); corner table (PVT, RES/CAP pairing) | `tests/brief.tcl` | `tests/cases/brief/` (a hair above and below each client figure; eased, tightened and at-frozen rows of obuf, ota2, bias; an easing note) |
 | the committed obuf netlist is what `size.tcl` writes | `make -C blocks/obuf size` | the test `obuf.size` |
-| each hand figure within a factor of 2 (6 dB, 10 deg) of its typical simulation | `scripts/handcheck.tcl` | `tests/hand_cases.tcl` (1.999x and 2.001x, both ways; 5.99 and 6.01 dB; 9.99 and 10.01 deg; a sign flipped); the tests `<block>.hand` |
+| each hand figure within a factor of 2 (6 dB, 10 deg) of its typical simulation, for every block (a `hand` target is one every block must have: `<block>.targets`); obuf's hand analysis is `size.tcl`'s, held with `-check` (17 figures; a figure it predicts and the results lack fails, naming it) | `scripts/handcheck.tcl` | `tests/hand_cases.tcl` (1.999x and 2.001x, both ways; 5.99 and 6.01 dB; 9.99 and 10.01 deg; a sign flipped); the tests `<block>.hand` (obuf's also runs without the THD figure and must fail) |
 | DRC with the antenna rules | `scripts/drc_report.tcl` | `tests/cases/drc/antenna_zero.xml`, `antenna_one.xml` |
 | DRC by a second engine: the kit's Magic deck (`drc(full)`) on the .mag files beside KLayout on the GDS; the rules where Magic's deck is stricter than the written rule are recorded one by one with the rule's page and the reason (`spec/drc_magic.tcl`: MIM.e only); both engines 0, held equal by a cross-check pair | `scripts/mag_drc.tcl`, `xcheck.tcl` pair `drc` | the planted spacing fault must be named by both engines (`fault_drc_spacing` of obuf and ota2); `tests/cases/limits/<block>/xcheck.drc*` |
 | LVS by two engines: KLayout's deck and Netgen on Magic's extraction, both must match (the step fails on either), held equal by a pair | `scripts/lvs_report.tcl`, `xcheck.tcl` pair `lvs` | every planted LVS fault must fail both (`fault_lvs_*`: `netgen_match 0` in the verdict) |
+| a post-layout view is an extraction of the layout: capacitors with a value summing to more than 0, on every pin's net; every MOS device with its drawn diffusion (ad, as, pd, ps); wire resistors in an R+C view. Checked on every view the extraction writes, and again by the runner before any bench runs on a view other than the schematic (a copy of the schematic carries none of these) | `scripts/pex_check.tcl`, `mk/layout.mk` (`pex`), `scripts/runbench.tcl` | `tests/cases/pex/` (a toy C and R+C view pass; the schematic, one pin net without capacitance, one device of two without its diffusion, all capacitors 0, no `.subckt`, no resistors in R+C, a missing file); the handed case `c-pex-mock` |
 | post-layout where it bites: the C view at every corner, the R+C view at tt, each binding row's pre-layout worst corner and the speed extremes (`scripts/pexcorners.tcl` reads them from the pre-layout run; with `-pairs` each second method goes where its primary goes, so the pairs compare in the extracted views too); the `*_pex` rows held where their bench ran; a complete check fails when a view did not run at a binding row's worst corner | `scripts/check.tcl`, `scripts/pexcorners.tcl` | `tests/cases/check/pex_at_worst`, `pex_not_at_worst`; `tests/cases/limits/<block>/spec.*_pex.worst_not_run` |
 | each extracted view on its corner's wiring (spec/corners.tcl pairs the kit's Magic extraction styles with the PVT corners: ss and sf/fs hot with high R and C, ff with low, tt and sf/fs cold nominal); each run records the wiring it ran on, another corner's (or none) is a miss | `scripts/check.tcl`, `scripts/runbench.tcl` (`%EXT%`), `tests/brief.tcl` (the pairing) | `tests/cases/check/wiring_right`, `wiring_wrong`, `wiring_none` |
-| a planted fault is caught only when the check it names ran to its end and reported the planted miss; a crash, a failed bench, a report cut short is an error | `scripts/fault_verdict.tcl`, `scripts/fault_spec.tcl` | `tests/cases/faults/verdict/` (each kind caught, missed, cut short), `tests/cases/lvs/crash`, `tests/cases/faults/broken.spice` (benches that fail): `tests/fault_cases.tcl` |
+| a planted fault is caught only when the check it names ran to its end and reported the planted miss; a crash, a failed bench, a report cut short is an error; so is an expectation that is missing or empty (nothing planted to look for: any rule's violation would pass for a catch) or, for LVS, not one of its words (`mismatch`, `parameter`) | `scripts/fault_verdict.tcl`, `scripts/fault_spec.tcl` | `tests/cases/faults/verdict/` (each kind caught, missed, cut short; `<kind>_expect_empty` for all five kinds, `lvs_expect_garbled`; a case's `says` holds the reason the verdict must give), `tests/cases/lvs/crash`, `tests/cases/faults/broken.spice` (benches that fail): `tests/fault_cases.tcl`; the handed case `c-fault-verdict-empty` |
 | no kit, or a kit missing a file the flow needs (`scripts/kit.tcl` holds the list) | every kit step, `.ci/setup` | `tests/nokit.tcl` (no kit, an empty kit; `.ci/setup` says nokit once) |
 | every spec row of every block has a second method in every view it is held at (a pair with the row's figure on one side, compared in that view; a row at the simulator's floor by a pair at a measurable stimulus that holds the row's figure at its floor, the `floor` option) | `tests/pairs.tcl` | the test itself, over every block's tables |
 | each pair against its primary doubled and halved (a figure in dB: +-6.02 dB) must disagree at every view and corner it compares (the test `<block>.mutate`) | `scripts/mutate.tcl` | every block's pairs; a figure at 0 (a DRC count) is shown on its planted fault |
 | spec and pair tables checked as they load: columns, class, cmp, numeric limit and client, unit, a source whose bench exists and echoes it, option keys, views and corners | `scripts/tables.tcl` (every script that reads a table) | `tests/cases/tables/` (each kind of bad row and pair beside a good table), through `check.tcl` and `xcheck.tcl` too: `tests/input_cases.tcl` |
-| a result made from another netlist or bench (each bench run records its files and their CRCs and its corner: `<bench>.made`) is stale, a miss that says so; a result with no record is one too | `scripts/check.tcl`, `scripts/xcheck.tcl` (`results.tcl`) | `tests/cases/check/` (`stale_netlist`, `stale_bench`, `no_made`, `made_other_corner`) |
+| a result made from another netlist or bench (each bench run records its files and their CRCs and its corner: `<bench>.made`) is stale, a miss that says so; a result with no record is one too. Every generated file a check reads or a result was made from (the GDS and .mag, the DRC, LVS and layout-check reports, the area files, each extracted view and the views derived from it) carries a record beside it, `FILE.made` (`scripts/made.tcl`), and the checks follow the records down to the committed files: an LVS match, a DRC count or an extracted-view figure made for another netlist or layout is stale, though the report or extraction itself did not change | `scripts/check.tcl`, `scripts/xcheck.tcl` (`results.tcl`: `made_chain`, `record_stale`) | `tests/cases/check/` (`stale_netlist`, `stale_bench`, `no_made`, `made_other_corner`; `made_step_stale`, `made_step_none`, `made_step_malformed`, `made_step_chain`, `made_view_chain`, `made_view_none`, `made_view_gone` beside `made_chain_holds`); the handed case `c-stale-lvs` (`tests/handed_cases.tcl`) |
+| the cases handed over with the issues (`tests/fixtures/cases/<case>/`, copies of `../shared/cases/`, held equal to them when that folder is there): each run as its README says on a copy of the repository (its patch applied to the copy only), and passed only when the check it names gives the verdict it asks for; a case with no recipe fails | `tests/handed_cases.tcl` (the test `handed_cases`) | the six cases `c-stale-lvs`, `c-lvs-ports`, `c-pex-mock`, `c-drc-deck`, `c-obuf-ring`, `c-fault-verdict-empty` |
 | unknown corners, views and benches stop a run before anything is deleted, listing the valid ones; a partial run keeps the other benches' results; one run at a time per run folder (a second stops at once, `busy:`); a bench that wrote no number for a figure its tables read is a failed run; a check or cross-check that stops leaves no report | `scripts/runbench.tcl`, `scripts/jobs.tcl`, `check.tcl`, `xcheck.tcl` | `tests/input_cases.tcl` on the toy block `tests/cases/input/toyblk` |
 
 ## Blocks

@@ -97,9 +97,9 @@ Makefile             make help
 ```sh
 make -C blocks/obuf size       # rewrite the netlist in runs/obuf/size, compare; hand vs tt simulation
 make -C blocks/obuf sim        # every bench at every corner (17), Monte Carlo at tt: runs/obuf/sim/sch/
-make -C blocks/obuf layout     # Magic: runs/obuf/layout/obuf.{mag,gds}, area.txt
-make -C blocks/obuf drc        # kit KLayout DRC, full deck, --no_density only; the kit's Magic DRC beside it
-make -C blocks/obuf lvs        # kit KLayout LVS (device counts, parameters) and Netgen: both must match
+make -C blocks/obuf layout     # Magic: runs/obuf/layout/obuf.{mag,gds}, area.txt; every device group's guard ring checked (scripts/ring_check.tcl)
+make -C blocks/obuf drc        # kit KLayout DRC, full deck (every rule category of it must be in the report), --no_density only; the kit's Magic DRC beside it
+make -C blocks/obuf lvs        # kit KLayout LVS (device counts, parameters) and Netgen: both must match, and the ports in the layout's order
 make -C blocks/obuf width      # the load current's wiring against the kit's current-density rules
 make -C blocks/obuf pex        # Magic extraction: obuf_c.spice (C, flat, fingers merged), obuf_rc.spice (flat R+C), each also on the hrhc and lrlc wiring
 make -C blocks/obuf postsim    # C view: the post-layout rows' benches at all 17 corners, MC at tt; R+C: where pexcorners.tcl says
@@ -186,28 +186,42 @@ its time-step tolerance.
 
 ## Hand analysis against simulation (tt)
 
-`make size` prints it; the milestone note has it with the reasons for the gaps.
+`make size` prints it; `make hand` holds each figure to the typical simulation
+with the project's hand gate (`scripts/handcheck.tcl`: within a factor of 2,
+6 dB for a dB figure, 10 deg for a phase margin; the test `obuf.hand`), and
+fails on a results file that lacks a figure it holds. The hand side is
+`size.tcl`'s analysis at the tt operating point at VDD/2: device figures from
+one-point kit simulations of each device at its own current, Vds and Vsb (no
+simulation of the whole buffer), with the bias at the current the beta
+multiplier really runs at (XMB2's body effect included). Table from
+`tclsh blocks/obuf/size.tcl -results runs/obuf/sim/sch/tt/results.txt -check`
+on the tt results of the test run, with the analysis as committed after
+79ca998 (issue 35):
 
-| quantity | hand | simulated |
-|---|---|---|
-| quiescent current | 173 uA | 166 uA |
-| DC loop gain | 87.4 dB | 95.8 dB |
-| GBW | 6.72 MHz | 8.36 MHz |
-| phase margin | 80.4 deg | 71.9 deg |
-| gain margin | 20.1 dB | 12.1 dB |
-| swing (hand at ss 125 C 3.0 V) | 81 mV | 57 mV at tt, 88 mV worst |
-| THD | -99 dB | -111 dB |
-| gm spread | 8.7 % | 9.1 % |
-| offset sigma | 1.76 mV | 1.29 mV |
-| noise at 1 kHz | 213 nV/rtHz | 122 nV/rtHz |
-| start-up | 0.15 us | 0.16 us |
-| THD under mismatch | -59.4 dB | -62.4 dB |
+| quantity | hand | simulated | how the hand figure is had |
+|---|---|---|---|
+| quiescent current | 162 uA | 166 uA | the bias, the tail split between the switch and the pairs on kit curves, the mirror and output currents |
+| DC loop gain | 95.4 dB | 95.8 dB | folded cascode: each gds at the Vds it sees, the cascodes' (gm + gmb)/gds with their sources off the bulk, times the output stage's gain |
+| GBW | 8.36 MHz | 8.37 MHz | the cascoded Cc carries OUT's current only: Gm / (2 pi (2 Cc + 2 Cd (1 + 1/A2) + (C_A + C_B)/A2)) |
+| phase margin | 72.6 deg | 71.9 deg | the output gates' loop as a second order, and half the signal delayed through the left branch |
+| gain margin | 16.5 dB | 12.1 dB | the same loop at -180 deg, worst of rest and 1 mA sourced or sunk (the NMOS gate's loop and the gates' coupling through the floating control are left out: both add phase there, so the hand figure is high) |
+| swing at tt | 57.9 mV | 57.5 mV | the output devices' on-resistance at tt into 2 kOhm (81 mV by the same method at ss, 125 C, 3.0 V) |
+| THD | -112.5 dB | -111.4 dB | the gate waveforms of the class-AB control's translinear loops; each harmonic's gate current from the first stage, referred to the input by Gm (the output stage only: the input's offset step at the pairs' hand-over adds harmonics of the same order) |
+| gm spread | 8.7 % | 9.1 % | each pair alone and both at the hand-over |
+| offset sigma | 1.15 mV | 1.29 mV | Pelgrom (the kit's coefficients): both pairs at their share, sinks and mirror at their currents |
+| PSRR at 1 kHz | 85.0 dB | 85.2 dB | the supply reaches the gates through Cc and Cd only: Gm / (2 pi 1 kHz (Cc + Cd)) |
+| CMRR at 1 kHz | 90.7 dB | 89.9 dB | the tail's shift between switch and pairs, passed by the cascodes' finite gain to the sink and mirror gds |
+| noise at 1 kHz | 128 nV/rtHz | 122 nV/rtHz | drain noise of each pair, sink and mirror device at its current (one-point kit .noise), referred by Gm |
+| load droop | 142 mV | 151 mV | the output device's Vsg change for 1 mA, divided by how far the gates move with OUT through each Cc and its cascode and Cd within the 10 ns edge |
+| load settling | 0.10 us | 0.14 us | the edge plus the decay from the droop to 1 mV at 2 pi GBW (the slow tail is left out) |
+| line step | 2.70 mV | 2.68 mV | (Cc + Cd) x 0.3 V/us over Gm |
+| start-up | 0.17 us | 0.16 us | slewing VDD/2 on the Miller capacitance with the tail current (a bound; in the bench the bias starts late in the ramp) |
+| THD under mismatch | -59.4 dB | -62.4 dB | the offset step at the hand-over as a pulse train, 3 sigma of each pair's own offset |
 
-The gain-margin hand figure takes the gate loops' resonance (97 MHz on the
-PMOS side at 1 mA) as a bare second-order peak over a first-order main loop;
-the simulation sees more phase below it (the cascode's own pole, the mirror
-doublet), so the hand figure is 8 dB high. It sizes the damping (the ratio that
-matters, the resonance over the crossover), the simulation holds the margin.
+The milestone note (`milestone-1.md`, written once and fixed since) keeps the
+hand column of the analysis as it stood then; its load-droop figure (965 mV,
+the output capacitance charged until the loop answers) and its DC gain (87.8
+dB, gds at a fixed 0.3 V) were the models this table replaced.
 
 ## Worst corner (schematic, 17 corners)
 
@@ -263,7 +277,7 @@ branch turns resistive lowest at the cold low-supply corners. In the main loop
 this shows as a bump that lifts the loop gain over 0 dB again near 70 MHz:
 three 0 dB crossings, the last at -191 deg.
 
-**The fix, in size.tcl.** The damping branch is sized by hand for the gate
+**The fix, in size.tcl.** size.tcl sizes the damping branch by hand analysis for the gate
 loops at the load step's current (1 mA): Rd from zeta = 0.35 on the side with
 the larger gate capacitance (the PMOS output; C_G from the kit's Cgg of the
 output device, x1.25 for the cascode drain, the class-AB pair and the
@@ -370,7 +384,13 @@ then sees the metal's real surround of the cuts (issue 14: 1,202 boxes before).
   mirrored between the rows), a dummy finger at both ends of each row; the
   summing mirror, cascodes and sinks in matched rows, dummies at the ends.
 - Every device group in its own guard ring: P+ tied to VSS around NMOS, N+ to
-  VDD around PMOS, wide stacks to the rails.
+  VDD around PMOS, wide stacks to the rails. The layout step checks it on the
+  drawn geometry (`scripts/ring_check.tcl`: each block's innermost ring of its
+  well's polarity, closed, taps along every side, on its rail), because
+  neither the kit's DRC (its latch-up rules stop at 6 um from any tap) nor LVS
+  sees a ring without taps.
+- The port order is the layout's own (VDD VSS INP INN OUT, each pin label's
+  index), not read from the netlist: LVS holds the netlist's `.subckt` line to it.
 - Current density (`SG13G2_os_process_spec.pdf`, 2.15 "Maximum Current
   Densities", 11 years at 105 C): Metal2..Metal5 2 mA/um (w > 0.3 um),
   TopMetal1 15 mA/um, Via2..Via4 0.4 mA a cut, TopVia1 1.4 mA. The design
@@ -383,7 +403,7 @@ then sees the metal's real surround of the cuts (issue 14: 1,202 boxes before).
 |---|---|
 | KLayout DRC, full deck, --no_density | 0 errors |
 | Magic DRC (the kit's deck, drc(full)), second engine | 0 errors; 10 MIM.e boxes on the caps' own top-plate tabs, where Magic's deck is stricter than the written rule (spec/drc_magic.tcl) |
-| KLayout LVS | match, 61/61 devices (the deck's merged count), no warnings, no parameter mismatch |
+| KLayout LVS | match, 61/61 devices (the deck's merged count), no warnings, no parameter mismatch; ports in the layout's order |
 | Netgen | circuits match uniquely, no property errors |
 | metal width at 2.2 mA | pass |
 
@@ -456,6 +476,8 @@ run on the extracted views.
 | fault_lvs_short | OUT shorted to vbpab (gates of XMP11/XMP12) | KLayout LVS mismatch, counts equal |
 | fault_lvs_finger_drop | one XMPO finger dropped (76.5 um of 85) | KLayout LVS: a W mismatch (lvsdb status W), counts equal |
 | fault_width_neck | the OUT track necked to 0.4 um | metal_width: narrow OUT Metal3 at the neck |
+| fault_lvs_ports | INP and INN swapped in a copy of the netlist's `.subckt` line (the layout as drawn) | LVS: both engines match by name, the port order does not (`lvs_ports 0`) |
+| fault_lvs_w_past, fault_lvs_l_past | the first device's W, then its L, x1.012 in a copy of the netlist: just past the Netgen setup's 1 % | LVS: both engines flag the parameter |
 
 ## Runner speed
 

@@ -3,9 +3,10 @@
 ![ota2 layout](ota2.png)
 
 The small form of OPRAIL's output buffer (it was `obuf` until the full buffer
-took that name), kept as a signed-off block of its own: it is the block that
-carries the physical flow (layout, DRC, LVS, extraction, post-layout
-simulation, the planted layout faults) while obuf is schematic only.
+took that name), kept as a signed-off block of its own. It was the first block
+through the physical flow (layout, DRC, LVS, extraction, post-layout
+simulation, the planted layout faults), and, the quickest, it is the one the
+handed-over cases of `tests/fixtures/cases/` run on.
 PMOS input pair (MP1/MP2, 40/1 um) with NMOS mirror load, NMOS common-source
 second stage (MN7) with a PMOS current-source load (MP6), Miller capacitor of
 cap_cmim (30 x 30 um, ~1.37 pF) with an rppd nulling resistor (~6.2 kOhm), bias
@@ -44,11 +45,11 @@ its gates `tests/cases/limits/ota2/`.
 make -C blocks/ota2 lint         # kit devices only in the netlist
 make -C blocks/ota2 sim          # benches at CORNERS (default: all 17), runs/ota2/sim/sch/<corner>/
 make -C blocks/ota2 hand         # hand analysis vs typical simulation
-make -C blocks/ota2 layout       # Magic: runs/ota2/layout/ota2.{mag,gds}, area.txt
+make -C blocks/ota2 layout       # Magic: runs/ota2/layout/ota2.{mag,gds}, area.txt; each device's guard ring checked (scripts/ring_check.tcl)
 make -C blocks/ota2 png          # the picture above (needs ImageMagick's convert)
-make -C blocks/ota2 drc          # kit KLayout DRC, full deck, --no_density only
-make -C blocks/ota2 lvs          # kit KLayout LVS vs CDL from the netlist, device counts; netgen
-make -C blocks/ota2 pex          # Magic extraction: ota2_c.spice, ota2_rc.spice (flat R+C)
+make -C blocks/ota2 drc          # kit KLayout DRC, full deck (every rule category of it in the report), --no_density only
+make -C blocks/ota2 lvs          # kit KLayout LVS vs CDL from the netlist, device counts; netgen; the ports in the layout's order
+make -C blocks/ota2 pex          # Magic extraction: ota2_c.spice, ota2_rc.spice (flat R+C); each view must be an extraction (scripts/pex_check.tcl)
 make -C blocks/ota2 postsim      # the benches on both extracted views, at CORNERS
 make -C blocks/ota2 check        # spec table, not-yet-met list: runs/ota2/report.md
 make -C blocks/ota2 xcheck       # each figure against its second method: runs/ota2/xcheck.md
@@ -92,6 +93,9 @@ within 0.22 %, PM within 0.13 deg, area 2822 vs 2792 um^2 (Magic's box is 0.16 x
 | fault_drc_spacing | a 2 um stretch of the INP track (a drawn wire) dragged to 0.15 um from the INN track | KLayout DRC (M3.b) | caught, M3.b x3 |
 | fault_lvs_miller_open | the TopMetal1 tab from the Miller cap to its net cut | KLayout LVS mismatch | caught, devices 17/17 |
 | fault_spec_cc | Miller cap width cut 4x in the netlist | spec check, row pm | caught, pm 31.5 deg at tt |
+| fault_lvs_ports | INP and INN swapped in a copy of the netlist's `.subckt` line (the layout as drawn) | LVS: the port order (both engines match by name) | caught, lvs_ports 0, both engines matching |
+| fault_lvs_w_past, fault_lvs_l_past | XMB1's W, then its L, x1.012 in a copy of the netlist: just past the Netgen setup's 1 % | LVS: both engines flag the parameter | caught, a parameter mismatch in each engine |
+| fault_lvs_limits | XMP6 W and XMN7 L x1.008 (inside Netgen's 1 %), XMP6 W + 5 nm | LVS: Netgen matches, the KLayout deck's exact compare flags each, the step fails | caught, all three |
 
 ## Hand analysis against simulation (tt)
 
