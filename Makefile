@@ -9,13 +9,14 @@ BLOCKS := obuf ota2 bias
 help: ## list the targets (each block has its own: make -C blocks/<block> help)
 	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-13s %s\n", $$1, $$2}'
 
-signoff: ## main job: every block's signoff at the typical corner (sim, DRC, LVS, extraction, post-layout sim, check, cross-checks as it has them)
+signoff: ## main job, the full sweep: every block's signoff at every corner and view (sim, DRC, LVS, extraction, post-layout sim, check, cross-checks as it has them); writes spec/signoff.txt, each row's worst corner, which make test runs at
 	$(need_kit)
-	@# every block runs even when one fails, so one CI log shows them all
-	@fail=""; for b in $(BLOCKS); do $(MAKE) -C blocks/$$b signoff CORNERS=tt || fail="$$fail $$b"; done; \
+	@# every block runs even when one fails, so one log shows them all
+	@fail=""; for b in $(BLOCKS); do $(MAKE) -C blocks/$$b signoff || fail="$$fail $$b"; done; \
 	  echo "signoff: $(BLOCKS): reports in runs/<block>/report.md and runs/<block>/xcheck.md"; \
 	  $(TCLSH) scripts/signoff.tcl -table "$(BLOCKS)"; \
 	  test -z "$$fail" || { echo "signoff: FAILED:$$fail"; exit 1; }
+	$(TCLSH) scripts/signoff.tcl -record "$(BLOCKS)" -out spec/signoff.txt
 
 test: ## all tests: every block's steps at every corner, pre- and post-layout; DRC, LVS, planted faults, spec check
 	$(TCLSH) tests/run.tcl

@@ -106,7 +106,7 @@ drc: $(GDS) $(DRC_RULES) ## KLayout DRC, full kit deck with its antenna rules (d
 	$(need_kit)
 	rm -rf $(RUN)/drc && mkdir -p $(RUN)/drc/magic
 	@# the reports' records first: a report with violations is a result too
-	@$(MADE) $(RUN)/drc/magdrc.txt $(LAYOUT) && $(MADE) $(RUN)/drc/drc.txt $(LAYOUT) $(DRC_RULES)
+	@$(MADE) $(RUN)/drc/magdrc.txt $(LAYOUT) $(TOP)/spec/drc_magic.tcl && $(MADE) $(RUN)/drc/drc.txt $(LAYOUT) $(DRC_RULES)
 	cp $(LAY)/*.mag $(RUN)/drc/magic/
 	cd $(RUN)/drc/magic && CELL=$(CELL) STYLE='$(MAGDRC_STYLE)' STRICTER=$(TOP)/spec/drc_magic.tcl \
 	  $(MAGICB) $(S)/mag_drc.tcl > magdrc.log 2>&1; test $$? -le 1 || { tail -5 magdrc.log; exit 2; }

@@ -10,11 +10,52 @@
 #       passed.
 #   tclsh signoff.tcl -table "obuf ota2 bias"
 #       the closing table from each block's steps.txt (steps.tcl).
+#   tclsh signoff.tcl -record "obuf ota2 bias" -out spec/signoff.txt
+#       the record of a full sweep (committed): each block's verdict lines
+#       (runs/<block>/verdicts.txt: every row's worst value and where), under a
+#       head naming the commit and the command; refused (exit 1) unless every
+#       block's spec check covered every corner and view (its report.md says
+#       complete) and every step of its sign-off passed. `make test` runs each
+#       block at tt, the speed extremes and these worst corners (ci_corners.tcl).
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $here steps.tcl]
-array set opt {-corners "" -steps "" -block "" -table ""}
+array set opt {-corners "" -steps "" -block "" -table "" -record "" -out ""}
 foreach {k v} $argv { set opt($k) $v }
+
+if {$opt(-record) ne ""} {
+    if {$opt(-out) eq ""} { puts "signoff: -record needs -out"; exit 2 }
+    set lines {}
+    set bad {}
+    foreach b $opt(-record) {
+        set rep [file join $root runs $b report.md]
+        set vf [file join $root runs $b verdicts.txt]
+        set sf [file join $root runs $b steps.txt]
+        if {![file exists $rep] || ![file exists $vf]} { lappend bad "$b: no spec check report"; continue }
+        set f [open $rep]; set t [read $f]; close $f
+        if {![regexp -line {^Coverage: .*, complete\.$} $t]} { lappend bad "$b: its spec check was partial" }
+        if {[file exists $sf]} {
+            set f [open $sf]; set st [read $f]; close $f
+            foreach l [split [string trim $st] \n] { if {[lindex $l 1] ne "ok"} { lappend bad "$b: sign-off step [lindex $l 0] [lindex $l 1]" } }
+        } else { lappend bad "$b: no sign-off steps" }
+        set f [open $vf]; lappend lines {*}[split [string trim [read $f]] \n]; close $f
+    }
+    if {[llength $bad]} {
+        puts "signoff: no record written ([join $bad {; }])"
+        exit 1
+    }
+    source [file join $here header.tcl]
+    set f [open $opt(-out) w]
+    puts $f "# the record of the last full sweep: make signoff (every block's sign-off at every corner of"
+    puts $f "# spec/corners.tcl, pre- and post-layout), commit [header_commit], [clock format [clock seconds] -format %Y-%m-%d -gmt 1]."
+    puts $f "# coverage: every corner and view"
+    puts $f "# Each row: <cell>.<row> <verdict> <worst> <class> <margin> <unit> <limit> <where it was worst>;"
+    puts $f "# make test (CI) runs each block at tt, the speed extremes and these corners (scripts/ci_corners.tcl)."
+    foreach l $lines { puts $f $l }
+    close $f
+    puts "signoff: record of the full sweep written: $opt(-out) ([llength $lines] rows); commit it"
+    exit 0
+}
 
 if {$opt(-table) ne ""} {
     set steps [dict create]

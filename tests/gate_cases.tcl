@@ -5,7 +5,8 @@
 #   drc:  tests/cases/drc/*.xml through scripts/drc_report.tcl with a rule
 #         list standing for the kit's full deck (expect.txt);
 #   lvs:  tests/cases/lvs/<case>/ through scripts/lvs_report.tcl (expect.txt);
-#   pex:  tests/cases/pex/*.spice through scripts/pex_check.tcl (expect.txt).
+#   pex:  tests/cases/pex/*.spice through scripts/pex_check.tcl (expect.txt);
+#   ci:   tests/cases/ci/*.txt (records of a full sweep) through scripts/ci_corners.tcl.
 # Generated-suffix files (.lyrdb, .log, extracted .cir) are not committed, so
 # each case is copied under those names into runs/tests/gates/ first.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -101,5 +102,15 @@ foreach l [split [read $f] \n] {
     if {[string first $text $out] < 0} { puts "BAD  pex/$file ($kind): no '$text' in\n    $out"; incr bad }
 }
 close $f
-puts "gate cases: $n run (lint, drc, lvs, pex), $bad bad"
+# ci: the corners make test runs a block at, from the full sweep's record (scripts/ci_corners.tcl)
+set f [open tests/cases/ci/expect.txt]
+foreach l [split [read $f] \n] {
+    if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+    lassign $l rec want text
+    lassign [run $tclsh scripts/ci_corners.tcl toy -record tests/cases/ci/$rec -spec tests/cases/check/spec.tcl] got out
+    verdict "ci/$rec" $got $want "\n    $out"
+    if {[string first $text $out] < 0} { puts "BAD  ci/$rec: no '$text' in\n    $out"; incr bad }
+}
+close $f
+puts "gate cases: $n run (lint, drc, lvs, pex, ci), $bad bad"
 exit [expr {$bad ? 1 : 0}]

@@ -89,27 +89,31 @@ proc holds {out texts} {
 # netlist: the check and the cross-check must fail, naming them stale
 proc case_c-stale-lvs {case dst log} {
     repo_copy $dst {runs/kit runs/ota2}
+    # at the corners make test runs ota2 at (scripts/ci_corners.tcl)
+    lassign [run $::tclsh $dst/scripts/ci_corners.tcl ota2] rc cc
+    if {$rc} { return "no CI corners for ota2: $cc" }
+    set cc "CORNERS=$cc"
     # the whole ota2 flow on the committed netlist (run here unless this
     # tree's run folder already holds it), and it must pass before the damage
     set ok 1
-    foreach t {check xcheck} { if {[lindex [make_in $dst $log blocks/ota2 $t] 0]} { set ok 0 } }
+    foreach t {check xcheck} { if {[lindex [make_in $dst $log blocks/ota2 $t $cc] 0]} { set ok 0 } }
     if {!$ok} {
-        foreach t {sim layout drc lvs postsim} { make_in $dst $log blocks/ota2 $t }
+        foreach t {sim layout drc lvs postsim} { make_in $dst $log blocks/ota2 $t $cc }
         foreach t {check xcheck} {
-            lassign [make_in $dst $log blocks/ota2 $t] rc out
+            lassign [make_in $dst $log blocks/ota2 $t $cc] rc out
             if {$rc} { return "before the damage, ota2 $t fails in the copy (see $log)" }
         }
     }
     file copy -force $case/ota2_xrz_23u.spice $dst/blocks/ota2/netlist/ota2.spice
-    lassign [make_in $dst $log blocks/ota2 sim] rc out
+    lassign [make_in $dst $log blocks/ota2 sim $cc] rc out
     if {$rc} { return "ota2 sim failed on the case's netlist (see $log)" }
-    lassign [make_in $dst $log blocks/ota2 check] rc out
+    lassign [make_in $dst $log blocks/ota2 check $cc] rc out
     if {$rc == 0} { return "the check passed" }
     set why [holds $out {{check FAIL: lvs (lvs/lvs.txt): stale} {check FAIL: drc (drc/drc.txt): stale}}]
     if {$why eq "" && ![regexp {check FAIL: c/\S+: stale} $out]} { set why "no extracted C view result named stale" }
     if {$why eq "" && ![regexp {check FAIL: rc/\S+: stale} $out]} { set why "no extracted R+C view result named stale" }
     if {$why ne ""} { return "the check failed, but $why" }
-    lassign [make_in $dst $log blocks/ota2 xcheck] rc out
+    lassign [make_in $dst $log blocks/ota2 xcheck $cc] rc out
     if {$rc == 0} { return "the cross-check passed" }
     set why [holds $out {{xcheck FAIL: lvs (lvs/lvs.txt): stale} {xcheck FAIL: drc (drc/drc.txt): stale}}]
     if {$why ne ""} { return "the cross-check failed, but $why" }

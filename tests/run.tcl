@@ -82,6 +82,15 @@ set tests [list \
     list          "$tclsh tests/list.tcl" "" \
     pairs         "$tclsh tests/pairs.tcl" "" \
 ]
+# CI's short form of the statement of work: each block at tt, the speed
+# extremes and the corner where each of its rows was worst in the last full
+# sweep (make signoff's record, spec/signoff.txt; scripts/ci_corners.tcl). The
+# full sweep over every corner is make signoff, not this.
+foreach b $blocks {
+    if {[catch {exec $tclsh scripts/ci_corners.tcl $b 2>@1} cic($b)]} {
+        set cicerr($b) [lindex [split [string trim $cic($b)] \n] 0]
+    }
+}
 foreach b $blocks {
     set help($b) {}
     if {[catch {exec make -s --no-print-directory -C blocks/$b help} out]} {
@@ -92,14 +101,17 @@ foreach b $blocks {
         }
     }
     lappend tests $b.targets "proc targets_test $b" ""
+    # a block whose CI corners cannot be had runs nothing: each of its tests fails, saying why
+    set mk [expr {[info exists cicerr($b)] ? "echo '$cicerr($b)'; exit 2; :" : "make -C blocks/$b"}]
+    set cc [expr {[info exists cicerr($b)] ? "" : " CORNERS='$cic($b)'"}]
     foreach t $order {
         if {$t in $help($b)} {
-            lappend tests $b.$t "make -C blocks/$b $t" \
+            lappend tests $b.$t "$mk $t$cc" \
                 [expr {[dict exists $expect_text $t] ? [dict get $expect_text $t] : ""}]
         }
     }
     foreach t $help($b) {
-        if {[string match fault_* $t]} { lappend tests $b.$t "make -C blocks/$b $t" "caught" }
+        if {[string match fault_* $t]} { lappend tests $b.$t "$mk $t$cc" "caught" }
     }
 }
 # the cases handed over with the issues (tests/fixtures/cases), each on a copy
@@ -118,6 +130,9 @@ proc kitfree {name} {
     return 0
 }
 
+foreach b $blocks {
+    puts "ci corners: $b: [expr {[info exists cicerr($b)] ? "none: $cicerr($b)" : $cic($b)}]"
+}
 set passed 0
 set failed 0
 set failures {}

@@ -142,7 +142,7 @@ fault_width_neck: $(GDS) ## planted fault: the OUT track necked to 0.4 um; the m
 faults: fault_spec_wpo fault_spec_ring fault_spec_landed fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short fault_lvs_finger_drop fault_width_neck fault_lvs_ports fault_lvs_w_past fault_lvs_l_past ## all planted faults; each must be caught
 
 # the main job's steps, in order (scripts/signoff.tcl runs them one at a time)
-SIGNOFF := lint sim drc lvs width postsim check xcheck tstep prepost
+SIGNOFF := lint sim hand drc lvs width postsim check xcheck tstep prepost
 signoff: ## main job: benches, DRC, LVS, metal widths, extraction, post-layout, spec check, cross-checks, time steps
 	$(need_kit)
 	$(TCLSH) $(TOP)/scripts/signoff.tcl -block $(CELL) -steps "$(SIGNOFF)" -corners "$(CORNERS)"

@@ -54,7 +54,7 @@ fault_lvs_limits: $(GDS) ## the LVS step at its size limits: XMP6 W x1.008 and X
 faults: fault_drc_spacing fault_lvs_miller_open fault_spec_cc fault_lvs_ports fault_lvs_w_past fault_lvs_l_past fault_lvs_limits ## all planted faults; each must be caught
 
 # the main job's steps, in order (scripts/signoff.tcl runs them one at a time)
-SIGNOFF := lint sim drc lvs postsim check xcheck
+SIGNOFF := lint sim hand drc lvs postsim check xcheck
 signoff: ## main job: lint, sim, DRC, LVS, extraction, post-layout sim, check, cross-checks
 	$(need_kit)
 	$(TCLSH) $(TOP)/scripts/signoff.tcl -block $(CELL) -steps "$(SIGNOFF)" -corners "$(CORNERS)"

@@ -11,13 +11,26 @@ test, is `tests/fixtures/brief/statement-of-work.md`).
 On a machine with the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`):
 
 ```sh
-source .ci/setup && make signoff   # set-up, then the main job: every block's signoff at the typical
-                                   # corner: sim, DRC, LVS, extraction, post-layout sim, spec check,
-                                   # cross-checks (the steps each block has)
-make test                          # all tests: every block at every corner of spec/corners.tcl, pre-
-                                   # and post-layout; limit cases, cross-checks, DRC, LVS, planted
-                                   # faults, spec check, the not-yet-met list against the brief
+source .ci/setup && make signoff   # set-up, then the main job, the full sweep: every block's sign-off
+                                   # at every corner of spec/corners.tcl, pre- and post-layout (sim,
+                                   # hand, DRC, LVS, extraction, post-layout sim, spec check, cross-
+                                   # checks: the steps each block has); writes spec/signoff.txt, the
+                                   # record of each row's worst value and corner (commit it)
+make test                          # all tests (CI): every block in the statement of work's short form,
+                                   # at tt, the speed extremes and each row's worst corner from that
+                                   # record, pre- and post-layout; limit cases, cross-checks, DRC, LVS,
+                                   # planted faults, the handed cases, the spec check, the
+                                   # not-yet-met list against the brief
 ```
+
+The short form's corners come from `scripts/ci_corners.tcl`: tt, ss_125_3v0 (the
+slowest), ff_m40_3v6 (the fastest) and, per block, every corner where a row of its
+spec was worst in the last full sweep (`spec/signoff.txt`). A row the record lacks
+(added since the sweep), a record that is not a full sweep or none at all fails
+every test of the block, naming it. `make test` prints each block's corners first
+(`ci corners: obuf: ...`); its spec check is then partial (a listed row that is met
+can only be taken off the list by a full sweep). Run `make signoff` after a change
+to a design, and commit `spec/signoff.txt`.
 
 `make test` (`tests/run.tcl`) runs the block-independent tests once (`nokit`,
 `gate_cases`, `checker_cases`, `input_cases`, `limit_cases`, `tstep_cases`, `hand_cases`, `fault_cases`, `list`, `pairs`; after
@@ -71,6 +84,8 @@ mk/layout.mk        layout, drc, lvs, pex, png and the layout faults, for any bl
 spec/corners.tcl    the 17 PVT corners: tt 27 C 3.3 V; ss, ff, sf, fs each at -40 C and 125 C and at
                     3.0 V and 3.6 V (ss with res_wcs/cap_wcs, ff with res_bcs/cap_bcs, sf/fs typical)
 spec/meta.inc, meta.ctl  included by every bench: it reports the temperature, supply and kit sections it ran at
+spec/signoff.txt    the record of the last full sweep (make signoff): every row's worst value and
+                    where; make test runs each block at tt, the speed extremes and these corners
 spec/not-yet-met.txt the one list: rows missed (binding and stretch), parts of the brief not built,
                     rows shown out of reach; `make release` refuses while it holds anything but the last
 spec/brief.tcl      the statement of work as data: each item and where it is checked (tests/list.tcl)
@@ -85,7 +100,7 @@ scripts/            tables.tcl (reads and checks spec.tcl and xcheck.tcl), kit.t
                     runbench.tcl (benches over corners, in parallel), check.tcl (spec checker),
                     xcheck.tcl (figures against their second method), limit_cases.tcl (writes the
                     limit cases from the tables), kitcorner.tcl, results.tcl, lint_netlist.tcl,
-                    gds.tcl (a GDS stream reader) with gds_bbox.tcl (area), metal_width.tcl
+                    ci_corners.tcl (the corners make test runs a block at), gds.tcl (a GDS stream reader) with gds_bbox.tcl (area), metal_width.tcl
                     (current density on the drawn wiring) and gds_rings.tcl (guard rings and taps
                     on the stream: the layout check's second method), layout_check.tcl (finger order and guard
                     rings on the drawn geometry), prepost.tcl (before/after layout), fault_spec.tcl,

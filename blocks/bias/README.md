@@ -355,7 +355,8 @@ for a difference our tools cannot quantify.
 
 ## CI time
 
-`make test`'s bias tests on 2 cores (`taskset -c 0,1`, the machine shared
+When `make test` still ran all 17 corners (before the short form, `scripts/ci_corners.tcl`),
+its bias tests on 2 cores (`taskset -c 0,1`, the machine shared
 with other work): 113 to 136 s over two runs (last: sim 30 s, DRC of both
 cells 29 s, postsim 29 s, LVS 11 s, faults 26 s, extraction 6 s, layout and
 its check 5 s), plus bias's 142 limit cases in the shared limit_cases test

@@ -195,8 +195,7 @@ one-point kit simulations of each device at its own current, Vds and Vsb (no
 simulation of the whole buffer), with the bias at the current the beta
 multiplier really runs at (XMB2's body effect included). Table from
 `tclsh blocks/obuf/size.tcl -results runs/obuf/sim/sch/tt/results.txt -check`
-on the tt results of the test run, with the analysis as committed after
-79ca998 (issue 35):
+at commit 20fec83, on the tt results of `tclsh tests/run.tcl` at that commit:
 
 | quantity | hand | simulated | how the hand figure is had |
 |---|---|---|---|

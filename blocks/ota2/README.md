@@ -88,6 +88,8 @@ within 0.22 %, PM within 0.13 deg, area 2822 vs 2792 um^2 (Magic's box is 0.16 x
 
 ## Planted faults
 
+The last-run column of the last four rows: `tclsh tests/run.tcl` at commit 20fec83.
+
 | fault | change (scripted, in a run folder) | must be caught by | last run |
 |---|---|---|---|
 | fault_drc_spacing | a 2 um stretch of the INP track (a drawn wire) dragged to 0.15 um from the INN track | KLayout DRC (M3.b) | caught, M3.b x3 |
@@ -114,7 +116,7 @@ The 2 kOhm load keeps the second-stage gain near 1.8, so Cc is multiplied by
 (1 + A2), not A2: the gain-bandwidth is gm1/(2 pi Cc) x A2/(1 + A2), ~14 MHz,
 not 22 MHz.
 
-## Measured (last run: `make test`, 17 corners x 3 views)
+## Measured (a full sweep: 17 corners x 3 views)
 
 | row | class | limit | worst | at | margin | verdict |
 |---|---|---|---|---|---|---|
@@ -134,7 +136,7 @@ per-corner tables are in `runs/ota2/report.md`.
 DRC: 0 errors (full deck, `--no_density`). LVS: match, 17 devices on both sides,
 Netgen agrees. No not-yet-met row.
 
-The ota2 part of `make test` (14 tests, all 17 corners pre- and post-layout) took
+When `make test` still ran all 17 corners (before the short form, `scripts/ci_corners.tcl`), its ota2 part (14 tests, pre- and post-layout) took
 65 s on 2 cores (`taskset -c 0,1`, 75 s in an earlier run: the machine is shared); the two
 KLayout DRC runs (sign-off and the planted fault) are 33 s of it, post-layout
 simulation at all 17 corners 11 s (about 2 s at three corners).
