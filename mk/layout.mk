@@ -180,7 +180,7 @@ pex: $(GDS) ## Magic extraction: runs/CELL/pex/CELL_c.spice (C) and CELL_rc.spic
 # Planted faults: a scripted change to a copy of the layout in its own run
 # folder (tests/cases/faults/$(CELL)/<name>.tcl); the target passes only when the
 # named check catches it. Each block's Makefile names its faults with these
-# macros: $(call fault_drc,NAME), $(call fault_lvs,NAME), $(call fault_width,NAME),
+# macros: $(call fault_drc,NAME), $(call fault_lvs,NAME), $(call fault_width,NAME), $(call fault_rings,NAME),
 # $(call fault_pex,NAME,ROW,BENCHES,CORNER).
 FDIR = $(RUN)/faults/$(1)
 
@@ -251,6 +251,15 @@ fault_lvs_w_past: $(GDS) ## planted fault: one device's W x1.012 in a copy of th
 	$(call fault_lvs_netlist,lvs_w_past,-scale $(LVS_DEVICE) w 1.012 parameter)
 fault_lvs_l_past: $(GDS) ## planted fault: one device's L x1.012 in a copy of the netlist, just past the Netgen setup's 1 %; both LVS engines must flag the parameter
 	$(call fault_lvs_netlist,lvs_l_past,-scale $(LVS_DEVICE) l 1.012 parameter)
+
+# the ring check (scripts/ring_check.tcl) on the changed layout must report a
+# problem holding expect.txt's text
+define fault_rings
+	$(call fault_layout,$(1),save)
+	mkdir -p $(FDIR)/rings && cp $(FDIR)/layout/*.mag $(FDIR)/rings/
+	-cd $(FDIR)/rings && CELL=$(CELL) GROUP='$(RING_GROUP)' $(MAGICB) $(S)/ring_check.tcl > ringcheck.log 2>&1
+	$(TCLSH) $(S)/fault_verdict.tcl $(1) lcheck $(FDIR)/rings/ringcheck.txt $(FDIR)/layout/expect.txt
+endef
 
 # the metal-width check (scripts/metal_width.tcl) must fail and name expect.txt's text
 define fault_width

@@ -1,6 +1,7 @@
 # lvs_damage.tcl IN.spice CELL OUT.spice EXPECT damage...
 # A damaged copy of a cell's netlist for the LVS step's own tests (the layout
-# stays as drawn), and the verdict scripts/fault_verdict.tcl must find:
+# stays as drawn), its first line saying it is a deliberate test bug, and the
+# verdict scripts/fault_verdict.tcl must find:
 #   -ports I J             the I-th and J-th pins of the .subckt CELL line
 #                          swapped (1-based): expect "ports" (both engines
 #                          match pins by name; the port order must catch it)
@@ -51,6 +52,10 @@ switch -- [lindex $args 0] {
     }
     default { fail "unknown damage [lindex $args 0]" }
 }
-set f [open $out w]; puts -nonewline $f [join $lines \n]; close $f
+# the copy says what it is on its first line (a comment to both LVS engines)
+set f [open $out w]
+puts $f "* Deliberate test bug (the LVS step's own test, a copy in a run folder): $what"
+puts -nonewline $f [join $lines \n]
+close $f
 set f [open $expfile w]; puts $f $expect; close $f
 puts "lvs_damage: $what: $out (expect $expect)"

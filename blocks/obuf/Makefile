@@ -40,7 +40,7 @@ PNG_PX_PER_UM := 4
 .DEFAULT_GOAL := help
 .PHONY: help size hand lint sim postsim width prepost check xcheck faults signoff clean \
         fault_spec_wpo fault_spec_ring fault_spec_landed fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short \
-        fault_lvs_finger_drop fault_width_neck
+        fault_lvs_finger_drop fault_width_neck fault_ring_taps
 
 size: ## sizing as code: size.tcl rewrites the netlist in runs/obuf/size, must equal the committed one; predictions vs tt
 	$(need_kit)
@@ -139,7 +139,10 @@ fault_lvs_finger_drop: $(GDS) ## planted fault: one XMPO finger dropped; LVS mus
 fault_width_neck: $(GDS) ## planted fault: the OUT track necked to 0.4 um; the metal-width check must fail there
 	$(call fault_width,width_neck)
 
-faults: fault_spec_wpo fault_spec_ring fault_spec_landed fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short fault_lvs_finger_drop fault_width_neck fault_lvs_ports fault_lvs_w_past fault_lvs_l_past ## all planted faults; each must be caught
+fault_ring_taps: $(GDS) ## planted fault: the taps along the top of the output NMOS block's guard ring (NO) removed, the ring still closed; the ring check must report too few taps there
+	$(call fault_rings,ring_taps)
+
+faults: fault_spec_wpo fault_spec_ring fault_spec_landed fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short fault_lvs_finger_drop fault_width_neck fault_ring_taps fault_lvs_ports fault_lvs_w_past fault_lvs_l_past ## all planted faults; each must be caught
 
 # the main job's steps, in order (scripts/signoff.tcl runs them one at a time)
 SIGNOFF := lint sim hand drc lvs width postsim check xcheck tstep prepost

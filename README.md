@@ -136,7 +136,7 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | LVS report (counts off by one, a side zero, empty layout, property warning, a W mismatch in the cross-reference, fingers combined as the deck combines them; the port order: the layout's, from the index of each pin label as Magic's extraction writes the `.subckt` line, must be the netlist's, since both engines match pins by name and the benches and parents connect by position) | `scripts/lvs_report.tcl` (`lvs_ports`) | `tests/cases/lvs/` (`ports_same`; `ports_swapped` two signal pins, `ports_rails_swapped` the rails; `ports_no_layout_order` an error) |
 | the LVS step damaged on a copy of the netlist, the layout as drawn (CI, every laid-out cell): two ports swapped in the `.subckt` line (`fault_lvs_ports`), one device's W and one's L x1.012, just past the Netgen setup's 1 % (`fault_lvs_w_past`, `fault_lvs_l_past`: both engines must flag the parameter); at the limits (ota2 `fault_lvs_limits`): W and L x1.008, inside Netgen's 1 % (Netgen matches), and W + 5 nm, one grid step: the KLayout deck compares W and L exactly and fails the step on each | `scripts/lvs_damage.tcl`, `mk/layout.mk` (`fault_lvs_netlist`), `scripts/fault_verdict.tcl` (`ports`, `parameter`, `parameter_klayout`) | the targets named; `tests/cases/faults/verdict/lvs_ports_*`, `lvs_param_*`; the handed case `c-lvs-ports` |
 | load-current wiring against the kit's current densities | `scripts/metal_width.tcl` | `make -C blocks/obuf width`: the drawn 1.2 um paths pass at 2.40 mA and fail at 2.41 mA; the fault `fault_width_neck` |
-| guard rings of every device group of obuf and ota2, on the drawn layout as the layout step builds it: the innermost ring of the well's polarity (P+ round NMOS, N+ round PMOS), closed, taps along every side (1.5 um at most without one), on its rail; the layout step fails and names the group (the kit's DRC and LVS do not see a ring without taps) | `scripts/ring_check.tcl` with `scripts/rings.tcl` (the ring rules the bank's layout check uses too) | the handed case `c-obuf-ring` (obuf's NO ring without its taps: "block NO: 0 guard rings found"); the ring rules' limit cases are the bank's (next row). Not yet: a second method for these rings (the GDS reading below covers the bias bank only) |
+| guard rings of every device group of obuf and ota2, on the drawn layout as the layout step builds it: the innermost ring of the well's polarity (P+ round NMOS, N+ round PMOS), closed, taps along every side (1.5 um at most without one), on its rail; the layout step fails and names the group (the kit's DRC and LVS do not see a ring without taps) | `scripts/ring_check.tcl` with `scripts/rings.tcl` (the ring rules the bank's layout check uses too) | obuf's planted fault `fault_ring_taps` (one side of NO's ring without taps: "NO.ring1 (P+) too few taps: top side"); the handed case `c-obuf-ring` (NO's ring without its tap diffusion: "block NO: 0 guard rings found"); the ring rules' limit cases are the bank's (next row). Not yet: a second method for these rings (the GDS reading below covers the bias bank only) |
 | layout check: finger order, closed guard rings, taps per side; the rings and taps again on the GDS stream (the second method, pairs `lcheck1`, `lcheck2`) | `scripts/layout_check.tcl`, `scripts/gds_rings.tcl` | `tests/cases/bias/` (a tap gap of 1.495 and 1.505 um, a 5 nm bridge and cut, a wrong implant: both; a tap whose cut the stream lost: the GDS reading), `make -C blocks/bias fault_lcheck_limits`; the planted tap and ring-gap faults caught by both |
 | netlist lint (V I E G F H B S W R C L, .model, .include, foreign or nested subcircuit) | `scripts/lint_netlist.tcl` | `tests/cases/lint/` |
 | spec rows held at every view and corner they name (a bench that did not run there is a hole, a miss) | `scripts/check.tcl` | `tests/cases/limits/<block>/spec.*.hole`, `tests/cases/check/hole` |
