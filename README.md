@@ -32,6 +32,12 @@ every test of the block, naming it. `make test` prints each block's corners firs
 can only be taken off the list by a full sweep). Run `make signoff` after a change
 to a design, and commit `spec/signoff.txt`.
 
+CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of be366f7 (2 cores,
+empty `HOME`): 80 passed, 0 failed in 2150 s (35.8 min); obuf's post-layout runs
+(714 s), its benches (430 s) and its time-step reruns (181 s) are most of it. The
+full sweep (`make signoff`, the record in `spec/signoff.txt`) took 1031 s of steps on 6 cores
+(`taskset -c 2-7`, beside another CI run).
+
 `make test` (`tests/run.tcl`) runs the block-independent tests once (`nokit`,
 `gate_cases`, `checker_cases`, `input_cases`, `limit_cases`, `tstep_cases`, `hand_cases`, `fault_cases`, `list`, `pairs`; after
 the blocks `handed_cases`, and `brief` last) and, for every
