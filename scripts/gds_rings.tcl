@@ -34,6 +34,8 @@ foreach k {-gds -cell -pattern -rings -out} {
 if {![info exists opt(-tap_max)]} { set opt(-tap_max) 1.5 }
 set here [file dirname [file normalize [info script]]]
 source [file join $here gds.tcl]
+# side_gap: the longest stretch of a side without a tap, as the layout check has it
+source [file join $here rings.tcl]
 source $opt(-pattern)
 set L {activ 1/0 poly 5/0 cont 6/0 m1 8/0 psd 14/0}
 if {[catch {gds::read $opt(-gds)} err] || [catch {gds::flatten $opt(-cell) [dict values $L]} flat]} {
@@ -220,10 +222,7 @@ dict for {key spec} $bank_arrays {
             set covered 0
             foreach q $m1 { lassign $q e f g h; if {$e <= $a && $g >= $c && $f <= $b && $h >= $d} { set covered 1; break } }
             if {!$covered} continue
-            if {$cy - $y1 < $wd} { dict lappend taps bottom $cx }
-            if {$y2 - $cy < $wd} { dict lappend taps top $cx }
-            if {$cx - $x1 < $wd} { dict lappend taps left $cy }
-            if {$x2 - $cx < $wd} { dict lappend taps right $cy }
+            side_tap taps $x1 $y1 $x2 $y2 $wd $cx $cy
         }
         set tapline {}
         set few {}
@@ -231,15 +230,9 @@ dict for {key spec} $bank_arrays {
         foreach {side lo hi} [list bottom [expr {$x1 + $wd / 2.0}] [expr {$x2 - $wd / 2.0}] top [expr {$x1 + $wd / 2.0}] [expr {$x2 - $wd / 2.0}] \
                                    left [expr {$y1 + $wd / 2.0}] [expr {$y2 - $wd / 2.0}] right [expr {$y1 + $wd / 2.0}] [expr {$y2 - $wd / 2.0}]] {
             set t [lsort -real -unique [dict get $taps $side]]
-            set worst 0; set wat {}
-            set prev $lo
-            foreach v [concat $t $hi] {
-                if {$v - $prev > $worst} { set worst [expr {$v - $prev}]; set wat [list $prev $v] }
-                set prev $v
-            }
+            lassign [side_gap $t $lo $hi] worst a b
             lappend tapline "$side [llength $t]"
             if {$worst > $tmax + 1e-6 / $um} {
-                lassign $wat a b
                 set where [expr {$side in {bottom top} ? "x [um $a]..[um $b]" : "y [um $a]..[um $b]"}]
                 lappend few [format "%s side: %d taps, %s um without one at %s (max %.2f)" $side [llength $t] [um $worst] $where $opt(-tap_max)]
             }

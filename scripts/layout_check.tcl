@@ -173,14 +173,9 @@ dict for {key rb} $rowbox {
     if {![llength $g]} { problem "array $key: no gates found on its row"; continue }
     rings_check "array $key" $key $model $g $nrings
 }
-say "lcheck_problems [llength $problems]"
-set f [open $out w]
-puts $f "# layout check of $cell (scripts/layout_check.tcl)"
-foreach l $report { puts $f $l }
-close $f
 set f [open $fout w]
 puts $f "# fingers of $cell as found: finger ARRAY POSITION INSTANCE DEVICE X_UM Y_UM DRAIN_NET"
 foreach l $fingerlines { puts $f $l }
 close $f
-foreach l $report { puts "lcheck: $l" }
+rings_write $out "layout check of $cell (scripts/layout_check.tcl)" lcheck:
 exit [expr {[llength $problems] ? 1 : 0}]

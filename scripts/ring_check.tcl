@@ -77,10 +77,5 @@ dict for {grp devs} [lsort -stride 2 -index 0 $groups] {
     if {![llength $g]} { problem "block $grp: no gates found in its devices"; continue }
     rings_check "block $grp" $grp $model $g 0
 }
-say "lcheck_problems [llength $problems]"
-set f [open $out w]
-puts $f "# guard rings of every device group of $cell (scripts/ring_check.tcl)"
-foreach l $report { puts $f $l }
-close $f
-foreach l $report { puts "ringcheck: $l" }
+rings_write $out "guard rings of every device group of $cell (scripts/ring_check.tcl)" ringcheck:
 exit [expr {[llength $problems] ? 1 : 0}]

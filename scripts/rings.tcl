@@ -6,6 +6,8 @@
 # a tap) and sets tap_max.
 #
 # rings_read FILE: the rectangles of a flattened .mag file into `rects`.
+# side_gap TAPS LO HI: the longest stretch of a side without a tap (gds_rings.tcl
+# uses it too); rings_write OUT HEAD TAG: the report.
 # rings_check LABEL KEY MODEL GATES NRINGS: the rings round GATES (transistor
 # tiles of one device group, MODEL *nmos or *pmos): every piece of tie
 # diffusion of either polarity whose box holds the gates is a ring, innermost
@@ -18,6 +20,35 @@
 # sit on its polarity's rail (P+ VSS, N+ VDD). Problems name LABEL and KEY.
 set polarity {P {hvpsubdiff hvpsubdiffcont} N {hvnsubdiff hvnsubdiffcont}}
 set railof {P VSS N VDD}
+# the longest stretch of lo..hi without a tap (taps: positions along a side):
+# {length from to}
+proc side_gap {taps lo hi} {
+    set worst 0; set wat [list $lo $lo]
+    set prev $lo
+    foreach v [concat [lsort -real $taps] $hi] {
+        if {$v - $prev > $worst} { set worst [expr {$v - $prev}]; set wat [list $prev $v] }
+        set prev $v
+    }
+    return [list $worst {*}$wat]
+}
+# a tap at cx cy filed under each side of the ring's box whose band (a ring
+# width in from its edge) holds it: its place along that side
+proc side_tap {tapsvar x1 y1 x2 y2 wd cx cy} {
+    upvar 1 $tapsvar taps
+    if {$cy - $y1 < $wd} { dict lappend taps bottom $cx }
+    if {$y2 - $cy < $wd} { dict lappend taps top $cx }
+    if {$cx - $x1 < $wd} { dict lappend taps left $cy }
+    if {$x2 - $cx < $wd} { dict lappend taps right $cy }
+}
+# the report: OUT with its head line, and each line on stdout after TAG
+proc rings_write {out head tag} {
+    say "lcheck_problems [llength $::problems]"
+    set f [open $out w]
+    puts $f "# $head"
+    foreach l $::report { puts $f $l }
+    close $f
+    foreach l $::report { puts "$tag $l" }
+}
 # layer -> {x1 y1 x2 y2} in um, from a .mag file (its unit: magscale)
 proc rings_read {fn} {
     set f [open $fn]; set mag [read $f]; close $f
@@ -186,26 +217,17 @@ proc rings_check {label key model g nrings} {
         foreach r [rects_of [lindex $types 1]] {
             foreach {cx cy} [cuts_of $r] {
                 if {$cx < $x1 || $cx > $x2 || $cy < $y1 || $cy > $y2} continue
-                if {$cy - $y1 < $wd} { dict lappend taps bottom $cx }
-                if {$y2 - $cy < $wd} { dict lappend taps top $cx }
-                if {$cx - $x1 < $wd} { dict lappend taps left $cy }
-                if {$x2 - $cx < $wd} { dict lappend taps right $cy }
+                side_tap taps $x1 $y1 $x2 $y2 $wd $cx $cy
             }
         }
         set tapline {}
         set few {}
         foreach {side lo hi} [list bottom [expr {$x1 + $wd/2}] [expr {$x2 - $wd/2}] top [expr {$x1 + $wd/2}] [expr {$x2 - $wd/2}] \
                                    left [expr {$y1 + $wd/2}] [expr {$y2 - $wd/2}] right [expr {$y1 + $wd/2}] [expr {$y2 - $wd/2}]] {
-            set t [lsort -real [dict get $taps $side]]
-            set worst 0; set wat ""
-            set prev $lo
-            foreach v [concat $t $hi] {
-                if {$v - $prev > $worst} { set worst [expr {$v - $prev}]; set wat [list $prev $v] }
-                set prev $v
-            }
+            set t [dict get $taps $side]
+            lassign [side_gap $t $lo $hi] worst a b
             lappend tapline "$side [llength $t]"
             if {$worst > $tap_max + 1e-6} {
-                lassign $wat a b
                 set where [expr {$side in {bottom top} ? [format "x %.3f..%.3f" $a $b] : [format "y %.3f..%.3f" $a $b]}]
                 lappend few [format "%s side: %d taps, %.3f um without one at %s (max %.2f)" $side [llength $t] $worst $where $tap_max]
             }

@@ -10,17 +10,19 @@
 #       passed.
 #   tclsh signoff.tcl -table "obuf ota2 bias"
 #       the closing table from each block's steps.txt (steps.tcl).
-#   tclsh signoff.tcl -record "obuf ota2 bias" -out spec/signoff.txt
+#   tclsh signoff.tcl -record "obuf ota2 bias" -out spec/signoff.txt [-runs DIR]
 #       the record of a full sweep (committed): each block's verdict lines
 #       (runs/<block>/verdicts.txt: every row's worst value and where), under a
 #       head naming the commit and the command; refused (exit 1) unless every
 #       block's spec check covered every corner and view (its report.md says
 #       complete) and every step of its sign-off passed. `make test` runs each
 #       block at tt, the speed extremes and these worst corners (ci_corners.tcl).
+#       -runs: where the blocks' run folders are (default runs/; the cases in
+#       tests/cases/ci/record/ give their own).
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $here steps.tcl]
-array set opt {-corners "" -steps "" -block "" -table "" -record "" -out ""}
+array set opt [list -corners "" -steps "" -block "" -table "" -record "" -out "" -runs [file join $root runs]]
 foreach {k v} $argv { set opt($k) $v }
 
 if {$opt(-record) ne ""} {
@@ -28,9 +30,9 @@ if {$opt(-record) ne ""} {
     set lines {}
     set bad {}
     foreach b $opt(-record) {
-        set rep [file join $root runs $b report.md]
-        set vf [file join $root runs $b verdicts.txt]
-        set sf [file join $root runs $b steps.txt]
+        set rep [file join $opt(-runs) $b report.md]
+        set vf [file join $opt(-runs) $b verdicts.txt]
+        set sf [file join $opt(-runs) $b steps.txt]
         if {![file exists $rep] || ![file exists $vf]} { lappend bad "$b: no spec check report"; continue }
         set f [open $rep]; set t [read $f]; close $f
         if {![regexp -line {^Coverage: .*, complete\.$} $t]} { lappend bad "$b: its spec check was partial" }

@@ -6,7 +6,9 @@
 #         list standing for the kit's full deck (expect.txt);
 #   lvs:  tests/cases/lvs/<case>/ through scripts/lvs_report.tcl (expect.txt);
 #   pex:  tests/cases/pex/*.spice through scripts/pex_check.tcl (expect.txt);
-#   ci:   tests/cases/ci/*.txt (records of a full sweep) through scripts/ci_corners.tcl.
+#   ci:   tests/cases/ci/*.txt (records of a full sweep) through scripts/ci_corners.tcl,
+#         and tests/cases/ci/record/ (run folders) through scripts/signoff.tcl -record;
+#   lvs_damage: tests/cases/lvs_damage/ (the LVS step's damages on a toy netlist).
 # Generated-suffix files (.lyrdb, .log, extracted .cir) are not committed, so
 # each case is copied under those names into runs/tests/gates/ first.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -112,5 +114,44 @@ foreach l [split [read $f] \n] {
     if {[string first $text $out] < 0} { puts "BAD  ci/$rec: no '$text' in\n    $out"; incr bad }
 }
 close $f
-puts "gate cases: $n run (lint, drc, lvs, pex, ci), $bad bad"
+# the full sweep's record: written only from complete checks whose every step passed
+set f [open tests/cases/ci/record/expect.txt]
+foreach l [split [read $f] \n] {
+    if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+    lassign $l c want text
+    set out_rec [file join $work record $c.txt]
+    file mkdir [file dirname $out_rec]
+    file delete $out_rec
+    lassign [run $tclsh scripts/signoff.tcl -record toy -out $out_rec -runs tests/cases/ci/record/$c] got out
+    verdict "record/$c" $got $want "\n    $out"
+    if {[string first $text $out] < 0} { puts "BAD  record/$c: no '$text' in\n    $out"; incr bad }
+    if {$want == 0} {
+        # the record written is one ci_corners.tcl takes
+        lassign [run $tclsh scripts/ci_corners.tcl toy -record $out_rec -spec tests/cases/check/spec.tcl] got2 out2
+        if {$got2 != 0 || $out2 ne "tt ss_125_3v0 ff_m40_3v6 ff_125_3v0 fs_125_3v6"} { puts "BAD  record/$c: ci_corners on it: exit $got2, '$out2'"; incr bad }
+    } elseif {[file exists $out_rec]} { puts "BAD  record/$c: a record was written"; incr bad }
+}
+close $f
+
+# lvs_damage: the LVS step's own damages land, or fail naming why (scripts/lvs_damage.tcl)
+set f [open tests/cases/lvs_damage/expect.txt]
+set k 0
+foreach l [split [read $f] \n] {
+    if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+    lassign $l want exp text
+    set dmg [lrange $l 3 end]
+    set d [file join $work lvs_damage [incr k]]
+    file mkdir $d
+    lassign [run $tclsh scripts/lvs_damage.tcl tests/cases/lvs_damage/toy.spice toy $d/toy.spice $d/expect.txt {*}$dmg] got out
+    verdict "lvs_damage/$dmg" $got $want "\n    $out"
+    if {$got == 0} {
+        set g [open $d/toy.spice]; set t [read $g]; close $g
+        set g [open $d/expect.txt]; set e [string trim [read $g]]; close $g
+        if {[string first $text $t] < 0 || $e ne $exp || ![string match "\\* Deliberate test bug*" $t]} {
+            puts "BAD  lvs_damage/$dmg: copy lacks '$text', or expects '$e' not '$exp', or its first line is not the test-bug line"; incr bad
+        }
+    } elseif {[string first $text $out] < 0} { puts "BAD  lvs_damage/$dmg: no '$text' in\n    $out"; incr bad }
+}
+close $f
+puts "gate cases: $n run (lint, drc, lvs, pex, ci, lvs_damage), $bad bad"
 exit [expr {$bad ? 1 : 0}]

@@ -141,6 +141,11 @@ fault_width_neck: $(GDS) ## planted fault: the OUT track necked to 0.4 um; the m
 
 fault_ring_taps: $(GDS) ## planted fault: the taps along the top of the output NMOS block's guard ring (NO) removed, the ring still closed; the ring check must report too few taps there
 	$(call fault_rings,ring_taps)
+	@# and the ring check on nothing (the layout removed) is an error, never a pass
+	@rm -rf $(RUN)/faults/ring_none && mkdir -p $(RUN)/faults/ring_none
+	@cd $(RUN)/faults/ring_none && CELL=$(CELL) GROUP='$(RING_GROUP)' $(MAGICB) $(S)/ring_check.tcl > ringcheck.log 2>&1; \
+	  test $$? -eq 2 && grep -q 'ring_check: no $(CELL).mag' ringcheck.log \
+	  && echo "ring check without the layout: an error, as it should be" || { echo "ring check without the layout did not fail"; exit 1; }
 
 faults: fault_spec_wpo fault_spec_ring fault_spec_landed fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short fault_lvs_finger_drop fault_width_neck fault_ring_taps fault_lvs_ports fault_lvs_w_past fault_lvs_l_past ## all planted faults; each must be caught
 

@@ -140,9 +140,9 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | DRC report (one violation, zero, cut short, not a report, missing) | `scripts/drc_report.tcl` | `tests/cases/drc/` |
 | DRC ran the kit's full deck: every rule category the kit's deck declares on a reference layout with the sign-off's options (`--no_density --antenna`: its antenna and extra rules in, density out), written by `scripts/drc_rules.tcl` with its own call into `runs/kit/drc_rules.txt`, must be declared in each sign-off and fault report; a deck run with part of it skipped (`--no_feol`, `--no_beol`, `--table`, `--disable_extra_rules` ...) fails as "not the kit's full deck" and writes no report; Magic's engine must have run `drc(full)` | `scripts/drc_report.tcl` (RULES), `scripts/drc_rules.tcl`, `mk/layout.mk` | `tests/cases/drc/` (`deck_full`, `deck_two_files` pass; `deck_no_feol`, `deck_no_antenna`, `one_deck_short`: one category of three missing; a rule list absent, empty, garbled); the handed case `c-drc-deck` |
 | LVS report (counts off by one, a side zero, empty layout, property warning, a W mismatch in the cross-reference, fingers combined as the deck combines them; the port order: the layout's, from the index of each pin label as Magic's extraction writes the `.subckt` line, must be the netlist's, since both engines match pins by name and the benches and parents connect by position) | `scripts/lvs_report.tcl` (`lvs_ports`) | `tests/cases/lvs/` (`ports_same`; `ports_swapped` two signal pins, `ports_rails_swapped` the rails; `ports_no_layout_order` an error) |
-| the LVS step damaged on a copy of the netlist, the layout as drawn (CI, every laid-out cell): two ports swapped in the `.subckt` line (`fault_lvs_ports`), one device's W and one's L x1.012, just past the Netgen setup's 1 % (`fault_lvs_w_past`, `fault_lvs_l_past`: both engines must flag the parameter); at the limits (ota2 `fault_lvs_limits`): W and L x1.008, inside Netgen's 1 % (Netgen matches), and W + 5 nm, one grid step: the KLayout deck compares W and L exactly and fails the step on each | `scripts/lvs_damage.tcl`, `mk/layout.mk` (`fault_lvs_netlist`), `scripts/fault_verdict.tcl` (`ports`, `parameter`, `parameter_klayout`) | the targets named; `tests/cases/faults/verdict/lvs_ports_*`, `lvs_param_*`; the handed case `c-lvs-ports` |
+| the LVS step damaged on a copy of the netlist, the layout as drawn (CI, every laid-out cell): two ports swapped in the `.subckt` line (`fault_lvs_ports`), one device's W and one's L x1.012, just past the Netgen setup's 1 % (`fault_lvs_w_past`, `fault_lvs_l_past`: both engines must flag the parameter); at the limits (ota2 `fault_lvs_limits`): W and L x1.008, inside Netgen's 1 % (Netgen matches), and W + 5 nm, one grid step: the KLayout deck compares W and L exactly and fails the step on each | `scripts/lvs_damage.tcl`, `mk/layout.mk` (`fault_lvs_netlist`), `scripts/fault_verdict.tcl` (`ports`, `parameter`, `parameter_klayout`) | the targets named; `tests/cases/lvs_damage/` (each damage lands on a toy netlist, its copy's first line says it is a deliberate test bug; a pin or device that is not there, a parameter it lacks, an unknown damage or expectation: errors); `tests/cases/faults/verdict/lvs_ports_*`, `lvs_param_*`; the handed case `c-lvs-ports` |
 | load-current wiring against the kit's current densities | `scripts/metal_width.tcl` | `make -C blocks/obuf width`: the drawn 1.2 um paths pass at 2.40 mA and fail at 2.41 mA; the fault `fault_width_neck` |
-| guard rings of every device group of obuf and ota2, on the drawn layout as the layout step builds it: the innermost ring of the well's polarity (P+ round NMOS, N+ round PMOS), closed, taps along every side (1.5 um at most without one), on its rail; the layout step fails and names the group (the kit's DRC and LVS do not see a ring without taps) | `scripts/ring_check.tcl` with `scripts/rings.tcl` (the ring rules the bank's layout check uses too) | obuf's planted fault `fault_ring_taps` (one side of NO's ring without taps: "NO.ring1 (P+) too few taps: top side"); the handed case `c-obuf-ring` (NO's ring without its tap diffusion: "block NO: 0 guard rings found"); the ring rules' limit cases are the bank's (next row). Not yet: a second method for these rings (the GDS reading below covers the bias bank only) |
+| guard rings of every device group of obuf and ota2, on the drawn layout as the layout step builds it: the innermost ring of the well's polarity (P+ round NMOS, N+ round PMOS), closed, taps along every side (1.5 um at most without one), on its rail; the layout step fails and names the group (the kit's DRC and LVS do not see a ring without taps) | `scripts/ring_check.tcl` with `scripts/rings.tcl` (the ring rules the bank's layout check uses too) | obuf's planted fault `fault_ring_taps` (one side of NO's ring without taps: "NO.ring1 (P+) too few taps: top side"; the check run on no layout must be an error); the handed case `c-obuf-ring` (NO's ring without its tap diffusion: "block NO: 0 guard rings found"); the ring rules' limit cases are the bank's (next row). Not yet: a second method for these rings (the GDS reading below covers the bias bank only) |
 | layout check: finger order, closed guard rings, taps per side; the rings and taps again on the GDS stream (the second method, pairs `lcheck1`, `lcheck2`) | `scripts/layout_check.tcl`, `scripts/gds_rings.tcl` | `tests/cases/bias/` (a tap gap of 1.495 and 1.505 um, a 5 nm bridge and cut, a wrong implant: both; a tap whose cut the stream lost: the GDS reading), `make -C blocks/bias fault_lcheck_limits`; the planted tap and ring-gap faults caught by both |
 | netlist lint (V I E G F H B S W R C L, .model, .include, foreign or nested subcircuit) | `scripts/lint_netlist.tcl` | `tests/cases/lint/` |
 | spec rows held at every view and corner they name (a bench that did not run there is a hole, a miss) | `scripts/check.tcl` | `tests/cases/limits/<block>/spec.*.hole`, `tests/cases/check/hole` |
@@ -161,6 +161,7 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | each pair against its primary doubled and halved (a figure in dB: +-6.02 dB) must disagree at every view and corner it compares (the test `<block>.mutate`) | `scripts/mutate.tcl` | every block's pairs; a figure at 0 (a DRC count) is shown on its planted fault |
 | spec and pair tables checked as they load: columns, class, cmp, numeric limit and client, unit, a source whose bench exists and echoes it, option keys, views and corners | `scripts/tables.tcl` (every script that reads a table) | `tests/cases/tables/` (each kind of bad row and pair beside a good table), through `check.tcl` and `xcheck.tcl` too: `tests/input_cases.tcl` |
 | a result made from another netlist or bench (each bench run records its files and their CRCs and its corner: `<bench>.made`) is stale, a miss that says so; a result with no record is one too. Every generated file a check reads or a result was made from (the GDS and .mag, the DRC, LVS and layout-check reports, the area files, each extracted view and the views derived from it) carries a record beside it, `FILE.made` (`scripts/made.tcl`), and the checks follow the records down to the committed files: an LVS match, a DRC count or an extracted-view figure made for another netlist or layout is stale, though the report or extraction itself did not change | `scripts/check.tcl`, `scripts/xcheck.tcl` (`results.tcl`: `made_chain`, `record_stale`) | `tests/cases/check/` (`stale_netlist`, `stale_bench`, `no_made`, `made_other_corner`; `made_step_stale`, `made_step_none`, `made_step_malformed`, `made_step_chain`, `made_view_chain`, `made_view_none`, `made_view_gone` beside `made_chain_holds`); the handed case `c-stale-lvs` (`tests/handed_cases.tcl`) |
+| CI's corners: tt, the speed extremes and each row's worst corner from the full sweep's record; the record is written only from complete checks whose every step passed, and a record that is missing, partial, garbled, lacks a row or names an unknown corner fails | `scripts/ci_corners.tcl`, `scripts/signoff.tcl -record` | `tests/cases/ci/` (a full record and each way it fails), `tests/cases/ci/record/` (a full sweep, a partial check, a failed step, no report), in `gate_cases` |
 | the cases handed over with the issues (`tests/fixtures/cases/<case>/`, copies of `../shared/cases/`, held equal to them when that folder is there): each run as its README says on a copy of the repository (its patch applied to the copy only), and passed only when the check it names gives the verdict it asks for; a case with no recipe fails | `tests/handed_cases.tcl` (the test `handed_cases`) | the six cases `c-stale-lvs`, `c-lvs-ports`, `c-pex-mock`, `c-drc-deck`, `c-obuf-ring`, `c-fault-verdict-empty` |
 | unknown corners, views and benches stop a run before anything is deleted, listing the valid ones; a partial run keeps the other benches' results; one run at a time per run folder (a second stops at once, `busy:`); a bench that wrote no number for a figure its tables read is a failed run; a check or cross-check that stops leaves no report | `scripts/runbench.tcl`, `scripts/jobs.tcl`, `check.tcl`, `xcheck.tcl` | `tests/input_cases.tcl` on the toy block `tests/cases/input/toyblk` |
 

@@ -475,7 +475,7 @@ run on the extracted views.
 | fault_lvs_short | OUT shorted to vbpab (gates of XMP11/XMP12) | KLayout LVS mismatch, counts equal |
 | fault_lvs_finger_drop | one XMPO finger dropped (76.5 um of 85) | KLayout LVS: a W mismatch (lvsdb status W), counts equal |
 | fault_width_neck | the OUT track necked to 0.4 um | metal_width: narrow OUT Metal3 at the neck |
-| fault_ring_taps | the tap contacts along the top of block NO's P+ ring (round XMNO) removed, diffusion and Metal1 filled back: closed, on VSS, no tap on that side | the ring check: "NO.ring1 (P+) too few taps: top side" (8.12 um without one, `make -C blocks/obuf fault_ring_taps` on the commit that added it) |
+| fault_ring_taps | the tap contacts along the top of block NO's P+ ring (round XMNO) removed, diffusion and Metal1 filled back: closed, on VSS, no tap on that side | the ring check: "NO.ring1 (P+) too few taps: top side" (8.12 um without one: `make -C blocks/obuf fault_ring_taps` at be366f7) |
 | fault_lvs_ports | INP and INN swapped in a copy of the netlist's `.subckt` line (the layout as drawn) | LVS: both engines match by name, the port order does not (`lvs_ports 0`) |
 | fault_lvs_w_past, fault_lvs_l_past | the first device's W, then its L, x1.012 in a copy of the netlist: just past the Netgen setup's 1 % | LVS: both engines flag the parameter |
 
