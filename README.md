@@ -32,9 +32,9 @@ every test of the block, naming it. `make test` prints each block's corners firs
 can only be taken off the list by a full sweep). Run `make signoff` after a change
 to a design, and commit `spec/signoff.txt`.
 
-CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of be366f7 (2 cores,
-empty `HOME`): 80 passed, 0 failed in 2150 s (35.8 min); obuf's post-layout runs
-(714 s), its benches (430 s) and its time-step reruns (181 s) are most of it. The
+CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 0e81b42 (2 cores,
+empty `HOME`): 80 passed, 0 failed in 2053 s (34.2 min); obuf's post-layout runs
+(650 s), its benches (415 s) and its time-step reruns (155 s) are most of it. The
 full sweep (`make signoff`, the record in `spec/signoff.txt`) took 1031 s of steps on 6 cores
 (`taskset -c 2-7`, beside another CI run).
 
