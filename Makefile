@@ -18,7 +18,7 @@ signoff: ## main job, the full sweep: every block's signoff at every corner and 
 	  test -z "$$fail" || { echo "signoff: FAILED:$$fail"; exit 1; }
 	$(TCLSH) scripts/signoff.tcl -record "$(BLOCKS)" -out spec/signoff.txt
 
-test: ## all tests: every block's steps at every corner, pre- and post-layout; DRC, LVS, planted faults, spec check
+test: ## all tests (CI): every block's sign-off steps in order from no run folder, at tt, the speed extremes and each row's worst corner (scripts/ci_corners.tcl), pre- and post-layout; DRC, LVS, planted faults, handed cases, spec check
 	$(TCLSH) tests/run.tcl
 
 release: ## cut a release only while spec/not-yet-met.txt holds nothing but rows shown out of reach; refuses, naming the rest

@@ -27,7 +27,10 @@ S        := $(TOP)/scripts
 # an extraction made for another netlist or layout is stale (results.tcl).
 MADE     := $(TCLSH) $(S)/made.tcl
 # what the layout is drawn from: the netlist (a layout script may read its
-# sizes) and the block's layout scripts
+# sizes) and the block's layout scripts. Every step names what it reads as
+# its prerequisites, the netlist too: a block may make its netlist in runs/
+# (bias renames its one netlist per layout), and a step must run from no run
+# folder, as the sign-off does on a clean clone
 LAYIN     = $(NETLIST) $(wildcard $(BLOCK)/layout/*.tcl)
 # what a step on the layout reads: the GDS and the top cell's .mag it was written with
 LAYOUT    = $(GDS) $(LAY)/$(CELL).mag
@@ -70,7 +73,7 @@ define build_layout
 	$(if $(filter 1,$(RING_CHECK)),$(ring_check))
 endef
 
-layout: $(MAGICRC) ## Magic builds the cell: runs/CELL/layout/{CELL.mag,CELL.gds,area.txt}
+layout: $(MAGICRC) $(LAYIN) ## Magic builds the cell: runs/CELL/layout/{CELL.mag,CELL.gds,area.txt}
 	$(build_layout)
 
 $(GDS): $(LAYSRC) $(NETLIST) $(S)/mag_build.tcl $(MAGICRC)
@@ -138,7 +141,7 @@ endef
 # Netgen on Magic's own extraction is the second engine: both must match
 # (netgen_match; the step fails on either, xcheck.tcl holds the two equal),
 # and the layout's port order must be the netlist's (lvs_ports).
-lvs: $(GDS) ## KLayout LVS and Netgen (second engine) vs the hand-written netlist; both must match, and the ports in the layout's order: runs/CELL/lvs/lvs.txt
+lvs: $(GDS) $(NETLIST) ## KLayout LVS and Netgen (second engine) vs the hand-written netlist; both must match, and the ports in the layout's order: runs/CELL/lvs/lvs.txt
 	$(need_kit)
 	$(call lvs_run,$(GDS),$(LAY),$(NETLIST),$(RUN)/lvs)
 	$(TCLSH) $(S)/lvs_report.tcl $(RUN)/lvs $(CELL) $(RUN)/lvs/$(CELL).cdl $(RUN)/lvs/lvs.txt \
@@ -155,7 +158,7 @@ PEX_C_MERGE ?= 0
 # every interconnect corner spec/corners.tcl pairs with a PVT corner
 PEX_WIRE ?= $(filter-out nom,$(shell echo 'source $(TOP)/spec/corners.tcl; puts [lsort -unique [lmap {k v} $$corners {dict get $$v ext}]]' | $(TCLSH)))
 PEX_VIEWS = c rc $(foreach w,$(PEX_WIRE),c_$(w) rc_$(w))
-pex: $(GDS) ## Magic extraction: runs/CELL/pex/CELL_c.spice (C) and CELL_rc.spice (R+C, flat); PEX_WIRE corners beside them
+pex: $(GDS) $(NETLIST) ## Magic extraction: runs/CELL/pex/CELL_c.spice (C) and CELL_rc.spice (R+C, flat); PEX_WIRE corners beside them
 	$(need_kit)
 	rm -rf $(RUN)/pex && mkdir -p $(RUN)/pex
 	for n in $(PEX_VIEWS); do \
@@ -245,11 +248,11 @@ endef
 LVS_PORTS  ?= 3 4
 LVS_DEVICE ?= first
 .PHONY: fault_lvs_ports fault_lvs_w_past fault_lvs_l_past
-fault_lvs_ports: $(GDS) ## planted fault: two ports swapped in the .subckt line (a copy of the netlist; the layout as drawn); LVS must fail on the port order
+fault_lvs_ports: $(GDS) $(NETLIST) ## planted fault: two ports swapped in the .subckt line (a copy of the netlist; the layout as drawn); LVS must fail on the port order
 	$(call fault_lvs_netlist,lvs_ports,-ports $(LVS_PORTS))
-fault_lvs_w_past: $(GDS) ## planted fault: one device's W x1.012 in a copy of the netlist, just past the Netgen setup's 1 %; both LVS engines must flag the parameter
+fault_lvs_w_past: $(GDS) $(NETLIST) ## planted fault: one device's W x1.012 in a copy of the netlist, just past the Netgen setup's 1 %; both LVS engines must flag the parameter
 	$(call fault_lvs_netlist,lvs_w_past,-scale $(LVS_DEVICE) w 1.012 parameter)
-fault_lvs_l_past: $(GDS) ## planted fault: one device's L x1.012 in a copy of the netlist, just past the Netgen setup's 1 %; both LVS engines must flag the parameter
+fault_lvs_l_past: $(GDS) $(NETLIST) ## planted fault: one device's L x1.012 in a copy of the netlist, just past the Netgen setup's 1 %; both LVS engines must flag the parameter
 	$(call fault_lvs_netlist,lvs_l_past,-scale $(LVS_DEVICE) l 1.012 parameter)
 
 # the ring check (scripts/ring_check.tcl) on the changed layout must report a

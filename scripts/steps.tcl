@@ -5,6 +5,12 @@
 #   step_run CMD LOG PREFIX -> {exit-code output}
 #       CMD runs under sh with its output in LOG; every 50th "[k/n] ..." line a
 #       runner prints (and the last) is shown, so a long step shows progress.
+#   signoff_problems ORDER NOT_SIGNOFF NOT_TESTS HAVE SIGNOFF -> problems
+#       a block's sign-off steps (SIGNOFF in its Makefile) against the flow's
+#       ORDER (tests/run.tcl) and the targets it HAS (make help): each a target
+#       it has, each of the ORDER (NOT_TESTS aside), in the ORDER's order, and
+#       every target of the ORDER it has in them but the NOT_SIGNOFF ones. An
+#       empty or garbled SIGNOFF is a problem. tests/cases/signoff/ (gate_cases).
 #   summary_table ROOT BLOCKS STEPS -> lines
 #       STEPS: dict block -> {step verdict ...}. One row a block: each step's
 #       verdict, the binding rows with the least margin (runs/<block>/verdicts.txt,
@@ -27,6 +33,29 @@ proc step_run {cmd log prefix} {
     set rc [catch {close $ch}]
     if {$rc} { set rc [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : 1}] }
     return [list $rc $out]
+}
+
+proc signoff_problems {order not_signoff not_tests have so} {
+    if {[catch {llength $so} n]} { return [list "its sign-off steps (SIGNOFF) are not a list: $so"] }
+    if {!$n} { return [list "its Makefile names no sign-off step (SIGNOFF)"] }
+    set why {}
+    set last -1
+    set lastt ""
+    foreach t $so {
+        if {$t ni $have} { lappend why "SIGNOFF names '$t', which make help does not list"; continue }
+        if {$t in $not_tests} continue
+        set i [lsearch -exact $order $t]
+        if {$i < 0} { lappend why "SIGNOFF names '$t', which is not a step of the flow's order ($order)"; continue }
+        if {$i <= $last} { lappend why "SIGNOFF runs '$t' after '$lastt', out of the flow's order ($order)" }
+        set last $i
+        set lastt $t
+    }
+    foreach t $have {
+        if {$t in $order && $t ni $not_signoff && $t ni $so} {
+            lappend why "'$t' is a step of the flow but not of the sign-off (SIGNOFF): make signoff would not run it"
+        }
+    }
+    return $why
 }
 
 # the binding rows of a block with the least margin, relative to their limit

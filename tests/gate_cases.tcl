@@ -8,7 +8,9 @@
 #   pex:  tests/cases/pex/*.spice through scripts/pex_check.tcl (expect.txt);
 #   ci:   tests/cases/ci/*.txt (records of a full sweep) through scripts/ci_corners.tcl,
 #         and tests/cases/ci/record/ (run folders) through scripts/signoff.tcl -record;
-#   lvs_damage: tests/cases/lvs_damage/ (the LVS step's damages on a toy netlist).
+#   lvs_damage: tests/cases/lvs_damage/ (the LVS step's damages on a toy netlist);
+#   signoff: tests/cases/signoff/expect.txt (a block's sign-off steps against the
+#         flow's order: scripts/steps.tcl signoff_problems, as <block>.targets runs it).
 # Generated-suffix files (.lyrdb, .log, extracted .cir) are not committed, so
 # each case is copied under those names into runs/tests/gates/ first.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -153,5 +155,30 @@ foreach l [split [read $f] \n] {
     } elseif {[string first $text $out] < 0} { puts "BAD  lvs_damage/$dmg: no '$text' in\n    $out"; incr bad }
 }
 close $f
-puts "gate cases: $n run (lint, drc, lvs, pex, ci, lvs_damage), $bad bad"
+# signoff: a block's sign-off steps against the flow's order (steps.tcl signoff_problems)
+source scripts/steps.tcl
+set f [open tests/cases/signoff/expect.txt]
+set ncase 0
+foreach l [split [read $f] \n] {
+    if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+    switch -- [lindex $l 0] {
+        order - not_signoff - not_tests { set sg([lindex $l 0]) [lindex $l 1] }
+        case {
+            lassign $l - c want have so
+            incr ncase
+            if {[catch {signoff_problems $sg(order) $sg(not_signoff) $sg(not_tests) $have $so} why]} {
+                verdict "signoff/$c" error $want "\n    $why"; continue
+            }
+            if {$want eq "pass"} {
+                verdict "signoff/$c" [expr {[llength $why] ? "problems" : "pass"}] pass "\n    [join $why {; }]"
+            } else {
+                verdict "signoff/$c" [expr {[string first $want [join $why \n]] >= 0 ? "found" : "not found"}] found "('$want' in: [join $why {; }])"
+            }
+        }
+        default { puts "BAD  signoff: unparsed line '$l'"; incr bad }
+    }
+}
+close $f
+if {$ncase < 2} { puts "BAD  signoff: $ncase cases in tests/cases/signoff/expect.txt"; incr bad }
+puts "gate cases: $n run (lint, drc, lvs, pex, ci, lvs_damage, signoff), $bad bad"
 exit [expr {$bad ? 1 : 0}]

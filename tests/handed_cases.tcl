@@ -192,6 +192,33 @@ proc case_c-fault-verdict-empty {case dst log} {
     return ""
 }
 
+# the sign-off on a copy that holds no run folder of bias (only the kit's run
+# copies, runs/kit, which their own rules make): bias's layout step alone, then
+# every step of its sign-off in the sign-off's order, at tt (the steps read the
+# same files at every corner); each must pass
+proc case_c-clean-signoff {case dst log} {
+    repo_copy $dst {runs/kit}
+    if {[file exists $dst/runs/bias]} { return "the copy holds runs/bias" }
+    lassign [make_in $dst $log blocks/bias layout] rc out
+    if {$rc} {
+        set said [lsearch -all -inline -regexp [split $out \n] {^(made|layout|lcheck|gdsring):|\*\*\*}]
+        return "bias layout failed on no run folder (see $log): [lindex $said 0]"
+    }
+    if {[regexp -line {^made: no .*$} $out m]} { return "bias layout passed, but said: $m" }
+    file delete -force $dst/runs/bias
+    lassign [run make -s --no-print-directory -C $dst/blocks/bias --eval {signoff-steps: ; @echo $(SIGNOFF)} signoff-steps] rc steps
+    if {$rc || ![llength $steps]} { return "cannot read bias's sign-off steps: $steps" }
+    lassign [make_in $dst $log blocks/bias signoff CORNERS=tt] rc out
+    foreach t $steps {
+        if {![regexp -line "^signoff bias: $t ok " $out]} {
+            set m [lindex [regexp -inline -line "^signoff bias: $t .*$" $out] 0]
+            return "bias's sign-off from no run folder: step $t [expr {$m eq "" ? "gave no line" : "said '$m'"}] (see $log)"
+        }
+    }
+    if {$rc} { return "bias's sign-off: every step ok, but exit $rc (see $log)" }
+    return ""
+}
+
 # ---- run ----
 set bad 0
 set n 0

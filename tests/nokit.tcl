@@ -33,6 +33,12 @@ foreach f [kit_missing] { lappend lacks $f [file dirname $f] }
 set lacks [lsort -unique $lacks]
 if {$saved eq ""} { unset env(PDK_ROOT) } else { set env(PDK_ROOT) $saved }
 
+# the make steps write under a run folder of this test's own (RUNS): a
+# prerequisite made before need_kit stops a step (bias's renamed netlist) must
+# not land in the blocks' run folders, where it would hide a step that reads
+# it without making it (issue 43)
+set ownruns [file join $root runs tests nokit_runs]
+file delete -force $ownruns
 set kitfree {lint}
 set steps {}
 set nblocks 0
@@ -46,12 +52,12 @@ foreach mk [lsort [glob blocks/*/Makefile]] {
     if {![llength $targets]} { puts "BAD  $b: make help lists no target"; exit 1 }
     foreach t $targets {
         if {$t in {help clean}} continue
-        lappend steps [list "make -C $b $t" [list make --no-print-directory -C $b $t PDK_ROOT=%K] \
+        lappend steps [list "make -C $b $t" [list make --no-print-directory -C $b $t PDK_ROOT=%K RUNS=$ownruns] \
                            [expr {$t in $kitfree}] [regsub {^fault_.*} $t fault]]
     }
 }
 foreach t {signoff runner-speed} {
-    lappend steps [list "make $t" [list make --no-print-directory $t PDK_ROOT=%K] 0 top]
+    lappend steps [list "make $t" [list make --no-print-directory $t PDK_ROOT=%K RUNS=$ownruns] 0 top]
 }
 foreach t {check_cases input_cases limit_cases brief} {
     lappend steps [list "tests/$t.tcl" [list env PDK_ROOT=%K $tclsh tests/$t.tcl] 0 top]

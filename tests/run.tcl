@@ -27,10 +27,20 @@ file mkdir $logs
 set tclsh [info nameofexecutable]
 
 # A block's targets in the order they run (each step reads what the one before
-# wrote: hand reads the typical sim, drc/lvs/pex the layout, postsim the
-# extraction, check and xcheck every result), then its planted faults (fault_*,
-# in make help's order). Expected text in the output, where exit 0 is not enough.
-set order {lint size sim hand layout drc lvs width pex postsim check xcheck mutate tstep}
+# wrote: size and hand read the typical sim, drc/lvs/pex the layout, postsim
+# the extraction, check and xcheck every result), then its planted faults
+# (fault_*, in make help's order). The steps of the block's sign-off (SIGNOFF
+# in its Makefile, as make signoff runs them) come first, in the sign-off's
+# order, and when every test of the block runs, from no run folder of the
+# block: as `make signoff` runs them on a clean clone, so a step that reads a
+# file no earlier step wrote fails here (issue 43: bias's layout step read a
+# netlist that only an unrelated earlier test had made). The block's other
+# targets of this order follow. Expected text in the output, where exit 0 is
+# not enough.
+set order {lint sim size hand layout drc lvs width pex postsim check xcheck mutate tstep}
+# checks on the checks, which a sign-off may leave out; every other step of
+# the order that a block has is one of its sign-off's
+set not_signoff {mutate tstep}
 set expect_text {hand {hand PASS} check {check PASS} xcheck {xcheck PASS} mutate {mutate PASS} tstep {tstep PASS}}
 # targets that are not tests: aggregates of the tests above, the picture
 # (needs ImageMagick, which no test needs), housekeeping
@@ -59,7 +69,12 @@ proc targets_test {block} {
     set must $must_all
     if {"layout" in $have} { lappend must {*}$must_layout }
     foreach t $must { if {$t ni $have} { lappend why "no '$t' target" } }
-    if {![llength [lsearch -all -inline $have fault_*]]} { lappend why "no planted fault (fault_*)" }
+    # the sign-off's steps: the block's own, each a step of the order, in its order
+    if {[info exists ::signofferr($block)]} {
+        lappend why "its sign-off steps (SIGNOFF) cannot be read: $::signofferr($block)"
+    } else {
+        lappend why {*}[signoff_problems $order $::not_signoff $not_tests $have $::signoff($block)]
+    }
     # the root Makefile's sign-off must reach every block
     set f [open Makefile]; set mk [read $f]; close $f
     if {![regexp -line {^BLOCKS\s*:=\s*(.*)$} $mk -> listed] || $block ni $listed} {
@@ -100,11 +115,22 @@ foreach b $blocks {
             if {[regexp {^\s+([a-z][a-z0-9_-]*)\s} $line -> t]} { lappend help($b) $t }
         }
     }
+    # the sign-off's steps, as make signoff reads them from the block's Makefile
+    set signoff($b) {}
+    if {[catch {exec make -s --no-print-directory -C blocks/$b --eval {signoff-steps: ; @echo $(SIGNOFF)} signoff-steps} out]} {
+        set signofferr($b) [lindex [split [string trim $out] \n] 0]
+    } else {
+        set signoff($b) [string trim $out]
+    }
     lappend tests $b.targets "proc targets_test $b" ""
     # a block whose CI corners cannot be had runs nothing: each of its tests fails, saying why
     set mk [expr {[info exists cicerr($b)] ? "echo '$cicerr($b)'; exit 2; :" : "make -C blocks/$b"}]
     set cc [expr {[info exists cicerr($b)] ? "" : " CORNERS='$cic($b)'"}]
-    foreach t $order {
+    # the sign-off's steps in its order, then the block's other steps in the flow's
+    set seq {}
+    foreach t $signoff($b) { if {$t in $order && $t ni $seq} { lappend seq $t } }
+    foreach t $order { if {$t ni $seq} { lappend seq $t } }
+    foreach t $seq {
         if {$t in $help($b)} {
             lappend tests $b.$t "$mk $t$cc" \
                 [expr {[dict exists $expect_text $t] ? [dict get $expect_text $t] : ""}]
@@ -142,7 +168,16 @@ set t0 [clock seconds]
 foreach {name cmd expect} $tests {
     if {![selected $name]} continue
     set b [lindex [split $name .] 0]
-    if {$b in $blocks && $b ni $ran_blocks} { lappend ran_blocks $b }
+    if {$b in $blocks && $b ni $ran_blocks} {
+        lappend ran_blocks $b
+        # every test of the block runs: from no run folder of it, as on a clean clone
+        set all 1
+        foreach {n c e} $tests { if {[string match $b.* $n] && ![selected $n]} { set all 0; break } }
+        if {$all && [file exists [file join $root runs $b]]} {
+            file delete -force [file join $root runs $b]
+            puts "runs/$b removed: the block's steps run from no run folder, in its sign-off's order"
+        }
+    }
     set start [clock seconds]
     set log [file join $logs $name.log]
     if {$kitwhy ne "" && ![kitfree $name]} {

@@ -101,9 +101,12 @@ fault_lvs_l_past: ## planted fault: the first device's L x1.012 in a copy of the
 
 faults: fault_lcheck_swap fault_lcheck_ring_gap fault_lcheck_tap fault_lcheck_limits fault_lvs_ports fault_lvs_w_past fault_lvs_l_past ## all planted faults; each must be caught
 
-# the main job's steps, in order (scripts/signoff.tcl runs them one at a time)
-SIGNOFF := lint sim hand layout drc lvs postsim check xcheck
-signoff: ## main job: lint, sim, layout and its check, DRC, LVS, extraction, post-layout sim, check, cross-checks
+# the main job's steps, in order (scripts/signoff.tcl runs them one at a time;
+# tests/run.tcl runs them as tests in this order, from no run folder, so each
+# step must make or name as a prerequisite whatever it reads that an earlier
+# step does not write)
+SIGNOFF := lint sim hand layout drc lvs pex postsim check xcheck
+signoff: ## main job: lint, sim, hand analysis, layout and its check, DRC, LVS, extraction, post-layout sim, check, cross-checks
 	$(need_kit)
 	$(TCLSH) $(TOP)/scripts/signoff.tcl -block $(CELL) -steps "$(SIGNOFF)" -corners "$(CORNERS)"
 

@@ -21,7 +21,6 @@ $(NETLIST): $(BLOCK)/netlist/bias.spice
 	@mkdir -p $(RUN)
 	$(TCLSH) $(BLOCK)/rename.tcl $< bias $(CELL) $@
 	@$(MADE) $@ $<
-lvs pex fault_lvs_ports fault_lvs_w_past fault_lvs_l_past: $(NETLIST)
 $(GDS): $(BLOCK)/layout/pattern.tcl
 
 # the layout check (scripts/layout_check.tcl) on a copy of the drawn cell:

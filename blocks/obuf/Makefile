@@ -149,9 +149,12 @@ fault_ring_taps: $(GDS) ## planted fault: the taps along the top of the output N
 
 faults: fault_spec_wpo fault_spec_ring fault_spec_landed fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short fault_lvs_finger_drop fault_width_neck fault_ring_taps fault_lvs_ports fault_lvs_w_past fault_lvs_l_past ## all planted faults; each must be caught
 
-# the main job's steps, in order (scripts/signoff.tcl runs them one at a time)
-SIGNOFF := lint sim hand drc lvs width postsim check xcheck tstep prepost
-signoff: ## main job: benches, DRC, LVS, metal widths, extraction, post-layout, spec check, cross-checks, time steps
+# the main job's steps, in order (scripts/signoff.tcl runs them one at a time;
+# tests/run.tcl runs them as tests in this order, from no run folder, so each
+# step must make or name as a prerequisite whatever it reads that an earlier
+# step does not write)
+SIGNOFF := lint sim size hand layout drc lvs width pex postsim check xcheck tstep prepost
+signoff: ## main job: benches, sizing, hand analysis, layout, DRC, LVS, metal widths, extraction, post-layout, spec check, cross-checks, time steps
 	$(need_kit)
 	$(TCLSH) $(TOP)/scripts/signoff.tcl -block $(CELL) -steps "$(SIGNOFF)" -corners "$(CORNERS)"
 

@@ -53,9 +53,12 @@ fault_lvs_limits: $(GDS) ## the LVS step at its size limits: XMP6 W x1.008 and X
 
 faults: fault_drc_spacing fault_lvs_miller_open fault_spec_cc fault_lvs_ports fault_lvs_w_past fault_lvs_l_past fault_lvs_limits ## all planted faults; each must be caught
 
-# the main job's steps, in order (scripts/signoff.tcl runs them one at a time)
-SIGNOFF := lint sim hand drc lvs postsim check xcheck
-signoff: ## main job: lint, sim, DRC, LVS, extraction, post-layout sim, check, cross-checks
+# the main job's steps, in order (scripts/signoff.tcl runs them one at a time;
+# tests/run.tcl runs them as tests in this order, from no run folder, so each
+# step must make or name as a prerequisite whatever it reads that an earlier
+# step does not write)
+SIGNOFF := lint sim hand layout drc lvs pex postsim check xcheck
+signoff: ## main job: lint, sim, hand analysis, layout, DRC, LVS, extraction, post-layout sim, check, cross-checks
 	$(need_kit)
 	$(TCLSH) $(TOP)/scripts/signoff.tcl -block $(CELL) -steps "$(SIGNOFF)" -corners "$(CORNERS)"
 
