@@ -93,6 +93,9 @@ png: $(GDS) ## picture of the layout (needs ImageMagick's convert): $(BLOCK)/CEL
 # report must declare each of them, so a run that skipped part of the deck
 # (--no_feol, --table, --disable_extra_rules ...) fails as "not the kit's full deck"
 DRC_RULES := $(RUNS)/kit/drc_rules.txt
+# drc_report.tcl reads the list from the environment: the one under RUNS,
+# wherever the run folders are (a test may give its own RUNS)
+export DRC_RULES
 DRC_DECK  := $(KIT)/libs.tech/klayout/tech/drc/ihp-sg13g2.drc
 $(DRC_RULES): $(S)/drc_rules.tcl
 	$(need_kit)

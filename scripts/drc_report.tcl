@@ -8,13 +8,15 @@
 # report is found or one is not a whole report database (cut short, not XML),
 # and when the deck that ran is not the kit's full deck: every rule of RULES
 # ("rule <name>" lines: the full deck's categories, scripts/drc_rules.tcl;
-# default: runs/kit/drc_rules.txt of this repository, which make writes)
+# default: $DRC_RULES, which mk/layout.mk exports as the list it writes under
+# its run folders, else runs/kit/drc_rules.txt of this repository)
 # must be declared in the reports (a deck run with part of it skipped, say
 # --no_feol or --table, declares fewer). On exit 2 no OUT is written.
 # run_drc.py exits 1 on violations and on its own failures alike, so its exit
 # code alone does not tell which.
 lassign $argv dir out rulesfile
 if {$dir eq "" || $out eq ""} { puts stderr "usage: drc_report.tcl RUNDIR OUT [RULES]"; exit 2 }
+if {$rulesfile eq "" && [info exists ::env(DRC_RULES)]} { set rulesfile $::env(DRC_RULES) }
 if {$rulesfile eq ""} { set rulesfile [file join [file dirname [file normalize [info script]]] .. runs kit drc_rules.txt] }
 file delete $out
 # the full deck's rule list: a garbled or empty list is no list

@@ -51,7 +51,7 @@ set not_tests {help clean faults signoff png prepost}
 set must_all {lint sim hand check xcheck mutate tstep}
 set must_layout {layout drc lvs pex postsim}
 # tests that need no kit (the others fail with "nokit" when it is missing)
-set kitfree_pat {nokit gate_cases hand_cases list pairs *.targets *.lint}
+set kitfree_pat {nokit gate_cases hand_cases list pairs prereqs *.targets *.lint}
 
 set blocks [lmap mk [lsort [glob blocks/*/Makefile]] {file tail [file dirname $mk]}]
 
@@ -96,6 +96,7 @@ set tests [list \
     fault_cases   "$tclsh tests/fault_cases.tcl" "" \
     list          "$tclsh tests/list.tcl" "" \
     pairs         "$tclsh tests/pairs.tcl" "" \
+    prereqs       "$tclsh tests/prereqs.tcl" "" \
 ]
 # CI's short form of the statement of work: each block at tt, the speed
 # extremes and the corner where each of its rows was worst in the last full
@@ -209,7 +210,7 @@ foreach {name cmd expect} $tests {
     }
     # the fault lines and sign-off summaries are worth reading in the CI log
     foreach line [split $out \n] {
-        if {[regexp {^(fault |ok   c-|BAD  c-|handed cases:|drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|tstep cases:|tstep (PASS|FAIL)|hand cases:|hand (PASS|FAIL)|input cases:|fault cases:|list:|pairs:|not applicable:|release|brief:|xcheck:|gds_bbox:|lint:|targets:|metal_width_pass|size:)} $line]} {
+        if {[regexp {^(fault |ok   c-|BAD  c-|handed cases:|drc_errors|lvs_match|devices_|netgen_match|runbench: .* ok,|nokit:|gate cases:|limit cases:|tstep cases:|tstep (PASS|FAIL)|hand cases:|hand (PASS|FAIL)|input cases:|fault cases:|list:|pairs:|prereqs:|not applicable:|release|brief:|xcheck:|gds_bbox:|lint:|targets:|metal_width_pass|size:)} $line]} {
             puts "    $line"
         }
     }

@@ -47,24 +47,24 @@ hand: ## hand analysis from the netlist sizes (the limits' basis), each figure h
 	$(TCLSH) $(BLOCK)/hand.tcl -netlist $(BLOCK)/netlist/$(CELL).spice -results $(RUN)/sim/sch/tt/results.txt
 
 layout: ## Magic builds bias_ring1 and bias_ring2, the layout check reads them back, its second method reads their rings from the GDS: runs/bias/ring<N>/{layout,lcheck}
-	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r layout lcheck || exit 1; done
+	@+for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r layout lcheck || exit 1; done
 
 png: ## pictures of both layouts (needs ImageMagick's convert): blocks/bias/bias_ring<N>.png
-	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r png || exit 1; done
+	@+for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r png || exit 1; done
 
 drc: ## KLayout DRC of both layouts, full kit deck (density excluded only): runs/bias/ring<N>/drc/drc.txt
-	@fail=0; for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r drc || fail=1; done; exit $$fail
+	@+fail=0; for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r drc || fail=1; done; exit $$fail
 
 lvs: ## KLayout LVS of both layouts vs CDL from the one netlist (+ netgen), device counts: runs/bias/ring<N>/lvs/lvs.txt
-	@fail=0; for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r lvs || fail=1; done; exit $$fail
+	@+fail=0; for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r lvs || fail=1; done; exit $$fail
 
 pex: ## Magic C and R+C extraction of both layouts; the benches' views and the gradient view: runs/bias/ring<N>/pex/
-	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r views || exit 1; done
+	@+for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r views || exit 1; done
 
 postsim: ## the benches on both extracted views of both layouts: C (c1 c2) at every corner, R+C (rc1 rc2) at tt, each binding row's pre-layout worst corner and the speed extremes, each on its corner's wiring, the second methods where their primaries run on R+C; Monte Carlo and Pelgrom at tt
 	$(need_kit)
 	$(PLAN) -benches "$(PEXBENCHES)" -view rc1 -why 1
-	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r views > /dev/null || exit 1; done
+	@+for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r views > /dev/null || exit 1; done
 	@fail=0; for r in $(RINGS); do for v in c rc; do \
 	  if [ $$v = c ]; then gn="grad $(RUN)/ring$$r/pex/bias_c%EXT%_grad.spice gradlin $(RUN)/ring$$r/pex/bias_c%EXT%_grad.spice"; \
 	    cs="$(CORNERS)"; b="$(PEXBENCHES) grad"; p=$$($(PLAN) -benches "$(PEXBENCHES) grad" -view c$$r -added 1) || exit 1; \
@@ -77,27 +77,27 @@ postsim: ## the benches on both extracted views of both layouts: C (c1 c2) at ev
 # Planted faults (tests/cases/faults/bias/*.tcl, each applied to a copy of one
 # layout in runs/bias/ring<N>/faults/<name>/): the layout check must report it.
 fault_lcheck_swap: ## planted fault: an IN1A and an IN1B finger trade drains (bias_ring1); the layout check must report the pattern and grad_pex miss at tt
-	@$(CELLMK) CELL=bias_ring1 fault_swap
+	@+$(CELLMK) CELL=bias_ring1 fault_swap
 
 fault_lcheck_ring_gap: ## planted fault: a slot cut in the NMOS bank's P+ ring diffusion, in both versions (bias_ring1, bias_ring2); the layout check and its GDS reading must report it open, with the place
-	@for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r fault_ring_gap || exit 1; done
+	@+for r in $(RINGS); do $(CELLMK) CELL=bias_ring$$r fault_ring_gap || exit 1; done
 
 fault_lcheck_tap: ## planted fault: one tap of the PMOS bank's N+ ring removed (bias_ring1); the layout check and its GDS reading must report too few taps
-	@$(CELLMK) CELL=bias_ring1 fault_tap
+	@+$(CELLMK) CELL=bias_ring1 fault_tap
 
 fault_lcheck_limits: ## the layout check and its GDS reading at their limits: a tap gap just inside and just past 1.5 um, a ring bridged by one grid step, cut by one, a piece of the wrong implant; a tap without its cut in the stream (the GDS reading) (tests/cases/bias/lcheck/)
-	@$(CELLMK) CELL=bias_ring1 lcheck_limits
+	@+$(CELLMK) CELL=bias_ring1 lcheck_limits
 
 # the LVS step's own damages (mk/layout.mk), on bias_ring1: the netlist is the
 # same for both layouts, which differ in their rings only
 fault_lvs_ports: ## planted fault: two ports (IN1A, IN1B) swapped in a copy of the netlist's .subckt line (bias_ring1 as drawn); LVS must fail on the port order
-	@$(CELLMK) CELL=bias_ring1 fault_lvs_ports
+	@+$(CELLMK) CELL=bias_ring1 fault_lvs_ports
 
 fault_lvs_w_past: ## planted fault: the first device's W x1.012 in a copy of the netlist (bias_ring1), just past the Netgen setup's 1 %; both LVS engines must flag it
-	@$(CELLMK) CELL=bias_ring1 fault_lvs_w_past
+	@+$(CELLMK) CELL=bias_ring1 fault_lvs_w_past
 
 fault_lvs_l_past: ## planted fault: the first device's L x1.012 in a copy of the netlist (bias_ring1), just past the Netgen setup's 1 %; both LVS engines must flag it
-	@$(CELLMK) CELL=bias_ring1 fault_lvs_l_past
+	@+$(CELLMK) CELL=bias_ring1 fault_lvs_l_past
 
 faults: fault_lcheck_swap fault_lcheck_ring_gap fault_lcheck_tap fault_lcheck_limits fault_lvs_ports fault_lvs_w_past fault_lvs_l_past ## all planted faults; each must be caught
 

@@ -38,6 +38,14 @@ TSTEP_F20 := ring step steptr
 PNG_PX_PER_UM := 4
 
 .DEFAULT_GOAL := help
+
+# every device group's guard ring checked on the drawn layout (mk/layout.mk)
+RING_CHECK := 1
+# the group of a unit is its block, the first part of its name (NO_XMNO_0_1)
+RING_GROUP := ^([A-Z0-9]+)_
+# included before the targets: a prerequisite is expanded where it is read,
+# and $(GDS) is empty before this line (width once had no prerequisite)
+include $(TOP)/mk/layout.mk
 .PHONY: help size hand lint sim postsim width prepost check xcheck faults signoff clean \
         fault_spec_wpo fault_spec_ring fault_spec_landed fault_drc_spacing fault_lvs_miller_open fault_pex_miller_open fault_lvs_short \
         fault_lvs_finger_drop fault_width_neck fault_ring_taps
@@ -86,12 +94,6 @@ prepost: ## every figure before and after layout, side by side with the shift: r
 	$(need_kit)
 	$(TCLSH) $(TOP)/scripts/prepost.tcl -spec $(BLOCK)/spec.tcl -run $(RUN) -corners "$(CORNERS)" \
 	  -report $(RUN)/prepost.md
-
-# every device group's guard ring checked on the drawn layout (mk/layout.mk)
-RING_CHECK := 1
-# the group of a unit is its block, the first part of its name (NO_XMNO_0_1)
-RING_GROUP := ^([A-Z0-9]+)_
-include $(TOP)/mk/layout.mk
 
 # The client's first planted fault: the output PMOS cut to a quarter of its
 # width cannot hold OUT within 150 mV of VDD into 2 kOhm. The swing bench runs
