@@ -47,9 +47,12 @@ if {$opt(-record) ne ""} {
         exit 1
     }
     source [file join $here header.tcl]
+    # the commit before the record is opened: opening it empties a tracked
+    # file, which would count as an uncommitted change of its own
+    set commit [header_commit]
     set f [open $opt(-out) w]
     puts $f "# the record of the last full sweep: make signoff (every block's sign-off at every corner of"
-    puts $f "# spec/corners.tcl, pre- and post-layout), commit [header_commit], [clock format [clock seconds] -format %Y-%m-%d -gmt 1]."
+    puts $f "# spec/corners.tcl, pre- and post-layout), commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]."
     puts $f "# coverage: every corner and view"
     puts $f "# Each row: <cell>.<row> <verdict> <worst> <class> <margin> <unit> <limit> <where it was worst>;"
     puts $f "# make test (CI) runs each block at tt, the speed extremes and these corners (scripts/ci_corners.tcl)."

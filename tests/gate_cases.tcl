@@ -7,7 +7,8 @@
 #   lvs:  tests/cases/lvs/<case>/ through scripts/lvs_report.tcl (expect.txt);
 #   pex:  tests/cases/pex/*.spice through scripts/pex_check.tcl (expect.txt);
 #   ci:   tests/cases/ci/*.txt (records of a full sweep) through scripts/ci_corners.tcl,
-#         and tests/cases/ci/record/ (run folders) through scripts/signoff.tcl -record;
+#         and tests/cases/ci/record/ (run folders) through scripts/signoff.tcl -record
+#         (in a git repository of its own too: the record's head names the commit);
 #   lvs_damage: tests/cases/lvs_damage/ (the LVS step's damages on a toy netlist);
 #   signoff: tests/cases/signoff/expect.txt (a block's sign-off steps against the
 #         flow's order: scripts/steps.tcl signoff_problems, as <block>.targets runs it).
@@ -134,6 +135,25 @@ foreach l [split [read $f] \n] {
     } elseif {[file exists $out_rec]} { puts "BAD  record/$c: a record was written"; incr bad }
 }
 close $f
+
+# the record's head names the commit, and says "with uncommitted changes" only
+# when a tracked file other than the record itself differs from it: in a git
+# repository of its own holding the record's scripts and a committed record
+set g [file join $work record_git]
+file mkdir $g/scripts $g/spec
+foreach sc [glob scripts/*.tcl] { file copy $sc $g/scripts/ }
+set h [open $g/spec/signoff.txt w]; puts $h "# an earlier record"; close $h
+set h [open $g/spec/other.txt w]; puts $h "tracked"; close $h
+lassign [run sh -c "cd $g && git init -q && git add -A && git -c user.name=t -c user.email=t@t commit -q -m t && git rev-parse --short HEAD"] got sha
+if {$got} { puts "BAD  record/git: cannot make the repository: $sha"; incr bad } else {
+    foreach {c change want} [list clean {} "commit $sha, " other_changed other.txt "commit $sha (with uncommitted changes), "] {
+        if {$change ne ""} { set h [open $g/spec/$change a]; puts $h "changed"; close $h }
+        lassign [run $tclsh $g/scripts/signoff.tcl -record toy -out $g/spec/signoff.txt -runs [file join $root tests cases ci record full]] got out
+        set h [open $g/spec/signoff.txt]; set head [lindex [split [read $h] \n] 1]; close $h
+        verdict "record/git_$c" $got 0 "\n    $out"
+        if {[string first $want $head] < 0} { puts "BAD  record/git_$c: the head says '$head', want '$want'"; incr bad }
+    }
+}
 
 # lvs_damage: the LVS step's own damages land, or fail naming why (scripts/lvs_damage.tcl)
 set f [open tests/cases/lvs_damage/expect.txt]
