@@ -32,11 +32,11 @@ every test of the block, naming it. `make test` prints each block's corners firs
 can only be taken off the list by a full sweep). Run `make signoff` after a change
 to a design, and commit `spec/signoff.txt`.
 
-CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 0e81b42 (2 cores,
-empty `HOME`): 80 passed, 0 failed in 2053 s (34.2 min); obuf's post-layout runs
-(650 s), its benches (415 s) and its time-step reruns (155 s) are most of it. The
-full sweep (`make signoff`, the record in `spec/signoff.txt`) took 1031 s of steps on 6 cores
-(`taskset -c 2-7`, beside another CI run).
+CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 18f1513 (2 cores,
+empty `HOME`): 81 passed, 0 failed in 2207 s (36.8 min); obuf's post-layout runs
+(629 s), its benches (390 s) and its time-step reruns (160 s) are most of it, the
+handed cases 212 s. The full sweep (`make signoff` on a clean clone of 18f1513,
+`taskset -c 2-7`, beside that CI run; the record in `spec/signoff.txt`) took 877 s.
 
 `make test` (`tests/run.tcl`) runs the block-independent tests once (`nokit`,
 `gate_cases`, `checker_cases`, `input_cases`, `limit_cases`, `tstep_cases`, `hand_cases`, `fault_cases`, `list`, `pairs`, `prereqs`; after
@@ -163,7 +163,7 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | DRC by a second engine: the kit's Magic deck (`drc(full)`) on the .mag files beside KLayout on the GDS; the rules where Magic's deck is stricter than the written rule are recorded one by one with the rule's page and the reason (`spec/drc_magic.tcl`: MIM.e only); both engines 0, held equal by a cross-check pair | `scripts/mag_drc.tcl`, `xcheck.tcl` pair `drc` | the planted spacing fault must be named by both engines (`fault_drc_spacing` of obuf and ota2); `tests/cases/limits/<block>/xcheck.drc*` |
 | LVS by two engines: KLayout's deck and Netgen on Magic's extraction, both must match (the step fails on either), held equal by a pair | `scripts/lvs_report.tcl`, `xcheck.tcl` pair `lvs` | every planted LVS fault must fail both (`fault_lvs_*`: `netgen_match 0` in the verdict) |
 | a post-layout view is an extraction of the layout: capacitors with a value summing to more than 0, on every pin's net; every MOS device with its drawn diffusion (ad, as, pd, ps); wire resistors in an R+C view. Checked on every view the extraction writes, and again by the runner before any bench runs on a view other than the schematic (a copy of the schematic carries none of these) | `scripts/pex_check.tcl`, `mk/layout.mk` (`pex`), `scripts/runbench.tcl` | `tests/cases/pex/` (a toy C and R+C view pass; the schematic, one pin net without capacitance, one device of two without its diffusion, all capacitors 0, no `.subckt`, no resistors in R+C, a missing file); the handed case `c-pex-mock` |
-| post-layout where it bites: the C view at every corner, the R+C view at tt, each binding row's pre-layout worst corner and the speed extremes (`scripts/pexcorners.tcl` reads them from the pre-layout run; with `-pairs` each second method goes where its primary goes, so the pairs compare in the extracted views too); the `*_pex` rows held where their bench ran; a complete check fails when a view did not run at a binding row's worst corner | `scripts/check.tcl`, `scripts/pexcorners.tcl` | `tests/cases/check/pex_at_worst`, `pex_not_at_worst`; `tests/cases/limits/<block>/spec.*_pex.worst_not_run` |
+| post-layout where it bites: the C view at every corner, the R+C view at tt, each binding row's pre-layout worst corner and the speed extremes (`scripts/pexcorners.tcl` reads them from the pre-layout run; with `-pairs` each second method goes where its primary goes, so the pairs compare in the extracted views too); the `*_pex` rows held where their bench ran; a complete check fails when a view did not run at a binding row's worst corner | `scripts/check.tcl`, `scripts/pexcorners.tcl` | `tests/cases/check/pex_at_worst`, `pex_not_at_worst`; `tests/cases/limits/<block>/spec.*_pex.worst_not_run`. Not yet: the partial check that `make test` runs does not hold the R+C view to the corners its plan named (seen at be5b5cc on a postsim stopped by hand: the step failed, the spec check after it passed on the C view alone); the complete check of the full sweep does |
 | each extracted view on its corner's wiring (spec/corners.tcl pairs the kit's Magic extraction styles with the PVT corners: ss and sf/fs hot with high R and C, ff with low, tt and sf/fs cold nominal); each run records the wiring it ran on, another corner's (or none) is a miss | `scripts/check.tcl`, `scripts/runbench.tcl` (`%EXT%`), `tests/brief.tcl` (the pairing) | `tests/cases/check/wiring_right`, `wiring_wrong`, `wiring_none` |
 | a planted fault is caught only when the check it names ran to its end and reported the planted miss; a crash, a failed bench, a report cut short is an error; so is an expectation that is missing or empty (nothing planted to look for: any rule's violation would pass for a catch) or, for LVS, not one of its words (`mismatch`, `parameter`) | `scripts/fault_verdict.tcl`, `scripts/fault_spec.tcl` | `tests/cases/faults/verdict/` (each kind caught, missed, cut short; `<kind>_expect_empty` for all five kinds, `lvs_expect_garbled`; a case's `says` holds the reason the verdict must give), `tests/cases/lvs/crash`, `tests/cases/faults/broken.spice` (benches that fail): `tests/fault_cases.tcl`; the handed case `c-fault-verdict-empty` |
 | no kit, or a kit missing a file the flow needs (`scripts/kit.tcl` holds the list) | every kit step, `.ci/setup` | `tests/nokit.tcl` (no kit, an empty kit; `.ci/setup` says nokit once) |
