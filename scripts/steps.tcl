@@ -5,6 +5,9 @@
 #   step_run CMD LOG PREFIX -> {exit-code output}
 #       CMD runs under sh with its output in LOG; every 50th "[k/n] ..." line a
 #       runner prints (and the last) is shown, so a long step shows progress.
+#   signoff_steps DIR -> steps
+#       a block's sign-off steps as its Makefile in DIR names them (SIGNOFF),
+#       read by make itself; an error when make cannot give them.
 #   signoff_problems ORDER NOT_SIGNOFF NOT_TESTS HAVE SIGNOFF -> problems
 #       a block's sign-off steps (SIGNOFF in its Makefile) against the flow's
 #       ORDER (tests/run.tcl) and the targets it HAS (make help): each a target
@@ -33,6 +36,13 @@ proc step_run {cmd log prefix} {
     set rc [catch {close $ch}]
     if {$rc} { set rc [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : 1}] }
     return [list $rc $out]
+}
+
+proc signoff_steps {dir} {
+    if {[catch {exec make -s --no-print-directory -C $dir --eval {signoff-steps: ; @echo $(SIGNOFF)} signoff-steps} out]} {
+        return -code error [lindex [split [string trim $out] \n] 0]
+    }
+    return [string trim $out]
 }
 
 proc signoff_problems {order not_signoff not_tests have so} {

@@ -76,6 +76,22 @@ dict for {name e} [expects tests/cases/drc/expect.txt] {
     }
 }
 
+# the rule list from the environment (DRC_RULES, which mk/layout.mk exports as
+# the list under its RUNS) when none is given: the same verdicts as given
+foreach {name rules want text} {
+    one          rules.txt  1 {drc_errors 1}
+    deck_no_feol rules3.txt 2 {not the kit's full deck}
+    one          absent.txt 2 {no rule list}
+} {
+    set dir [file join $work drc_env $name.[file rootname $rules]]
+    file mkdir $dir
+    file copy -force tests/cases/drc/$name.xml $dir/$name.lyrdb
+    lassign [run env DRC_RULES=tests/cases/drc/$rules $tclsh scripts/drc_report.tcl $dir $dir/drc.txt] got out
+    if {$got == 1 && [file exists $dir/drc.txt]} { set g [open $dir/drc.txt]; append out \n[read $g]; close $g }
+    verdict "drc_env/$name ($rules)" $got $want "\n    $out"
+    if {[string first $text $out] < 0} { puts "BAD  drc_env/$name ($rules): no '$text' in\n    $out"; incr bad }
+}
+
 # lvs
 dict for {name e} [expects tests/cases/lvs/expect.txt] {
     set want [lindex $e 0]
@@ -177,9 +193,9 @@ foreach l [split [read $f] \n] {
 close $f
 # signoff: a block's sign-off steps against the flow's order (steps.tcl signoff_problems)
 source scripts/steps.tcl
-set f [open tests/cases/signoff/expect.txt]
 set ncase 0
-foreach l [split [read $f] \n] {
+if {[catch {open tests/cases/signoff/expect.txt} f]} { puts "BAD  signoff: the cases cannot be read: $f"; incr bad; set f "" }
+foreach l [expr {$f eq "" ? {} : [split [read $f] \n]}] {
     if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
     switch -- [lindex $l 0] {
         order - not_signoff - not_tests { set sg([lindex $l 0]) [lindex $l 1] }
@@ -198,7 +214,7 @@ foreach l [split [read $f] \n] {
         default { puts "BAD  signoff: unparsed line '$l'"; incr bad }
     }
 }
-close $f
+if {$f ne ""} { close $f }
 if {$ncase < 2} { puts "BAD  signoff: $ncase cases in tests/cases/signoff/expect.txt"; incr bad }
 puts "gate cases: $n run (lint, drc, lvs, pex, ci, lvs_damage, signoff), $bad bad"
 exit [expr {$bad ? 1 : 0}]

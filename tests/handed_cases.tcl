@@ -16,6 +16,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set ::env(PDK) ihp-sg13g2
 set tclsh [info nameofexecutable]
+source [file join $root scripts steps.tcl]
 set fixtures [file join $root tests fixtures cases]
 set shared [file normalize [file join $root .. shared cases]]
 set work [file join $root runs tests cases]
@@ -206,8 +207,7 @@ proc case_c-clean-signoff {case dst log} {
     }
     if {[regexp -line {^made: no .*$} $out m]} { return "bias layout passed, but said: $m" }
     file delete -force $dst/runs/bias
-    lassign [run make -s --no-print-directory -C $dst/blocks/bias --eval {signoff-steps: ; @echo $(SIGNOFF)} signoff-steps] rc steps
-    if {$rc || ![llength $steps]} { return "cannot read bias's sign-off steps: $steps" }
+    if {[catch {signoff_steps $dst/blocks/bias} steps] || ![llength $steps]} { return "cannot read bias's sign-off steps: $steps" }
     lassign [make_in $dst $log blocks/bias signoff CORNERS=tt] rc out
     foreach t $steps {
         if {![regexp -line "^signoff bias: $t ok " $out]} {

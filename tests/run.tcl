@@ -69,6 +69,7 @@ proc targets_test {block} {
     set must $must_all
     if {"layout" in $have} { lappend must {*}$must_layout }
     foreach t $must { if {$t ni $have} { lappend why "no '$t' target" } }
+    if {![llength [lsearch -all -inline $have fault_*]]} { lappend why "no planted fault (fault_*)" }
     # the sign-off's steps: the block's own, each a step of the order, in its order
     if {[info exists ::signofferr($block)]} {
         lappend why "its sign-off steps (SIGNOFF) cannot be read: $::signofferr($block)"
@@ -118,11 +119,7 @@ foreach b $blocks {
     }
     # the sign-off's steps, as make signoff reads them from the block's Makefile
     set signoff($b) {}
-    if {[catch {exec make -s --no-print-directory -C blocks/$b --eval {signoff-steps: ; @echo $(SIGNOFF)} signoff-steps} out]} {
-        set signofferr($b) [lindex [split [string trim $out] \n] 0]
-    } else {
-        set signoff($b) [string trim $out]
-    }
+    if {[catch {signoff_steps blocks/$b} out]} { set signofferr($b) $out } else { set signoff($b) $out }
     lappend tests $b.targets "proc targets_test $b" ""
     # a block whose CI corners cannot be had runs nothing: each of its tests fails, saying why
     set mk [expr {[info exists cicerr($b)] ? "echo '$cicerr($b)'; exit 2; :" : "make -C blocks/$b"}]

@@ -172,7 +172,7 @@ Every gate has committed cases just inside and just past its limit, run by `make
 | spec and pair tables checked as they load: columns, class, cmp, numeric limit and client, unit, a source whose bench exists and echoes it, option keys, views and corners | `scripts/tables.tcl` (every script that reads a table) | `tests/cases/tables/` (each kind of bad row and pair beside a good table), through `check.tcl` and `xcheck.tcl` too: `tests/input_cases.tcl` |
 | a result made from another netlist or bench (each bench run records its files and their CRCs and its corner: `<bench>.made`) is stale, a miss that says so; a result with no record is one too. Every generated file a check reads or a result was made from (the GDS and .mag, the DRC, LVS and layout-check reports, the area files, each extracted view and the views derived from it) carries a record beside it, `FILE.made` (`scripts/made.tcl`), and the checks follow the records down to the committed files: an LVS match, a DRC count or an extracted-view figure made for another netlist or layout is stale, though the report or extraction itself did not change | `scripts/check.tcl`, `scripts/xcheck.tcl` (`results.tcl`: `made_chain`, `record_stale`) | `tests/cases/check/` (`stale_netlist`, `stale_bench`, `no_made`, `made_other_corner`; `made_step_stale`, `made_step_none`, `made_step_malformed`, `made_step_chain`, `made_view_chain`, `made_view_none`, `made_view_gone` beside `made_chain_holds`); the handed case `c-stale-lvs` (`tests/handed_cases.tcl`) |
 | CI's corners: tt, the speed extremes and each row's worst corner from the full sweep's record; the record is written only from complete checks whose every step passed, and a record that is missing, partial, garbled, lacks a row or names an unknown corner fails | `scripts/ci_corners.tcl`, `scripts/signoff.tcl -record` | `tests/cases/ci/` (a full record and each way it fails), `tests/cases/ci/record/` (a full sweep, a partial check, a failed step, no report; written in a git repository of its own, the record's head names the commit and says "with uncommitted changes" only when another tracked file changed: the record once counted itself, emptied as it was opened), in `gate_cases` |
-| every step of a block's sign-off runs from no run folder, in the sign-off's order, as `make signoff` on a clean clone: each step names as its prerequisites the generated files it reads that no earlier step writes (`mk/layout.mk`: the layout step, LVS, extraction and the LVS damages on the cell's netlist, which bias makes in `runs/`; obuf's `width` on the layout). Every target run alone from no run folder makes what it reads: its dry run (`make -n`, an empty `RUNS`) must make the layout, Magic's run-time tech and the kit deck's rule list before a command reads them, and name each input `made.tcl` records before it | `tests/run.tcl` (each block's tests in its `SIGNOFF` order, its run folder removed first; `<block>.targets` holds `SIGNOFF` to the flow's order and to every step of the flow), `tests/nokit.tcl` (its make steps under a `RUNS` of its own), `tests/prereqs.tcl` (the dry runs) | the block tests themselves (`<block>.lint` ... `<block>.xcheck`, at CI's corners); `tests/cases/signoff/` (a sign-off in the flow's order, with obuf's extra steps; two steps swapped, one run twice, one left out, one the block lacks, one not of the flow, none, a garbled list: `scripts/steps.tcl` `signoff_problems`, in `gate_cases`); `tests/cases/prereqs/` (dry runs: each reader on or after its maker's line passes, one line before it or with no maker fails; a recorded input named before, or its folder run in, passes, one named nowhere or only a sibling folder fails); the handed case `c-clean-signoff` (bias's layout step, then its whole sign-off at tt, on a copy with no `runs/bias`) |
+| every step of a block's sign-off runs from no run folder, in the sign-off's order, as `make signoff` on a clean clone: each step names as its prerequisites the generated files it reads that no earlier step writes (`mk/layout.mk`: the layout step, LVS, extraction and the LVS damages on the cell's netlist, which bias makes in `runs/`; obuf's `width` on the layout). Every target run alone from no run folder makes what it reads: its dry run (`make -n`, an empty `RUNS`) must make the layout, Magic's run-time tech and the kit deck's rule list before a command reads them, and name each input `made.tcl` records before it | `tests/run.tcl` (each block's tests in its `SIGNOFF` order, its run folder removed first; `<block>.targets` holds `SIGNOFF` to the flow's order and to every step of the flow), `tests/nokit.tcl` (its make steps under a `RUNS` of its own), `tests/prereqs.tcl` (the dry runs) | the block tests themselves (`<block>.lint` ... `<block>.xcheck`, at CI's corners); `tests/cases/signoff/` (a sign-off in the flow's order, with obuf's extra steps; two steps swapped, one run twice, one left out, one the block lacks, one not of the flow, none, a garbled list: `scripts/steps.tcl` `signoff_problems`, in `gate_cases`); `tests/cases/prereqs/` (dry runs: each reader on or after its maker's line passes, one line before it or with no maker fails; a recorded input named before, or its folder run in, passes, one named nowhere or only a sibling folder fails, one of two fails alone) and its planted faults `tests/cases/prereqs/faults/` (patches on a copy: the layout step without its netlist, obuf's `width` without its layout; the sweep must report each); the rule list `drc_report.tcl` reads from `DRC_RULES` when none is given (`gate_cases`: the same verdicts as given, an absent list an error); the handed case `c-clean-signoff` (bias's layout step, then its whole sign-off at tt, on a copy with no `runs/bias`) |
 | the cases handed over with the issues (`tests/fixtures/cases/<case>/`, copies of `../shared/cases/`, held equal to them when that folder is there): each run as its README says on a copy of the repository (its patch applied to the copy only), and passed only when the check it names gives the verdict it asks for; a case with no recipe fails | `tests/handed_cases.tcl` (the test `handed_cases`) | the seven cases `c-stale-lvs`, `c-lvs-ports`, `c-pex-mock`, `c-drc-deck`, `c-obuf-ring`, `c-fault-verdict-empty`, `c-clean-signoff` |
 | unknown corners, views and benches stop a run before anything is deleted, listing the valid ones; a partial run keeps the other benches' results; one run at a time per run folder (a second stops at once, `busy:`); a bench that wrote no number for a figure its tables read is a failed run; a check or cross-check that stops leaves no report | `scripts/runbench.tcl`, `scripts/jobs.tcl`, `check.tcl`, `xcheck.tcl` | `tests/input_cases.tcl` on the toy block `tests/cases/input/toyblk` |
 
